@@ -1,0 +1,38 @@
+# Butrel: make sim (the channel at typical for a 20 fC pulse), make test (what CI runs).
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+B ?= pulse20
+C ?= tt
+
+.PHONY: sim test pytest signoff pending bench block clean
+
+# The main job: the whole channel as transistors at tt, one 20 fC pulse; prints gain, peaking and
+# fire time and draws docs/plots/pulse20.png from that run.
+sim:
+	$(SIGNOFF) sim signoff/butrel.toml pulse20 --corner tt
+	$(PYTHON) docs/plot_pulse20.py build/signoff/butrel.sim.pulse20/spec/pulse20/tt/pulse20.txt docs/plots/pulse20.png
+
+# pytest on the measurements, then signoff on every configuration in signoff/, then the open list.
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+# One row bench at one corner while working: make bench B=noise C=ss_hot
+bench:
+	$(SIGNOFF) sim signoff/butrel.toml $(B) --corner $(C)
+
+# One block bench (benches/blocks/) at one corner: make block B=dualpre C=tt
+block:
+	$(PYTHON) benches/blocks/run.py $(B) --corner $(C)
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+* Butrel bench conventions (architecture, "Bench conventions"): the tube and its input network,
+* the pins through their source impedances, and the loads. Every bench includes this file, sets
+* the .params it changes, and instantiates xdut; benches share no results.
+*
+* Nodes: vsup0 is the bench supply before any ripple; vddb and vssb are the bench sides of the 1 Ohm
+* pin resistors; bench ground is node 0. All input capacitors return to VSS (the chip's analog
+* ground pin), not to bench ground.
+
+* ---- what a bench may change ------------------------------------------------------------------
+* Tube pulses: charge in the first 8 ns (C) and start times (s); q = 0 leaves a pulse out.
+.param q1=0 t1=100n q2=0 t2=600n q3=0 t3=1.1u q4=0 t4=1.6u q5=0 t5=2.1u q6=0 t6=2.6u
+.param q7=0 t7=3.1u q8=0 t8=3.6u q9=0 t9=4.1u q10=0 t10=4.6u q11=0 t11=5.1u q12=0 t12=5.6u
+* Threshold current pushed into ITHP and drawn out of ITHN. ith_nom sets 2.0 fC at tt: a design
+* result (README, datasheet), found by the threshold bench's charge bisection.
+.param ith_nom=4.55u
+.param ith={ith_nom}
+* Supply ramp (startup bench): 0 for a supply that is up from the start.
+.param tramp=0
+* Square wave on the supply pin and on the ground pin (ripple and stress benches): peak-to-peak
+* amplitudes and their start; 25 MHz with 1 ns edges.
+.param ripvdd=0 ripvss=0 tripple=300n
+
+* ---- supply and ground pins ---------------------------------------------------------------------
+vsup vsup0 0 dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {tramp > 0 ? tramp : 1n} {vdd})
+vripd vddb vsup0 dc 0 pulse({-ripvdd/2} {ripvdd/2} {tripple} 1n 1n 19n 40n)
+vrips vssb 0 dc 0 pulse({-ripvss/2} {ripvss/2} {tripple} 1n 1n 19n 40n)
+rvddpin vddb vdd 1
+rvsspin vssb vss 1
+
+* ---- reference and threshold currents -----------------------------------------------------------
+* IREF: 20 uA into the pin from a source of 1 MOhm || 1 pF on bench ground; it rises with the bench
+* supply during a ramp (full once the supply passes 90%) and is a constant 20 uA after.
+biref 0 irefp i = 20u * min(1, max(0, v(vsup0)) / (0.9 * {vdd}))
+riref irefp 0 1meg
+ciref irefp 0 1p
+* ITH: pushed into ITHP and drawn out of ITHN, each with 1 MOhm || 1 pF on bench ground; it follows
+* the supply during a ramp as IREF does.
+bithp 0 ithpp i = {ith} * min(1, max(0, v(vsup0)) / (0.9 * {vdd}))
+rithp ithpp 0 1meg
+cithp ithpp 0 1p
+bithn ithnp 0 i = {ith} * min(1, max(0, v(vsup0)) / (0.9 * {vdd}))
+rithn ithnp 0 1meg
+cithn ithnp 0 1p
+
+* ---- the tube on IN ---------------------------------------------------------------------------
+* A current rising over 0.2 ns, then A/(t - t0 + 1 ns) to t0 + 200 us, A = Q/ln 9, leaving IN through
+* 24 Ohm with 10 pF across the tube; 12 pF from IN to VSS makes 22 pF in all.
+.func tubei(q, t0) {q / ln(9) * (time > t0 && time < t0 + 200u ? min((time - t0) / 0.2n, 1) / (time - t0 + 1n) : 0)}
+btube tube vss i = tubei(q1, t1) + tubei(q2, t2) + tubei(q3, t3) + tubei(q4, t4) + tubei(q5, t5)
++ + tubei(q6, t6) + tubei(q7, t7) + tubei(q8, t8) + tubei(q9, t9) + tubei(q10, t10) + tubei(q11, t11)
++ + tubei(q12, t12)
+* A B source sets no time step breakpoints: this source, loaded by 1 MOhm and read by nothing, puts
+* one at each pulse's start, so the 0.2 ns rise is resolved (the start times must rise in order).
+vbrk brk 0 pwl(0 0 {t1} 0 {t1+0.2n} 1m {t2} 0 {t2+0.2n} 1m {t3} 0 {t3+0.2n} 1m {t4} 0 {t4+0.2n} 1m
++ {t5} 0 {t5+0.2n} 1m {t6} 0 {t6+0.2n} 1m {t7} 0 {t7+0.2n} 1m {t8} 0 {t8+0.2n} 1m {t9} 0 {t9+0.2n} 1m
++ {t10} 0 {t10+0.2n} 1m {t11} 0 {t11+0.2n} 1m {t12} 0 {t12+0.2n} 1m)
+rbrk brk 0 1meg
+* Zero-valued source at the same place: the input that .noise refers to (a B source can't be one).
+itube tube vss dc 0 ac 0
+ctube tube vss 10p
+rtube tube inp 24
+cin inp vss 12p
+* ---- the dummy input --------------------------------------------------------------------------
+cind indp vss 7p

@@ -1,0 +1,17 @@
+* walk: fire times of 4, 20 and 120 fC pulses, each from its own start (stretch row)
+.include benches/stimulus.inc
+.include cells/butrel.sp
+.param q1=4f t1=100n q2=20f t2=600n q3=120f t3=1100n
+xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+* HIT pin load
+chit hitp vss 100f
+.options method=gear reltol=1e-4
+.control
+set wr_vecnames
+set wr_singlescale
+save xdut.cmp_p xdut.cmp_n hitp
+tran 50p 1500n 0 50p
+let d = v(xdut.cmp_p) - v(xdut.cmp_n)
+wrdata walk.txt d v(hitp)
+.endc
+.end

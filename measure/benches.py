@@ -1,0 +1,223 @@
+"""The figures of each row bench, from the tables its deck wrote in $SIGNOFF_DIR.
+
+    python3 -m measure.benches BENCH      (signoff runs it as the bench's post, from the root)
+
+Each deck and its function here share the pulse times of benches/stimulus.inc that the deck sets;
+they are written in both places, next to each other's name. Every fC figure but the gain row is
+divided by the gain of the bench's own 2 fC pulse (design review D10), printed beside it.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from . import enc, loop, npn, raw, recovery
+from .waves import column, mean, peak, pulses, read_table
+
+NS = 1e-9
+
+
+def folder():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_DIR is not set: run as a bench's post") from None
+
+
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def hits(table, start=-np.inf, stop=np.inf):
+    """HIT pulses (rise, fall) between start and stop, at 30% and 70% of the supply."""
+    return pulses(column(table, "time"), column(table, "v(hitp)"), 0.3 * vdd(), 0.7 * vdd(), start, stop)
+
+
+def gain_of(table, t0, charge_fc, base_from=40 * NS):
+    """(gain in V/fC, baseline, peak time) of the pulse of charge_fc starting at t0."""
+    t, d = column(table, "time"), column(table, "d")
+    base = mean(t, d, t0 - base_from, t0 - 2 * NS)
+    when, top = peak(t, d, t0, t0 + 100 * NS)
+    gain = (top - base) / charge_fc
+    if not gain > 0:
+        raise MeasureError(f"the {charge_fc:g} fC pulse at {t0 / NS:g} ns gives no positive peak at the comparator input")
+    return gain, base, when
+
+
+def gain2(table, t0=100 * NS):
+    gain, _, _ = gain_of(table, t0, 2.0)
+    say("gain2_mv_fc", gain * 1e3)
+    return gain
+
+
+def pulse20():
+    table = read_table(folder() / "pulse20.txt")
+    gain, _, when = gain_of(table, 100 * NS, 20.0)
+    say("gain_mv_fc", gain * 1e3)
+    say("peaking_ns", (when - 100 * NS) / NS)
+    fires = hits(table, 100 * NS)
+    if fires:
+        say("fire_ns", (fires[0][0] - 100 * NS) / NS)
+
+
+def noise():
+    g = gain2(read_table(folder() / "noise_gain.txt"))
+    spectrum = read_table(folder() / "noise.txt")
+    say("vnoise_uv", enc.rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")) * 1e6)
+    say("enc_fc", enc.enc_fc(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"), g))
+
+
+def recovery_bench():
+    table = read_table(folder() / "recovery.txt")
+    g = gain2(table)
+    t, d = column(table, "time"), column(table, "d")
+    t0 = 600 * NS
+    base = mean(t, d, t0 - 40 * NS, t0 - 2 * NS)
+    residual, undershoot = recovery.residual_and_undershoot(t, d, base, t0, g)
+    say("residual_fc", residual)
+    say("undershoot_fc", undershoot)
+
+
+def double():
+    table = read_table(folder() / "double.txt")
+    t1, t2 = 100 * NS, 130 * NS
+    say("first_fires", len([p for p in hits(table, t1, t2)]))
+    say("refires", len([p for p in hits(table, t1) if p[0] >= t2]))
+
+
+def ripple():
+    for run in ("vdd", "vss"):
+        table = read_table(folder() / f"ripple_{run}.txt")
+        g = gain2(table)
+        t, d = column(table, "time"), column(table, "d")
+        start = 300 * NS
+        base = mean(t, d, start - 50 * NS, start - 2 * NS)
+        tw, dw = t[(t >= start + 20 * NS)], d[(t >= start + 20 * NS)]
+        if tw.size < 2:
+            raise MeasureError("the ripple record ends before the square has run")
+        print(f"* ripple on {run.upper()}")
+        say("false_hits", len(hits(table, start)))
+        say("ripple_fc", float(np.max(np.abs(dw - base))) / g)
+
+
+# The comparator's threshold scale (cells/comp.sp): the threshold is 2 x ITH x RE with RE the
+# 1.75 kOhm rppd emitter resistor a side, 3.5 mV at its input per uA of ITH.
+COMP_V_PER_A = 3.5e3
+
+
+def offset():
+    table = read_table(folder() / "offset.txt")
+    g = gain2(table)
+    t, fire = column(table, "time"), column(table, "fire")
+    t0, sweep, amplitude = 300 * NS, 2e-6, 6e-6
+    found = pulses(t, fire, 0.3 * vdd(), 0.7 * vdd(), t0, t0 + 2 * sweep)
+    if len(found) != 1 or found[0][1] is None:
+        raise MeasureError(f"{len(found)} trips in the sweep, not one that fires and releases")
+    rise, fall = found[0]
+
+    def ith(when):
+        s = (when - t0) / sweep
+        return amplitude * (1 - 2 * s if s < 1 else -1 + 2 * (s - 1))
+
+    trip = (ith(rise) + ith(fall)) / 2
+    say("trip_ua", trip * 1e6)
+    say("hysteresis_ua", (ith(fall) - ith(rise)) * 1e6)
+    say("trip_fc", trip * COMP_V_PER_A / g)
+
+
+def stress():
+    bench_npn(folder() / "stress.raw")
+
+
+def startup():
+    folder_ = folder()
+    table = read_table(folder_ / "startup.txt")
+    t1 = 110e-6
+    say("fires", len(hits(table, t1 - 1e-6)))
+    bench_npn(folder_ / "startup.raw")
+
+
+def bench_npn(raw_path):
+    deck = (folder() / "run.sp").read_text()
+    cells = (folder() / "cells.spice").read_text()
+    path, nets = npn.top_instance(deck, "butrel")
+    devices = npn.instances(deck + "\n" + cells, "butrel", path, nets)
+    vce, vce_at, vbe, vbe_at = npn.worst(devices, raw.read_raw(raw_path))
+    print(f"* {len(devices)} npn13G2 instances; largest |VCE| at {vce_at}, largest reverse VBE at {vbe_at}")
+    say("vce_max", vce)
+    say("vbe_rev_max", vbe)
+
+
+def loop_bench():
+    for side in ("signal", "dummy"):
+        table = read_table(folder() / f"loop_{side}.txt")
+        freq = column(table, "frequency")
+        v_o = column(table, "vo_re") + 1j * column(table, "vo_im")
+        v_f = column(table, "vf_re") + 1j * column(table, "vf_im")
+        i_x = column(table, "ix_re") + 1j * column(table, "ix_im")
+        margin, crossover = loop.phase_margin(freq, loop.loop_gain(v_o, v_f, i_x))
+        say(f"pm_{side}_deg", margin)
+        say(f"fc_{side}_mhz", crossover / 1e6)
+
+
+def chain():
+    table = read_table(folder() / "chain.txt")
+    # pulses of benches/chain.sp: (charge, start, expected fires; None where it is not judged)
+    plan = [(1.5, 100, None), (2.0, 600, None), (2.5, 1100, None), (3.0, 1600, None), (3.5, 2100, None),
+            (20.0, 2600, 1), (2.5, 2630, None), (1.0, 3100, 0), (4.0, 3600, 1), (20.0, 4100, 1), (120.0, 4600, 1)]
+    errors, widths = 0, []
+    starts = [start for _, start, _ in plan] + [5100]
+    for (charge, start, expected), stop in zip(plan, starts[1:]):
+        found = hits(table, start * NS, stop * NS)
+        print(f"* {charge:g} fC at {start} ns: {len(found)} fire(s)")
+        if expected is not None:
+            errors += abs(len(found) - expected)
+    everything = hits(table, 0)
+    for rise, fall in everything:
+        if fall is None:
+            raise MeasureError(f"HIT is still high at the end of the record (rose at {rise / NS:.1f} ns)")
+        widths.append((fall - rise) / NS)
+    say("fire_errors", errors)
+    if not widths:
+        raise MeasureError("no fire at all in the chain bench")
+    say("width_min_ns", min(widths))
+    say("fires_total", len(widths))
+
+
+def walk():
+    from .walk import walk_ns
+    table = read_table(folder() / "walk.txt")
+    times = {}
+    for charge, start in ((4.0, 100), (20.0, 600), (120.0, 1100)):
+        found = hits(table, start * NS, (start + 400) * NS)
+        times[charge] = found[0][0] - start * NS if found else None
+    say("walk_ns", walk_ns(times))
+
+
+BENCHES = {"pulse20": pulse20, "noise": noise, "recovery": recovery_bench, "double": double, "ripple": ripple,
+           "offset": offset, "stress": stress, "startup": startup, "loop": loop_bench, "chain": chain, "walk": walk}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m measure.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

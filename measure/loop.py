@@ -1,0 +1,48 @@
+"""Loop gain by Tian's method (two injections at one break point) and its phase margin.
+
+At the break, a voltage source v_z runs from the amplifier's output o to the feedback return f
+(v_f = v_o + v_z), and a current source i_z can push current into o.
+
+    voltage injection (v_z = 1, i_z = 0):  T_v = -v_o / v_f
+    current injection (v_z = 0, i_z = 1):  T_i = -i_y / i_x,  i_x = current from o into f,
+                                                                i_y = i_z - i_x (into the amplifier)
+    T = (T_v T_i - 1) / (T_v + T_i + 2)
+
+Phase margin: 180 degrees plus the unwrapped phase of T where |T| first falls through 1.
+"""
+import numpy as np
+
+from . import MeasureError
+
+
+def loop_gain(v_o, v_f, i_x, i_z=1.0):
+    v_o, v_f, i_x = (np.asarray(x, complex) for x in (v_o, v_f, i_x))
+    if not v_o.shape == v_f.shape == i_x.shape:
+        raise MeasureError("the injections' vectors differ in length")
+    if np.any(v_f == 0) or np.any(i_x == 0):
+        raise MeasureError("a zero at the break: the loop is not closed through it")
+    t_v = -v_o / v_f
+    t_i = -(i_z - i_x) / i_x
+    return (t_v * t_i - 1) / (t_v + t_i + 2)
+
+
+def phase_margin(freq, gain):
+    """(phase margin in degrees, crossover frequency in Hz) of loop gain T over freq."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    if freq.size < 3 or freq.shape != gain.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("a loop gain needs three or more points on a rising frequency grid")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {freq[0]:g} Hz: no crossover to find")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain does not fall below 1 in the sweep")
+    k = int(below[0])
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"the loop gain's phase is {phase[0]:.0f} degrees at the low end: positive feedback or a sign slip")
+    # interpolate on log frequency and log magnitude between the two points around the crossing
+    w = (np.log(magnitude[k - 1])) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    crossover = float(np.exp(np.log(freq[k - 1]) + w * (np.log(freq[k]) - np.log(freq[k - 1]))))
+    phase_at = phase[k - 1] + w * (phase[k] - phase[k - 1])
+    return float(180 + phase_at), crossover

@@ -1,0 +1,66 @@
+# Butrel: design failures
+
+Each failure met on the way, with its cause and its fix; each attempt at a limit that is still
+missed is recorded under that limit. Figures name the run that made them (`signoff sim` of one bench
+at one corner while designing, or the whole `signoff run` of signoff/butrel.toml, schematic).
+
+## Benches and measurements
+
+- **The tube pulse lost charge between output points.** A first stimulus check gave a response that
+  was not proportional to the charge. Cause: the tube is a B source with a 0.2 ns rise, which sets no
+  time step breakpoint, and ngspice stepped over the start of the pulse. Fix: a PWL source in
+  benches/stimulus.inc that puts a breakpoint at every pulse start, and a maximum step of 50 to
+  100 ps in every pulse bench. (The residual disproportion in that check was the 26 uV that IREF
+  and ITH raise on VSS through its 1 Ohm pin resistor, not the tube.)
+- **The loop bench was refused** ("nothing but chit is on the node hitp"): the HIT load was in
+  the shared stimulus, and the loop bench has no HIT. Fix: every bench with a HIT loads it itself.
+- **The noise bench ran no .noise** ("no data saved for Noise analysis"): a `save` list for the
+  transient also limited the noise analysis. Fix: the noise bench saves everything.
+- **The power bench could not read {vdd} in its control block.** Fix: the supply is measured from
+  the bench source in the same transient.
+- **The threshold command bench was refused** (butrel is not a leaf cell). Fix: it lists the eight
+  leaf cells it simulates.
+- **The first threshold was 2.83 fC at 7.7 uA of ITH** (signoff sim threshold, tt): the comparator's
+  2 ns integration and its hysteresis take more of the peak than the first estimate allowed. Fix:
+  the nominal ITH, found by charge bisection at tt, is set in benches/stimulus.inc (the value and
+  its run are in README).
+
+## Circuits
+
+- **Mismatch samples with no operating point** (signoff run, offset sample 24 and ripple sample 2
+  at tt: "Transient op failed, timestep too small", every node NaN). Cause: the shaper's overload
+  clamps were antiparallel diode-connected npn13G2, which idle at zero current; with the kit's
+  self-heating model (kept at its default) some mismatch draws gave a NaN temperature and the whole
+  operating point failed. Found by removing the four clamps from the failing sample's netlist,
+  after `.nodeset` on the comparator and one-shot latches and more gmin and source steps had not
+  helped. Fix: the clamps are antiparallel diode-connected hv-PMOS, each in its own n-well on its
+  source, off at baseline; the failing sample's operating point then converged.
+- **Double pulse missed at ss_hot** (signoff sim double, ss_hot, first cut): the 4 fC pulse 30 ns
+  after 20 fC peaked at 41 mV on a 10 mV undershoot and did not fire. It fires after the noise
+  rework below (larger open-loop gain in the preamp, gain moved into diffstage); recorded here as
+  met by that change, not by a change aimed at it.
+
+## ENC (locked row enc, at most 0.5 fC at every corner): still missed
+
+Figures are ENC at the comparator input over the bench's own 2 fC gain; attempts 1 to 5 were run
+with a copy of the noise bench on the block runner (benches/blocks/run.py, tt unless named), the
+first and last with signoff sim noise.
+
+| attempt | change | ENC tt | ENC ss_hot | other rows |
+|---|---|---|---|---|
+| 0 | first cut: Rf 4 kOhm, 2 x Nx=8 a preamp at 1.3 mA, diffstage gain 2 | 1.036 (signoff sim noise, tt) | 1.204 | gain2 13.2, gain20 20.3 mV/fC |
+| 1 | diffstage gain 2 to 6, the shaper's second pair 7 to 2.33: the pole-zero ladder's resistor noise counts 3 x less | 0.758 | - | gains unchanged |
+| 2 | input 2 x Nx=8 to 4 x Nx=10 a preamp (rbb') | 0.681 | - | |
+| 3 | PMOS source 50 to 96 fingers, about 2.1 mA a preamp (collector shot noise); cascode w 80u to 140u | 0.632 | 0.724 | phase margin 111/100 deg |
+| 4 | Rf 4 to 8 kOhm, Cf 0.1 to 0.05 pF | 0.539 | 0.597 | ss_hot undershoot 3.18 fC and the double pulse missed: reverted |
+| 5 | Rf 6 kOhm, Cf 0.067 pF, second pair gain 1.55 (kept) | 0.572 (signoff sim noise, tt) | 0.642 | ss_hot undershoot 2.85 fC |
+
+What dominates now (attempt 5, tt, by each node's input-referred noise times the transfer to the
+comparator input): the two preamps 0.54 fC (the dummy adds as much as the signal preamp, since
+POS - POD carries both; the bench's 24 Ohm alone is about 0.19 fC), diffstage 0.07, the ladder
+0.15, the shaper's pairs 0.09; the restorer almost nothing. The comparator's own 2 ns integration
+sits after cmp_p, where the row reads; counted, it would take about 10% off (0.52 fC at tt, 0.60 at
+ss_hot). Analysis: with the dummy preamp that the balance needs (design review D3) and a 6 to 8 ns
+peaking, the preamps alone are above the limit at the hot and fast corners; the rows' worst figure
+is in README. Next: a longer shaping inside the peaking limit, a lower bridge current (the 2 fC
+gain is 0.65 of the 20 fC gain), and the input device's current density.
