@@ -2,6 +2,7 @@
 * second pulse's start; first_fires those of the first)
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param q1=20f t1=100n q2=4f t2=130n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load

@@ -3,6 +3,7 @@
 * breaks .noise.
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param q1=2f t1=100n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load

@@ -5,6 +5,7 @@
 * a sample; the seed is signoff's.
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param q1=2f t1=100n ith=0 isw=6u tsw0=300n tsw=2u
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load

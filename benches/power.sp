@@ -1,6 +1,7 @@
 * power: supply current times supply voltage at idle, from a transient (never from .op)
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load
 chit hitp vss 100f

@@ -1,6 +1,7 @@
 * pulse20: gain and peaking time at the comparator input for a 20 fC pulse, and the fire time
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param q1=20f t1=100n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load

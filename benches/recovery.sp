@@ -2,6 +2,7 @@
 * over the gain of the bench's own 2 fC pulse 500 ns before it
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param q1=2f t1=100n q2=120f t2=600n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load

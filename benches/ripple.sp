@@ -3,6 +3,7 @@
 * gain; false hits and the peak disturbance at the comparator input over that gain, each run
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param q1=2f t1=100n tripple=300n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load

@@ -2,6 +2,7 @@
 * pulse at 110 us must fire exactly once; every npn13G2 terminal is recorded through the ramp
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param tramp=100u q1=20f t1=110u t2=111u t3=112u t4=113u t5=114u t6=115u t7=116u t8=117u t9=118u
 .param t10=119u t11=120u t12=121u
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel

@@ -2,6 +2,7 @@
 * recorded (stress.raw) and the post prints the largest |VCE| and reverse VBE, and their instance
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param q1=120f t1=400n q2=1.2p t2=1.4u ripvdd=50m tripple=300n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load

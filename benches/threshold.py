@@ -25,6 +25,7 @@ DECK = """* threshold step: one {q:g} fC pulse
 .include {netlist}
 .include {root}/benches/stimulus.inc
 .include {root}/cells/butrel.sp
+.include {root}/benches/nodeset.inc
 .param q1={q:g}f t1=100n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 chit hitp vss 100f

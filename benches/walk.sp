@@ -1,6 +1,7 @@
 * walk: fire times of 4, 20 and 120 fC pulses, each from its own start (stretch row)
 .include benches/stimulus.inc
 .include cells/butrel.sp
+.include benches/nodeset.inc
 .param q1=4f t1=100n q2=20f t2=600n q3=120f t3=1100n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load

@@ -4,12 +4,12 @@
 * tail (6.52 ns and 62.1 ns instead of 8.13 ns and 77.8 ns: 20% under-compensated, so that the
 * slow corners' +21% RC still leaves a small positive tail; at 10% the ss_hot undershoot was
 * 4.2 fC), then three degenerated npn13G2 pairs (gain = 2 RL / (RB + 2 re),
-* D5; 7 x 1.55 x 3.8) with hv-NMOS cascodes on VCD and keep-alive bleeds (D6), each with a 1.5 ns load
+* D5; 7 x 1.72 x 3.8) with hv-NMOS cascodes on VCD and keep-alive bleeds (D6), each with a 1.5 ns load
 * integration, AC-coupled to each other, and hv-NMOS source followers that drive the restorer's
 * 8 pF couplers from about 200 Ohm (the bridge is 1 kOhm at baseline).
 * Three pairs, not two: the cancellation keeps about 45% of the pulse's first-8-ns area and the
 * ladder's load on diffstage another 0.54, so diffstage and the pairs together need a gain near
-* 250 (6 x 7 x 1.55 x 3.8: the gain of 6 sits in diffstage, ahead of the ladder's noise); two pairs under a
+* 275 (6 x 7 x 1.72 x 3.8: the gain of 6 sits in diffstage, ahead of the ladder's noise); two pairs under a
 * 3.0 V supply would need re to be a third of their degeneration, and their gain would then drift
 * with temperature (D5). Here re is 18% to 20% of each pair's degeneration.
 * The last pair limits at 2 x 100 uA x 5 kOhm = 1.0 V differential (D7); antiparallel
@@ -75,11 +75,12 @@ XCC2P O1P YP cap_cmim w=63.18u l=63.18u
 XCC2N O1N YN cap_cmim w=63.18u l=63.18u
 XRB2P YP VREF VSS rppd w=0.5u l=291.57u
 XRB2N YN VREF VSS rppd w=0.5u l=291.57u
-* ---- pair 2: gain 1.55, 100 uA a side (the gain moved ahead: diffstage x3, preamp Rf x1.5)
+* ---- pair 2: gain 1.72, 100 uA a side (the gain moved ahead: diffstage x3, preamp Rf x1.5);
+* 1.72, not 1.55: at 1.55 the 20 fC gain was 14.7 mV/fC at ff_hot, under the 15 mV/fC row
 XQ2A K2A YP E2A VSS npn13G2 Nx=1
 XQ2B K2B YN E2B VSS npn13G2 Nx=1
-* 2 x 10 kOhm / 1.55 - 2 x 260 Ohm re = 12.4 kOhm
-XRE2 E2A E2B VSS rppd w=1u l=47.5u
+* 2 x 10 kOhm / 1.72 - 2 x 260 Ohm re = 11.1 kOhm
+XRE2 E2A E2B VSS rppd w=1u l=42.5u
 * tails: 10 VBN units, 100 uA a side
 XT2A E2A VBN VSS VSS sg13_hv_nmos w=2u l=2u m=10
 XT2B E2B VBN VSS VSS sg13_hv_nmos w=2u l=2u m=10

@@ -90,7 +90,7 @@ def recovery_bench():
 def double():
     table = read_table(folder() / "double.txt")
     t1, t2 = 100 * NS, 130 * NS
-    say("first_fires", len([p for p in hits(table, t1, t2)]))
+    say("first_fires", len(hits(table, t1, t2)))
     say("refires", len([p for p in hits(table, t1) if p[0] >= t2]))
 
 

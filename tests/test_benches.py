@@ -1,0 +1,89 @@
+"""The bench figures of measure.benches on tables with known answers, and on missing input."""
+import numpy as np
+import pytest
+
+from measure import benches
+
+NS = 1e-9
+
+
+def table(path, t, d, hit, extra=None):
+    names, columns = ["time", "d", "v(hitp)"], [t, d, hit]
+    for name, column in (extra or {}).items():
+        names.append(name)
+        columns.append(column)
+    rows = [" ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    return tmp_path
+
+
+def logic(t, spans):
+    return sum(np.where((t > a * NS) & (t < b * NS), 3.3, 0.0) for a, b in spans) + 0 * t
+
+
+def figures(capsys):
+    out = {}
+    for line in capsys.readouterr().out.splitlines():
+        if "=" in line and not line.startswith("*"):
+            name, value = line.split("=")
+            out[name.strip()] = float(value)
+    return out
+
+
+# fires of the chain plan: the near-threshold pulses fire or not as they like; 1 fC must not fire
+CHAIN_OK = [(602, 610), (1103, 1111), (1604, 1612), (2105, 2113), (2606, 2628), (2634, 2642),
+            (3604, 3612), (4104, 4124), (4603, 4640)]
+
+
+def test_chain_counts_only_the_judged_pulses_and_keeps_the_narrowest(run, capsys):
+    t = np.arange(0, 5100, 0.05) * NS
+    table(run / "chain.txt", t, 0 * t, logic(t, CHAIN_OK))
+    assert benches.main(["x", "chain"]) == 0
+    got = figures(capsys)
+    assert got["fire_errors"] == 0 and got["fires_total"] == 9
+    assert got["width_min_ns"] == pytest.approx(8.0, abs=0.1)
+
+
+@pytest.mark.parametrize("narrow", [0, -1])
+def test_chain_width_minimum_in_either_place_and_a_fire_at_1fc(run, capsys, narrow):
+    spans = list(CHAIN_OK) + [(3105, 3108)]            # 1 fC fires: one error
+    spans[narrow] = (spans[narrow][0], spans[narrow][0] + 2)
+    t = np.arange(0, 5100, 0.05) * NS
+    table(run / "chain.txt", t, 0 * t, logic(t, spans))
+    assert benches.main(["x", "chain"]) == 0
+    got = figures(capsys)
+    assert got["fire_errors"] == 1
+    assert got["width_min_ns"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_offset_trip_is_the_mean_of_the_two_sweeps(run, capsys):
+    # sweep from +6 uA at 300 ns to -6 uA at 2.3 us and back: the comparator fires at -1 uA going
+    # down (0.3 + 1.1667 us) and releases at +2 uA going up (0.3 + 3.3333 us); mean +0.5 uA
+    t = np.arange(0, 4300, 0.5) * NS
+    d = 0.02 * np.exp(-(((t - 107 * NS) / (3 * NS)) ** 2))     # a 2 fC pulse of 10 mV/fC at 100 ns
+    fire = logic(t, [(1466.67, 3633.33)])
+    table(run / "offset.txt", t, d, 0 * t, {"fire": fire})
+    assert benches.main(["x", "offset"]) == 0
+    got = figures(capsys)
+    assert got["trip_ua"] == pytest.approx(0.5, abs=0.01)
+    assert got["hysteresis_ua"] == pytest.approx(3.0, abs=0.01)
+    assert got["gain2_mv_fc"] == pytest.approx(10.0, rel=1e-3)
+    assert got["trip_fc"] == pytest.approx(0.5e-6 * benches.COMP_V_PER_A / 0.01, rel=0.01)
+
+
+def test_offset_without_a_release_fails(run, capsys):
+    t = np.arange(0, 4300, 0.5) * NS
+    d = 0.02 * np.exp(-(((t - 107 * NS) / (3 * NS)) ** 2))
+    table(run / "offset.txt", t, d, 0 * t, {"fire": logic(t, [(1466.67, 4400)])})
+    assert benches.main(["x", "offset"]) == 1
+
+
+def test_a_missing_table_fails(run):
+    assert benches.main(["x", "pulse20"]) == 1
+    assert benches.main(["x", "nosuchbench"]) == 2

@@ -17,13 +17,17 @@ as common mode.
 Supply 3.0 to 3.6 V, -40 to 105 C. Devices: sg13_hv MOS, npn13G2, rppd, rsil and cap_cmim only.
 Pins: IN (tube anode), IND (dummy input, 7 pF on the board), VDD, VSS, IREF (20 uA in), ITHP/ITHN
 (differential threshold current), HIT (CMOS, at least 5 ns a fire). The nominal threshold current
-for 2 fC at typical is **ITH = __ITH__** pushed into ITHP and drawn out of ITHN (found by charge
-bisection, signoff sim threshold at tt); the comparator's threshold scale is 3.5 mV per uA at its
-input.
+is **ITH = 4.55 uA** pushed into ITHP and drawn out of ITHN: **1.86 fC at tt** by charge bisection
+(signoff sim threshold, tt, out build/signoff/g172). 2.0 fC at tt would take about 5.2 uA, and with
+that the 4 fC pulse 30 ns after 20 fC is missed at ss_hot, where the threshold rises to 2.6 fC
+because the pairs' gain falls with temperature; so the benches run at 4.55 uA and the gap to the
+convention's "ITH for 2 fC" is on signoff/pending. The comparator's threshold scale is 3.5 mV per
+uA at its input.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by docs/readme_table.py -->
+<!-- end of results -->
 
 ## Commands
 

@@ -35,10 +35,25 @@ at one corner while designing, or the whole `signoff run` of signoff/butrel.toml
   after `.nodeset` on the comparator and one-shot latches and more gmin and source steps had not
   helped. Fix: the clamps are antiparallel diode-connected hv-PMOS, each in its own n-well on its
   source, off at baseline; the failing sample's operating point then converged.
-- **Double pulse missed at ss_hot** (signoff sim double, ss_hot, first cut): the 4 fC pulse 30 ns
-  after 20 fC peaked at 41 mV on a 10 mV undershoot and did not fire. It fires after the noise
-  rework below (larger open-loop gain in the preamp, gain moved into diffstage); recorded here as
-  met by that change, not by a change aimed at it.
+- **More mismatch samples with no operating point** (signoff run after the clamp fix: offset
+  sample 14 and ripple sample 7). Cause: ngspice's first plain Newton step went to NaN through the
+  HBT self-heating before gmin stepping could start. Fix: the option noopiter (gmin stepping first)
+  in signoff/butrel.toml's [spice] options; both samples' operating points then converged. No
+  circuit change.
+- **Double pulse missed at ss_hot** (signoff sim double, ss_hot, first cut, and again in the
+  whole signoff run after the noise rework): the 4 fC pulse 30 ns after 20 fC peaked at 38 to
+  41 mV on a 10 mV undershoot, against a threshold of 2.6 fC there (2.04 fC at tt), and did not
+  fire. Cause: the gain of the degenerated pairs falls with temperature (re is 18 to 26% of their
+  degeneration), so the threshold in fC rises at the hot corners (design review D5, not fully
+  answered). A sweep of ITH at ss_hot (signoff sim double --at ith) fired at 4.0 uA and not at
+  4.55 uA. Fix, with the gain row below: 11% more gain in the shaper's second pair, ITH kept, so the
+  tt threshold is 1.86 fC and ss_hot's 2.36 fC; the double pulse then fires at tt, ss_hot and
+  ff_hot (signoff sim, out build/signoff/g172).
+- **Gain under 15 mV/fC at ff_hot** (whole signoff run after the noise rework: 14.69 mV/fC; the
+  first cut gave 14.99): the same temperature drift of the pairs' gain. Fix: the shaper's second
+  pair from gain 1.55 to 1.72 (its degeneration 12.4 to 11.1 kOhm): 16.24 mV/fC at ff_hot, 22.24 at
+  tt (signoff sim pulse20, out build/signoff/g172). A pair current that tracks temperature would
+  answer D5 at its cause; that is open.
 
 ## ENC (locked row enc, at most 0.5 fC at every corner): still missed
 
