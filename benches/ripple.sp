@@ -1,10 +1,13 @@
-* ripple: a 50 mVpp, 25 MHz square with 1 ns edges on the supply source, then on the ground
-* source (each against bench ground), from 300 ns, after a 2 fC pulse at 100 ns that gives the
-* gain; false hits and the peak disturbance at the comparator input over that gain, each run
+* ripple: a 50 mVpp, 25 MHz square with 1 ns edges on the supply source (against bench ground) for
+* 400 ns from 300 ns, then the same square on the ground source from 800 ns to 1200 ns; a 2 fC pulse
+* at 100 ns gives the gain. For each square: the false hits and the peak disturbance at the
+* comparator input over that gain, each from 20 ns after its start to its end, from the baseline of
+* the 50 ns before it. One transient holds both squares, so both see one operating point and one
+* mismatch draw (a reset between two runs lost the operating point of some mismatch samples).
 .include benches/stimulus.inc
 .include cells/butrel.sp
 .include benches/nodeset.inc
-.param q1=2f t1=100n tripple=300n
+.param q1=2f t1=100n ripvdd=50m tripple=300n nripvdd=10 ripvss=50m trippless=800n nripvss=10
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load
 chit hitp vss 100f
@@ -13,17 +16,8 @@ chit hitp vss 100f
 set wr_vecnames
 set wr_singlescale
 save xdut.cmp_p xdut.cmp_n hitp
-alterparam ripvdd=50m
-alterparam ripvss=0
-reset
-tran 50p 800n 0 100p
+tran 50p 1210n 0 100p
 let d = v(xdut.cmp_p) - v(xdut.cmp_n)
-wrdata ripple_vdd.txt d v(hitp)
-alterparam ripvdd=0
-alterparam ripvss=50m
-reset
-tran 50p 800n 0 100p
-let d = v(xdut.cmp_p) - v(xdut.cmp_n)
-wrdata ripple_vss.txt d v(hitp)
+wrdata ripple.txt d v(hitp)
 .endc
 .end

@@ -18,13 +18,16 @@
 * Supply ramp (startup bench): 0 for a supply that is up from the start.
 .param tramp=0
 * Square wave on the supply pin and on the ground pin (ripple and stress benches): peak-to-peak
-* amplitudes and their start; 25 MHz with 1 ns edges.
-.param ripvdd=0 ripvss=0 tripple=300n
+* amplitudes, their starts and how many periods each runs; 25 MHz with 1 ns edges.
+.param ripvdd=0 ripvss=0 tripple=300n trippless=300n nripvdd=100000 nripvss=100000
 
 * ---- supply and ground pins ---------------------------------------------------------------------
 vsup vsup0 0 dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {tramp > 0 ? tramp : 1n} {vdd})
-vripd vddb vsup0 dc 0 pulse({-ripvdd/2} {ripvdd/2} {tripple} 1n 1n 19n 40n)
-vrips vssb 0 dc 0 pulse({-ripvss/2} {ripvss/2} {tripple} 1n 1n 19n 40n)
+* Each square runs from 0 to its amplitude, so before it starts the pins sit where every other
+* bench has them and the operating point is theirs (a square about zero moved the start by 25 mV,
+* and some mismatch samples then lost their operating point: docs/failures.md).
+vripd vddb vsup0 dc 0 pulse(0 {ripvdd} {tripple} 1n 1n 19n 40n {nripvdd})
+vrips vssb 0 dc 0 pulse(0 {ripvss} {trippless} 1n 1n 19n 40n {nripvss})
 rvddpin vddb vdd 1
 rvsspin vssb vss 1
 

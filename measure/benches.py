@@ -14,7 +14,7 @@ import numpy as np
 
 from . import MeasureError
 from . import enc, loop, npn, raw, recovery
-from .waves import column, mean, peak, pulses, read_table
+from .waves import column, mean, peak, pulses, read_table, window
 
 NS = 1e-9
 
@@ -95,17 +95,18 @@ def double():
 
 
 def ripple():
-    for run in ("vdd", "vss"):
-        table = read_table(folder() / f"ripple_{run}.txt")
-        g = gain2(table)
-        t, d = column(table, "time"), column(table, "d")
-        start = 300 * NS
+    table = read_table(folder() / "ripple.txt")
+    g = gain2(table)
+    t, d = column(table, "time"), column(table, "d")
+    # the squares of benches/ripple.sp: on VDD from 300 to 700 ns, on VSS from 800 to 1200 ns
+    for pin, start in (("VDD", 300 * NS), ("VSS", 800 * NS)):
+        stop = start + 400 * NS
+        if t[-1] < stop:
+            raise MeasureError(f"the ripple record ends before the square on {pin} has run")
         base = mean(t, d, start - 50 * NS, start - 2 * NS)
-        tw, dw = t[(t >= start + 20 * NS)], d[(t >= start + 20 * NS)]
-        if tw.size < 2:
-            raise MeasureError("the ripple record ends before the square has run")
-        print(f"* ripple on {run.upper()}")
-        say("false_hits", len(hits(table, start)))
+        _, dw = window(t, d, start + 20 * NS, stop)
+        print(f"* ripple on {pin}")
+        say("false_hits", len(hits(table, start, stop)))
         say("ripple_fc", float(np.max(np.abs(dw - base))) / g)
 
 

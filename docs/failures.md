@@ -37,9 +37,18 @@ at one corner while designing, or the whole `signoff run` of signoff/butrel.toml
   source, off at baseline; the failing sample's operating point then converged.
 - **More mismatch samples with no operating point** (signoff run after the clamp fix: offset
   sample 14 and ripple sample 7). Cause: ngspice's first plain Newton step went to NaN through the
-  HBT self-heating before gmin stepping could start. Fix: the option noopiter (gmin stepping first)
-  in signoff/butrel.toml's [spice] options; both samples' operating points then converged. No
-  circuit change.
+  HBT self-heating before gmin stepping could start. First fix: the option noopiter (gmin stepping
+  first) in signoff/butrel.toml's [spice] options; those two converged, but the next whole run
+  lost offset sample 3 and the second operating point of ripple sample 7 (dynamic, true gmin and
+  source stepping all failed; more iterations and steps did not help). Fix: benches/nodeset.inc,
+  a defined start (.nodeset) for the preamps' nodes at their tt levels, which every channel bench
+  includes; both failing operating points then converged. No circuit change. The run after lost
+  ripple sample 5's first operating point, and more nodesets made ff_cold fail instead. Cause: the
+  ripple bench alone started its squares at -25 mV (a square about zero), so its operating point
+  was not the one that every other bench finds at every corner and sample; a 25 mV shift decided
+  between converging and not for that draw. Fix: each square runs from 0 to 50 mV, so the pins sit
+  at their usual levels until it starts, and both squares run in one transient (the VDD square from
+  300 ns, the VSS square from 800 ns), one operating point and one mismatch draw for both.
 - **Double pulse missed at ss_hot** (signoff sim double, ss_hot, first cut, and again in the
   whole signoff run after the noise rework): the 4 fC pulse 30 ns after 20 fC peaked at 38 to
   41 mV on a 10 mV undershoot, against a threshold of 2.6 fC there (2.04 fC at tt), and did not
