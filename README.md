@@ -18,15 +18,45 @@ Supply 3.0 to 3.6 V, -40 to 105 C. Devices: sg13_hv MOS, npn13G2, rppd, rsil and
 Pins: IN (tube anode), IND (dummy input, 7 pF on the board), VDD, VSS, IREF (20 uA in), ITHP/ITHN
 (differential threshold current), HIT (CMOS, at least 5 ns a fire). The nominal threshold current
 is **ITH = 4.55 uA** pushed into ITHP and drawn out of ITHN: **1.86 fC at tt** by charge bisection
-(signoff sim threshold, tt, out build/signoff/g172). 2.0 fC at tt would take about 5.2 uA, and with
-that the 4 fC pulse 30 ns after 20 fC is missed at ss_hot, where the threshold rises to 2.6 fC
-because the pairs' gain falls with temperature; so the benches run at 4.55 uA and the gap to the
+(the threshold bench in the whole signoff run below; 1.60 fC at ss_cold to 2.48 fC at ff_hot).
+2.0 fC at tt would take about 5.2 uA, and with that the 4 fC pulse 30 ns after 20 fC is missed at
+ss_hot, where the threshold rises to about 2.6 fC because the pairs' gain falls with temperature
+(signoff sim double at ss_hot with ITH swept, docs/failures.md); so the benches run at 4.55 uA and the gap to the
 convention's "ITH for 2 fC" is on signoff/pending. The comparator's threshold scale is 3.5 mV per
 uA at its input.
 
 ## Results
 
 <!-- results: written by docs/readme_table.py -->
+From the whole signoff run of 2026-12-21 on commit 09ead14 (signoff run signoff/butrel.toml: 791 s of simulation on 8 cores), every analog block as a schematic (no layout yet): each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status. Rows on signoff/pending are open.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.7231 | fC | ff_hot | 0.41339 | 0.7231 | missed on the schematic |
+| Gain at the comparator input for a 20 fC pulse | at least 15 | 16.237 | mV/fC | ff_hot | 16.237 | 27.323 | met on the schematic |
+| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.4976 | fC | ff_hot | 0.81111 | 1.4976 | met on the schematic |
+| Undershoot after a 120 fC pulse | at most 3 | 2.6259 | fC | ss_hot | 1.3117 | 2.6259 | met on the schematic |
+| Fires by a 4 fC pulse 30 ns after a 20 fC pulse (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| False hits under 50 mVpp 25 MHz square on the supply pin and on the ground pin | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.19489 | fC | ss_hot | 0.037635 | 0.19489 | met on the schematic |
+| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.13793 | fC | tt, sigma of 30 samples | 0.13793 | 0.13793 | met on the schematic |
+| Power at typical | at most 30 | 22.443 | mW | tt | 22.443 | 22.443 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3274 | V | ss_cold | 1.0447 | 1.3274 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1124 | V | ff_cold | 0.88433 | 1.1124 | met on the schematic |
+| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 99.468 | deg | tt | 99.468 | 101.07 | met on the schematic |
+| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 90.737 | deg | ff_cold | 90.737 | 96.534 | met on the schematic |
+| Fires for a 20 fC pulse after a slow supply ramp (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 1.862 | fC | tt | 1.862 | 1.862 | met on the schematic |
+| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.5603 | ns | tt | 7.5603 | 7.5603 | met on the schematic |
+| Wrong fire counts for 1, 4, 20 and 120 fC pulses (none, one, one, one) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Narrowest fire of the one-shot | at least 5 | 6.3915 | ns | ff_cold | 6.3915 | 10.784 | met on the schematic |
+| Model's 20 fC peak at the comparator input against the transistors | at most 10 |  | % |  |  |  | not measured |
+| Time walk from 4 to 120 fC | at most 3 | 4.9027 | ns | ss_hot | 2.6403 | 4.9027 | missed on the schematic (stretch) |
+| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 |  | fC |  |  |  | not measured (stretch) |
+| Largest reverse base-emitter voltage of any npn13G2 under pulses, overload and the supply square (design review D7) | at most 1.5 | 0.18527 | V | ss_hot | 0 | 0.18527 | met on the schematic |
+| Threshold at the nominal threshold current at every corner, so that the chain's 1 fC and 4 fC pulses mean what they say (design review D5) | at least 1, at most 4 | 1.599 | fC | ss_cold | 1.599 | 2.478 | met on the schematic |
+| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at tt | at most 0.25 | 0.11889 | fC | tt sample 5 | 0.031219 | 0.11889 | met on the schematic |
+| False hits under the supply and ground squares, every mismatch sample at tt | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 <!-- end of results -->
 
 ## Commands
