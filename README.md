@@ -65,7 +65,9 @@ From the whole signoff run of 2026-12-21 on commit 09ead14 (signoff run signoff/
     make test    # pytest on the measurements, signoff run on every configuration in signoff/, the open list
 
 Also `make bench B=noise C=ss_hot` (one row bench at one corner) and `make block B=dualpre C=tt`
-(one block bench of benches/blocks/).
+(one block bench of benches/blocks/). CI (.ci/run, which installs the Python packages and runs
+`make test`) took 13 minutes on 8 cores: `make test` 793 s on a clean clone of commit f50844d on
+2026-12-21, ending SIGNOFF OPEN.
 
 ## What it needs
 
