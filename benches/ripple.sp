@@ -3,7 +3,8 @@
 * at 100 ns gives the gain. For each square: the false hits and the peak disturbance at the
 * comparator input over that gain, each from 20 ns after its start to its end, from the baseline of
 * the 50 ns before it. One transient holds both squares, so both see one operating point and one
-* mismatch draw (a reset between two runs lost the operating point of some mismatch samples).
+* mismatch draw. Each square runs from 0 to 50 mV (benches/stimulus.inc): squares about zero moved
+* the operating point by 25 mV, and some mismatch samples then lost it (docs/failures.md).
 .include benches/stimulus.inc
 .include cells/butrel.sp
 .include benches/nodeset.inc
