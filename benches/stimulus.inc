@@ -47,9 +47,12 @@ rithn ithnp 0 1meg
 cithn ithnp 0 1p
 
 * ---- the tube on IN ---------------------------------------------------------------------------
-* A current rising over 0.2 ns, then A/(t - t0 + 1 ns) to t0 + 200 us, A = Q/ln 9, leaving IN through
-* 24 Ohm with 10 pF across the tube; 12 pF from IN to VSS makes 22 pF in all.
-.func tubei(q, t0) {q / ln(9) * (time > t0 && time < t0 + 200u ? min((time - t0) / 0.2n, 1) / (time - t0 + 1n) : 0)}
+* A current rising linearly over 0.2 ns, then A/(t - t0 + 1 ns) to t0 + 200 us, leaving IN through
+* 24 Ohm with 10 pF across the tube; 12 pF from IN to VSS makes 22 pF in all. A is scaled so that the
+* first 8 ns, the rise included, carry exactly Q (review of the first cut, C5): the ramp carries
+* A (1 - 5 ln 1.2) and the rest A ln(9 ns / 1.2 ns), so A = Q / (ln 7.5 + 1 - 5 ln 1.2) = Q / 2.10329.
+* With A = Q / ln 9 the first 8 ns carried 0.957 Q. tests/test_stimulus.py integrates it.
+.func tubei(q, t0) {q / (ln(7.5) + 1 - 5 * ln(1.2)) * (time > t0 && time < t0 + 200u ? min((time - t0) / 0.2n, 1) / (time - t0 + 1n) : 0)}
 btube tube vss i = tubei(q1, t1) + tubei(q2, t2) + tubei(q3, t3) + tubei(q4, t4) + tubei(q5, t5)
 + + tubei(q6, t6) + tubei(q7, t7) + tubei(q8, t8) + tubei(q9, t9) + tubei(q10, t10) + tubei(q11, t11)
 + + tubei(q12, t12)
