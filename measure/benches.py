@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from . import enc, loop, npn, raw, recovery
+from . import enc, loop, noisehits as rice, npn, raw, recovery
 from .waves import column, mean, peak, pulses, read_table, window
 
 NS = 1e-9
@@ -74,6 +74,22 @@ def noise():
     spectrum = read_table(folder() / "noise.txt")
     say("vnoise_uv", enc.rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")) * 1e6)
     say("enc_fc", enc.enc_fc(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"), g))
+
+
+def noisehits():
+    # the ramp of benches/noisehits.sp starts at 400 ns; its idle level is read over 300 to 400 ns
+    table = read_table(folder() / "noisehits_trip.txt")
+    gain2(table)
+    t = column(table, "time")
+    trip = rice.static_trip(t, column(table, "dd"), column(table, "fire"), 400 * NS, 0.3 * vdd(), 0.7 * vdd(), 300 * NS)
+    spectrum = read_table(folder() / "noisehits_noise.txt")
+    freq, density = column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")
+    sigma = enc.rms(freq, density)
+    say("sigma_mv", sigma * 1e3)
+    say("f0_mhz", rice.rms_frequency(freq, density) / 1e6)
+    say("trip_mv", trip * 1e3)
+    say("trip_sigma", trip / sigma)
+    say("rate_hz", rice.rate(freq, density, trip))
 
 
 def recovery_bench():
@@ -204,7 +220,7 @@ def walk():
     say("walk_ns", walk_ns(times))
 
 
-BENCHES = {"pulse20": pulse20, "noise": noise, "recovery": recovery_bench, "double": double, "ripple": ripple,
+BENCHES = {"pulse20": pulse20, "noise": noise, "noisehits": noisehits, "recovery": recovery_bench, "double": double, "ripple": ripple,
            "offset": offset, "stress": stress, "startup": startup, "loop": loop_bench, "chain": chain, "walk": walk}
 
 
