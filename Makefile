@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= pulse20
 C ?= tt
 
-.PHONY: sim test pytest signoff pending bench block clean
+.PHONY: sim test pytest signoff pending bench block review-tables clean
 
 # The main job: the whole channel as transistors at tt, one 20 fC pulse; prints gain, peaking and
 # fire time and draws docs/plots/pulse20.png from that run.
@@ -33,6 +33,11 @@ bench:
 # One block bench (benches/blocks/) at one corner: make block B=dualpre C=tt
 block:
 	$(PYTHON) benches/blocks/run.py $(B) --corner $(C)
+
+# The review tables of design review D1, D2 and D4 (docs/review_tables.md, docs/plots/bridge120.png),
+# from one run of benches/blocks/review.sp at ss_cold, tt and ff_hot.
+review-tables:
+	$(PYTHON) docs/review_tables.py
 
 clean:
 	rm -rf build
