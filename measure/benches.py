@@ -181,9 +181,13 @@ def loop_bench():
         v_o = column(table, "vo_re") + 1j * column(table, "vo_im")
         v_f = column(table, "vf_re") + 1j * column(table, "vf_im")
         i_x = column(table, "ix_re") + 1j * column(table, "ix_im")
-        margin, crossover = loop.phase_margin(freq, loop.loop_gain(v_o, v_f, i_x))
+        gain = loop.loop_gain(v_o, v_f, i_x)
+        margin, crossover = loop.phase_margin(freq, gain)
         say(f"pm_{side}_deg", margin)
         say(f"fc_{side}_mhz", crossover / 1e6)
+        nearest, where = loop.vector_margin(freq, gain)
+        say(f"vm_{side}", nearest)
+        say(f"vm_{side}_ghz", where / 1e9)
 
 
 def chain():

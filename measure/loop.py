@@ -46,3 +46,17 @@ def phase_margin(freq, gain):
     crossover = float(np.exp(np.log(freq[k - 1]) + w * (np.log(freq[k]) - np.log(freq[k - 1]))))
     phase_at = phase[k - 1] + w * (phase[k] - phase[k - 1])
     return float(180 + phase_at), crossover
+
+
+def vector_margin(freq, gain):
+    """(least |1 + T| over the whole sweep, its frequency in Hz): how near the Nyquist curve comes
+    to -1 anywhere in the band, later unity crossings and returns of |T| above 1 included (review
+    of the first cut, C6). 1 or more is as far as a loop that never turns positive."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    if freq.size < 3 or freq.shape != gain.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("a loop gain needs three or more points on a rising frequency grid")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("a loop gain that is not finite")
+    distance = np.abs(1 + gain)
+    k = int(np.argmin(distance))
+    return float(distance[k]), float(freq[k])

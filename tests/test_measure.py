@@ -203,6 +203,38 @@ def test_phase_margin_refuses_positive_feedback_and_no_crossover():
         loop.phase_margin(f[:2], two_pole_loop(f[:2]))
 
 
+def test_vector_margin_known_answer_and_the_nearest_point_in_either_order():
+    f = np.logspace(6, 10, 5)
+    near = 0.8 * np.exp(1j * np.radians(170))          # |1 + T| = 0.2536
+    far = 0.8 * np.exp(1j * np.radians(90))            # |1 + T| = 1.2806
+    for order in ([far, far, near, far, far], [near, far, far, far, far], [far, far, far, far, near]):
+        margin, where = loop.vector_margin(f, np.array(order))
+        assert margin == pytest.approx(0.25363, abs=1e-4)
+        assert where == f[[k for k, x in enumerate(order) if x is near][0]]
+
+
+def test_vector_margin_sees_a_return_above_one_after_the_crossover():
+    # a two-pole loop (nearest -1 by 0.686, just past its crossover) with a return at 5 GHz,
+    # |T| = 1.6 at 170 degrees: |1 + T| = 0.639, nearer
+    f = np.logspace(4, 10, 2401)
+    t = two_pole_loop(f)
+    k = int(np.argmin(np.abs(f - 5e9)))
+    t[k] = 1.6 * np.exp(1j * np.radians(170))
+    margin, where = loop.vector_margin(f, t)
+    assert margin == pytest.approx(0.6392, abs=1e-3) and where == f[k]
+    assert loop.phase_margin(f, two_pole_loop(f))[0] == pytest.approx(52.56, abs=0.2)
+
+
+def test_vector_margin_garbled_fails():
+    f = np.logspace(4, 10, 601)
+    t = two_pole_loop(f)
+    t[10] = np.nan
+    with pytest.raises(MeasureError):
+        loop.vector_margin(f, t)
+    with pytest.raises(MeasureError):
+        loop.vector_margin(f[::-1], two_pole_loop(f))
+
+
 # ---- npn and raw ------------------------------------------------------------------------------
 
 def test_npn_instances_through_two_levels():
