@@ -30,6 +30,10 @@ VIA = [("Via1", 0.19, 0.29, 0.06, 0.06), ("Via2", 0.19, 0.29, 0.06, 0.06),
        ("TopVia1", 0.42, 0.42, 0.10, 0.42), ("TopVia2", 0.90, 1.06, 0.50, 0.50)]
 
 
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
 class Block:
     """One cell in its own GDS: PCells placed one at a time, rectangles, vias and port labels."""
 
@@ -43,6 +47,8 @@ class Block:
         return self.ly.layer(LAYER[name], datatype)
 
     def rect(self, name, x1, y1, x2, y2):
+        """A rectangle, its corners on the kit's 5 nm grid."""
+        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
         self.top.shapes(self.layer(name)).insert(
             pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
@@ -62,12 +68,16 @@ class Block:
             enc = max(enc_lo, enc_hi)
             nx = max(1, int((x2 - x1 - 2 * enc + space) / (size + space) + 1e-6))
             ny = max(1, int((y2 - y1 - 2 * enc + space) / (size + space) + 1e-6))
-            x0 = (x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2
-            y0 = (y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2
+            x0 = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
+            y0 = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
             for a in range(nx):
                 for b in range(ny):
                     xa, yb = x0 + a * (size + space), y0 + b * (size + space)
                     self.rect(name, xa, yb, xa + size, yb + size)
+
+    def stack(self, x, y, low, high, size=0.4):
+        """A square via stack centred on (x, y)."""
+        self.vias(x - size / 2, y - size / 2, x + size / 2, y + size / 2, low, high)
 
     def port(self, text, name, x, y, size=0.5):
         """A port: a pin shape and its text on the metal's pin datatype, in the top cell."""
@@ -106,6 +116,160 @@ class Device:
     def bbox(self):
         return self.cell.dbbox().transformed(self.trans)
 
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def tap(b, kind, x1, y1, x2, y2):
+    """A substrate tie (ptap1) or an NWell tie (ntap1) filling the rectangle; returns its Metal1."""
+    d = b.device(kind, {"w": um(round(x2 - x1, 3)), "l": um(round(y2 - y1, 3))}, x1, y1)
+    return d.boxes("Metal1")[0]
+
+
+def ring(b, kind, x1, y1, x2, y2, width=1.0):
+    """A guard ring of four tie bars inside the rectangle, 0.6 um apart at the corners (so that no two
+    PCells overlap) and joined there by Metal1; returns the Metal1 of the four bars."""
+    g = 0.6
+    bars = [tap(b, kind, x1, y1, x2, y1 + width), tap(b, kind, x1, y2 - width, x2, y2),
+            tap(b, kind, x1, y1 + width + g, x1 + width, y2 - width - g),
+            tap(b, kind, x2 - width, y1 + width + g, x2, y2 - width - g)]
+    for x in (x1, x2 - width):
+        b.rect("Metal1", x + 0.2, y1 + 0.5, x + width - 0.2, y2 - 0.5)
+    return bars
+
+
+def mos(b, pcell, w, l, ng, x, y, source_to=None, tgo=True):
+    """An hv MOS of ng fingers with its active's lower left corner at (x, y): the sources (even Metal1
+    strips) joined by a Metal1 bar below the channel, reaching down to source_to if given; the drains
+    (odd strips) by a bar above; the gates by a poly bar over the channel's top end, contacted over
+    the first strip. Returns the Metal1 boxes S, D and G."""
+    d = b.device(pcell, {"w": um(w), "l": um(l), "ng": str(ng)}, x, y)
+    act = max(d.boxes("Activ"), key=lambda a: a.area())
+    strips = d.boxes("Metal1")
+    gates = d.boxes("GatPoly")
+    left, right = strips[0].left, strips[-1].right
+    low = act.bottom - 1.0 if source_to is None else source_to
+    for s in strips[0::2]:
+        b.rect("Metal1", s.left, low, s.right, act.bottom)
+    source = pya.DBox(left, low, right, act.bottom - 0.5)
+    b.rect("Metal1", *box(source))
+    for s in strips[1::2]:
+        b.rect("Metal1", s.left, act.top, s.right, act.top + 1.4)
+    drain = pya.DBox(left, act.top + 0.9, right, act.top + 1.4)
+    b.rect("Metal1", *box(drain))
+    xc = (strips[0].left + strips[0].right) / 2
+    b.rect("GatPoly", min(gates[0].left, xc - 0.15), act.top + 0.18, gates[-1].right, act.top + 0.62)
+    b.rect("Cont", xc - 0.08, act.top + 0.32, xc + 0.08, act.top + 0.48)
+    gate = pya.DBox(xc - 0.18, act.top + 0.22, xc + 0.18, act.top + 0.58)
+    b.rect("Metal1", *box(gate))
+    if tgo:
+        b.rect("ThickGateOx", act.left - 0.62, act.bottom - 0.62, act.right + 0.62, act.top + 0.92)
+    return {"S": source, "D": drain, "G": gate, "act": act}
+
+
+def box(b):
+    return b.left, b.bottom, b.right, b.top
+
+
+def npn_array(b, rows, nets, nx, x0, y0, left, gap=1.5):
+    """Matched npn13G2 (Nx = nx), one separate instance a letter: rows from the bottom, e.g.
+    ["BAAB", "ABBA"]; nets[letter] = {"C": .., "B": .., "E": ..}. Bases and collectors reach Metal2
+    lines in the channels below and above each row (a device of a farther line crosses the nearer
+    ones on Metal1), and each net's lines meet on a Metal3 track at the left or right; emitters reach
+    Metal4 lines over each row, which meet on a Metal5 track further out. Returns the box of each
+    net's track (Metal3 for bases and collectors, Metal5 for emitters; nets in left on the left side)
+    and the array's outline."""
+    pitch, width, margin = 1.0, 0.4, 0.9
+    probe = b.ly.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
+    outline = probe.dbbox()
+    cols = max(len(r) for r in rows)
+    below = [list(dict.fromkeys(nets[c]["B"] for c in r)) for r in rows]
+    above = [list(dict.fromkeys(nets[c]["C"] for c in r)) for r in rows]
+    # channel k lies under row k (k = len(rows): over the last row)
+    lines_in = [below[0]] + [above[k] + below[k + 1] for k in range(len(rows) - 1)] + [above[-1]]
+    chan_h = [2 * margin + len(ls) * pitch for ls in lines_in]
+    row_y, y = [], y0 + chan_h[0]
+    for k in range(len(rows)):
+        row_y.append(y)
+        y += outline.height() + chan_h[k + 1]
+    line_y = {}                                    # (channel, net) -> y of the line's centre
+    for k, ls in enumerate(lines_in):
+        if k < len(rows):                          # bases of row k, nearest first, going down
+            for i, net in enumerate(below[k]):
+                line_y[k, net] = row_y[k] - margin - (i + 0.5) * pitch
+        if k > 0:                                  # collectors of row k - 1, nearest first, going up
+            for i, net in enumerate(above[k - 1]):
+                line_y[k, net] = row_y[k - 1] + outline.height() + margin + (i + 0.5) * pitch
+    reach = {}                                     # (channel, net) -> [x min, x max] of its vias
+    e_lines = {}                                   # (row, emitter net) -> (y, x min, x max)
+    x_right = x0
+    for k, r in enumerate(rows):
+        e_nets = list(dict.fromkeys(nets[c]["E"] for c in r))
+        for i, c in enumerate(r):
+            x = x0 + i * (outline.width() + gap) - outline.left
+            d = b.device("npn13G2", {"Nx": nx}, x, row_y[k] - outline.bottom)
+            m1 = d.boxes("Metal1")
+            base = min(m1, key=lambda s: s.bottom)
+            coll = max(m1, key=lambda s: s.top)
+            emit = d.boxes("Metal2")[0]
+            x_right = max(x_right, d.bbox().right)
+            spots = max(1, nx // 3)
+            xs = [base.left + (base.width()) * (j + 0.5) / spots for j in range(spots)]
+            for xs_ in xs:
+                for strip, chan, net, down in ((base, k, nets[c]["B"], True), (coll, k + 1, nets[c]["C"], False)):
+                    yl = line_y[chan, net]
+                    if down:
+                        b.rect("Metal1", xs_ - 0.2, yl - 0.2, xs_ + 0.2, strip.top)
+                    else:
+                        b.rect("Metal1", xs_ - 0.2, strip.bottom, xs_ + 0.2, yl + 0.2)
+                    b.vias(xs_ - 0.2, yl - 0.2, xs_ + 0.2, yl + 0.2, "Metal1", "Metal2")
+                    span = reach.setdefault((chan, net), [xs_, xs_])
+                    span[0], span[1] = min(span[0], xs_), max(span[1], xs_)
+                n = len(e_nets)
+                ye = (emit.bottom + emit.top) / 2 + (e_nets.index(nets[c]["E"]) - (n - 1) / 2) * 0.8
+                b.vias(xs_ - 0.2, ye - 0.2, xs_ + 0.2, ye + 0.2, "Metal2", "Metal4")
+                span = e_lines.setdefault((k, nets[c]["E"]), [ye, xs_, xs_])
+                span[1], span[2] = min(span[1], xs_), max(span[2], xs_)
+    # side tracks: bases and collectors on Metal3, emitters on Metal5 further out, each on its side
+    tracks = {}
+    bc_nets = list(dict.fromkeys(net for _, net in line_y))
+    e_all = list(dict.fromkeys(net for _, net in e_lines))
+    x_left = x0
+    count = [0, 0]
+
+    def track_x(net):
+        side = 0 if net in left else 1
+        count[side] += 1
+        off = margin + (count[side] - 0.5) * pitch
+        return x_left - off if side == 0 else x_right + off
+
+    for net in bc_nets:
+        xt = track_x(net)
+        ys = []
+        for (chan, n2), yl in line_y.items():
+            if n2 != net:
+                continue
+            lo, hi = reach[chan, n2]
+            b.rect("Metal2", min(lo, xt) - 0.2, yl - width / 2, max(hi, xt) + 0.2, yl + width / 2)
+            b.vias(xt - 0.2, yl - 0.2, xt + 0.2, yl + 0.2, "Metal2", "Metal3")
+            ys.append(yl)
+        tracks[net] = pya.DBox(xt - 0.2, min(ys) - 0.2, xt + 0.2, max(ys) + 0.2)
+        b.rect("Metal3", *box(tracks[net]))
+    for net in e_all:
+        xt = track_x(net)
+        ys = []
+        for (k, n2), (ye, lo, hi) in e_lines.items():
+            if n2 != net:
+                continue
+            b.rect("Metal4", min(lo, xt) - 0.2, ye - 0.2, max(hi, xt) + 0.2, ye + 0.2)
+            b.vias(xt - 0.2, ye - 0.2, xt + 0.2, ye + 0.2, "Metal4", "Metal5")
+            ys.append(ye)
+        tracks[net] = pya.DBox(xt - 0.2, min(ys) - 0.2, xt + 0.2, max(ys) + 0.2)
+        b.rect("Metal5", *box(tracks[net]))
+    top = row_y[-1] + outline.height() + chan_h[-1]
+    return tracks, pya.DBox(x_left, y0, x_right, top)
 
 # ------------------------------------------------------------------------------------------------
 # railfilt (cells/railfilt.sp): VDD -> rppd -> VR, and 14 MIM capacitors from VR (top plate) to VSS.
@@ -155,4 +319,124 @@ def railfilt():
     b.write()
 
 
+
+# ------------------------------------------------------------------------------------------------
+# diffstage (cells/diffstage.sp): a degenerated npn13G2 pair, hv-NMOS tails, bleeds and cascodes,
+# rppd loads to VDD with MIM capacitors across them. Side 1 (Q1, C1, E1, OUTN) is drawn left of the
+# axis x = 0, side 2 right of it. Sizes as in the schematic:
+DIFF_Q_NX = 1        # XQ1, XQ2: Nx=2 each, drawn as two Nx=1 halves each in a cross-quad
+DIFF_RE = {"w": "1u", "l": "2.64u"}               # XRE E1 E2: 0.74 kOhm
+DIFF_T = (40, 2, 20)     # XT1, XT2 w=2u l=2u m=20: one device of 20 fingers of 2 um each (w, l, ng)
+DIFF_B = (2, 2, 1)       # XB1, XB2 w=2u l=2u: the keep-alive bleeds
+DIFF_M = (40, 0.5, 8)    # XM1, XM2 w=40u l=0.5u: cascodes, drawn as 8 fingers of 5 um
+DIFF_RL = {"w": "1u", "l": "11.34u"}              # XRL1, XRL2: 3 kOhm loads to VDD
+DIFF_CI = {"w": "19.58u", "l": "19.58u"}          # XCI1, XCI2: 0.58 pF, OUTN/OUTP (top) to VDD
+
+
+def mos_width(l, ng):
+    """The active's width of an hv MOS PCell of ng fingers."""
+    return ng * (l + 0.38) + 0.3
+
+
+def diffstage():
+    b = Block("diffstage")
+    # tails on the bottom row, their sources on the guard ring's bottom bar
+    wt = mos_width(DIFF_T[1], DIFF_T[2])
+    ring_l, ring_b = -2.5 - wt - 3.1, -6.0
+    t1 = mos(b, "nmosHV", *DIFF_T, -2.5 - wt, 0, source_to=ring_b + 0.5)
+    t2 = mos(b, "nmosHV", *DIFF_T, 2.5, 0, source_to=ring_b + 0.5)
+    ybn = (t1["G"].bottom + t1["G"].top) / 2
+    # the emitter resistor between the tails' drains (E1 left, E2 right)
+    re = b.device("rppd", DIFF_RE, 1.32, 5.0, rot=90)
+    head_l, head_r = re.boxes("Metal1")[0], re.boxes("Metal1")[-1]
+    yre = (head_l.bottom + head_l.top) / 2
+    b.wire("Metal1", [(head_l.center().x, yre), (-3.0, yre), (-3.0, t1["D"].center().y)], 0.3)
+    b.wire("Metal1", [(head_r.center().x, yre), (3.0, yre), (3.0, t2["D"].center().y)], 0.3)
+    # the input pair: a cross-quad of Nx=1 halves, A = XQ1 (C1, INP, E1), B = XQ2 (C2, INN, E2)
+    nets = {"A": {"C": "C1", "B": "INP", "E": "E1"}, "B": {"C": "C2", "B": "INN", "E": "E2"}}
+    probe = b.ly.create_cell("npn13G2", "SG13_dev", {"Nx": DIFF_Q_NX}).dbbox()
+    x0 = -(2 * probe.width() + 1.5) / 2
+    tracks, quad = npn_array(b, ["BA", "AB"], nets, DIFF_Q_NX, x0, 7.0, left={"C1", "INP", "E1"})
+    for net, tail in (("E1", t1), ("E2", t2)):
+        t = tracks[net]
+        xc, yd = t.center().x, tail["D"].center().y
+        b.rect("Metal5", t.left, yd - 0.2, t.right, t.bottom)
+        b.stack(xc, yd, "Metal1", "Metal5")
+    # cascodes and bleeds near the ring's sides; the cascode's sources (C1, C2) are the bottom bars
+    yc = quad.top + 2.0
+    wm, wb = mos_width(DIFF_M[1], DIFF_M[2]), mos_width(DIFF_B[1], DIFF_B[2])
+    xb1 = ring_l + 3.5
+    xm1 = xb1 + wb + 3.0
+    b1 = mos(b, "nmosHV", *DIFF_B, xb1, yc)
+    m1 = mos(b, "nmosHV", *DIFF_M, xm1, yc)
+    xm2 = -xm1 - wm
+    xb2 = -xb1 - wb
+    m2 = mos(b, "nmosHV", *DIFF_M, xm2, yc)
+    b2 = mos(b, "nmosHV", *DIFF_B, xb2, yc)
+    ring_r = -ring_l
+    for bl, m, net, ring_x in ((b1, m1, "C1", ring_l + 0.5), (b2, m2, "C2", ring_r - 0.5)):
+        lo, hi = sorted([bl["S"], m["S"]], key=lambda s: s.left)
+        b.rect("Metal1", lo.right - 0.1, lo.bottom, hi.left + 0.1, lo.top)
+        t = tracks[net]
+        ys = m["S"].center().y
+        xs = m["S"].right - 0.4 if net == "C1" else m["S"].left + 0.4
+        b.rect("Metal3", t.left, t.bottom, t.right, ys + 0.2)
+        b.wire("Metal3", [(t.center().x, ys), (xs, ys)], 0.4)
+        b.stack(xs, ys, "Metal1", "Metal3")
+        # the bleed's other bar is VSS: to the ring's side bar
+        d = bl["D"]
+        b.rect("Metal1", min(ring_x, d.left), d.bottom, max(ring_x, d.right), d.top)
+    # VBN: the tails' gates on a Metal2 line, up to the bleeds' gates on Metal3
+    gx = [g["G"].center().x for g in (t1, t2, b1, b2)]
+    b.wire("Metal2", [(min(gx), ybn), (max(gx), ybn)], 0.4)
+    for g in (t1["G"], t2["G"]):
+        b.stack(g.center().x, ybn, "Metal1", "Metal2")
+    for g in (b1["G"], b2["G"]):
+        x = g.center().x
+        b.stack(x, ybn, "Metal2", "Metal3")
+        b.wire("Metal3", [(x, ybn), (x, g.center().y)], 0.4)
+        b.stack(x, g.center().y, "Metal1", "Metal3")
+    b.port("VBN", "Metal2", 0, ybn, 0.3)
+    # VCD: the cascodes' gates on one Metal2 line
+    ycd = m1["G"].center().y
+    for g in (m1["G"], m2["G"]):
+        b.stack(g.center().x, ycd, "Metal1", "Metal2")
+    b.wire("Metal2", [(m1["G"].center().x, ycd), (m2["G"].center().x, ycd)], 0.4)
+    b.port("VCD", "Metal2", 0, ycd, 0.3)
+    # loads over the cascodes (OUTN = XM1's drain, OUTP = XM2's), the capacitors beside them
+    ytop = 0.0
+    vdd_y = None
+    for m, out, sign in ((m1, "OUTN", 1), (m2, "OUTP", -1)):
+        d = m["D"]
+        xr = d.center().x - 0.5
+        r = b.device("rppd", DIFF_RL, xr, d.top + 4.0)
+        low, high = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+        b.rect("Metal1", low.left, d.bottom, low.right, low.top)
+        b.port(out, "Metal1", d.center().x + sign * 2.0, d.center().y, 0.3)
+        # the capacitor's top plate reaches the output through a stack beside the load's foot
+        xs, ys = low.center().x, d.top + 1.9
+        b.vias(xs - 1.0, ys - 1.0, xs + 1.0, ys + 1.0, "Metal1", "TopMetal2")
+        xc = xr + 4.0 if sign > 0 else xr + 1.0 - 4.0 - 19.58
+        c = b.device("cmim", DIFF_CI, xc, d.top + 4.0)
+        tm1 = c.boxes("TopMetal1")[0]
+        b.vias(tm1.left + 2, tm1.center().y - 1.5, tm1.right - 2, tm1.center().y + 1.5, "TopMetal1", "TopMetal2")
+        b.rect("TopMetal2", min(xs - 1.0, tm1.left + 2), ys - 1.0, max(xs + 1.0, tm1.right - 2), ys + 1.0)
+        b.rect("TopMetal2", tm1.left + 2, ys - 1.0, tm1.right - 2, tm1.center().y + 1.5)
+        # VDD: the load's top head up to Metal5, which joins the capacitor's bottom plate
+        vdd_y = high.top + 1.2
+        b.rect("Metal1", high.left, high.bottom, high.right, vdd_y + 0.6)
+        b.vias(high.left, vdd_y - 0.6, high.right, vdd_y + 0.6, "Metal1", "Metal5")
+        ytop = max(ytop, vdd_y + 0.6, c.bbox().top)
+    b.rect("Metal5", xm1 + wm / 2 - 0.5, vdd_y - 0.6, xm2 + wm / 2 + 0.5, vdd_y + 0.6)
+    b.port("VDD", "Metal5", 0, vdd_y, 0.3)
+    # ports of the pair's inputs on their tracks, and the guard ring (VSS) round the whole block
+    for net in ("INP", "INN"):
+        t = tracks[net]
+        b.port(net, "Metal3", t.center().x, t.center().y, 0.3)
+    ring(b, "ptap1", ring_l, ring_b, ring_r, ytop + 2.0)
+    b.port("VSS", "Metal1", 0, ring_b + 0.5, 0.3)
+    b.write()
+
+
 railfilt()
+diffstage()
