@@ -140,11 +140,11 @@ def ring(b, kind, x1, y1, x2, y2, width=1.0):
     return bars
 
 
-def mos(b, pcell, w, l, ng, x, y, source_to=None, tgo=True):
-    """An hv MOS of ng fingers with its active's lower left corner at (x, y): the sources (even Metal1
-    strips) joined by a Metal1 bar below the channel, reaching down to source_to if given; the drains
-    (odd strips) by a bar above; the gates by a poly bar over the channel's top end, contacted over
-    the first strip. Returns the Metal1 boxes S, D and G."""
+def mos(b, pcell, w, l, ng, x, y, source_to=None, gate_right=False):
+    """An hv MOS of ng fingers with its active's lower left corner at (x, y): the even Metal1 strips
+    (sources) joined by a Metal1 bar below the channel, reaching down to source_to if given; the odd
+    strips (drains) by a bar above; the gates by a poly bar over the channel's top end, contacted over
+    the first strip (the last with gate_right). Returns the Metal1 boxes S, D and G and the active."""
     d = b.device(pcell, {"w": um(w), "l": um(l), "ng": str(ng)}, x, y)
     act = max(d.boxes("Activ"), key=lambda a: a.area())
     strips = d.boxes("Metal1")
@@ -159,13 +159,15 @@ def mos(b, pcell, w, l, ng, x, y, source_to=None, tgo=True):
         b.rect("Metal1", s.left, act.top, s.right, act.top + 1.4)
     drain = pya.DBox(left, act.top + 0.9, right, act.top + 1.4)
     b.rect("Metal1", *box(drain))
-    xc = (strips[0].left + strips[0].right) / 2
-    b.rect("GatPoly", min(gates[0].left, xc - 0.15), act.top + 0.18, gates[-1].right, act.top + 0.62)
+    end = strips[-1] if gate_right else strips[0]
+    if gate_right and ng % 2 == 1:
+        raise SystemExit(f"{b.name}: a gate contact on the right needs an even number of fingers")
+    xc = (end.left + end.right) / 2
+    b.rect("GatPoly", min(gates[0].left, xc - 0.15), act.top + 0.18, max(gates[-1].right, xc + 0.15), act.top + 0.62)
     b.rect("Cont", xc - 0.08, act.top + 0.32, xc + 0.08, act.top + 0.48)
-    gate = pya.DBox(xc - 0.18, act.top + 0.22, xc + 0.18, act.top + 0.58)
+    gate = pya.DBox(xc - 0.2, act.top + 0.2, xc + 0.2, act.top + 0.6)
     b.rect("Metal1", *box(gate))
-    if tgo:
-        b.rect("ThickGateOx", act.left - 0.62, act.bottom - 0.62, act.right + 0.62, act.top + 0.92)
+    b.rect("ThickGateOx", act.left - 0.62, act.bottom - 0.62, act.right + 0.62, act.top + 0.92)
     return {"S": source, "D": drain, "G": gate, "act": act}
 
 
@@ -438,5 +440,237 @@ def diffstage():
     b.write()
 
 
+
+# ------------------------------------------------------------------------------------------------
+# dualpre (cells/dualpre.sp): two identical transimpedance preamps, signal (IN, left of x = 0) and
+# dummy (IND, right), drawn as mirror images about x = 0; their input devices share one
+# common-centroid cross-quad in the middle (signal A, dummy B: ABBA over BAAB), inside a guard ring.
+# Sizes as in the schematic (dualpre_tia, each preamp):
+PRE_Q_NX = 10            # XQa1, XQa2, XQb1, XQb2: four separate Nx=10 instances a preamp
+PRE_MC = (140, 0.5, 14)  # XMc w=140u l=0.5u ng=14: cascode, gate VCP (w, l, ng)
+PRE_MB = (2, 2, 1)       # XMb1, XMb2 w=2u l=2u: keep-alive bleed, two in series
+PRE_MND = (4, 2, 2)      # XMnd1, XMnd2 w=2u l=2u: in parallel, drawn as one device of two fingers
+PRE_MPD = (4, 2, 1)      # XMpd w=4u l=2u: the PMOS source's diode
+PRE_MP = (64, 2, 16)     # XMp w=384u l=2u ng=96: drawn as PRE_MP_ROWS devices of 16 fingers
+PRE_MP_ROWS = 6
+PRE_MSF = (40, 0.5, 4)   # XMsf w=40u l=0.5u ng=4: source follower to SO
+PRE_MSS = (30, 2, 15)    # XMss w=2u l=2u m=15: its current sink, one device of 15 fingers
+PRE_MPF = (80, 0.5, 8)   # XMpf w=80u l=0.5u ng=8: level shifter to PO, in its own NWell on PO
+PRE_RL = {"w": "2u", "l": "28u"}        # XRL VR L: 3.65 kOhm load
+PRE_RF = {"w": "2u", "l": "46.08u"}     # XRf FB IN: 6.00 kOhm feedback
+PRE_RPS = {"w": "1u", "l": "50u"}       # XRps VR PO: 12.9 kOhm
+PRE_CPG = {"w": "40u", "l": "40u"}      # XCpg PG VR: 2.4 pF
+PRE_CF = {"w": "6.6u", "l": "6.6u"}     # XCf FB IN: 0.067 pF
+PRE_CD = {"w": "70.7u", "l": "70.7u"}   # XCd1, XCd2 IND VSS: the balance capacitor, 2 x 7.51 pF
+
+
+def preamp(b, sign, n, quad, ring_top, tracks):
+    """One preamp beside the quad: sign -1 draws the signal preamp to the left of x = 0, +1 the
+    dummy to the right, as mirror images; local x grows away from the axis. n maps the schematic's
+    port names (IN, SO, FB, PO, VR) to this preamp's nets."""
+    def X(x):
+        return sign * x
+
+    def at(local, width):
+        """The world x of the left edge of a device that spans local .. local + width."""
+        return local if sign > 0 else -(local + width)
+
+    def place_mos(pcell, size, local, y, **kw):
+        w, l, ng = size
+        width = mos_width(l, ng)
+        return mos(b, pcell, w, l, ng, at(local, width), y, gate_right=(sign < 0 and ng % 2 == 0), **kw)
+
+    # NMOS row over the ring: sink, bleeds, cascode, follower; VSS sources reach the ring's top bar
+    yn = ring_top + 2.5
+    mnd = place_mos("nmosHV", PRE_MND, 1.5, yn, source_to=ring_top - 0.5)
+    mss = place_mos("nmosHV", PRE_MSS, 9.5, yn, source_to=ring_top - 0.5)
+    mb2 = place_mos("nmosHV", PRE_MB, 48.5, yn, source_to=ring_top - 0.5)
+    mb1 = place_mos("nmosHV", PRE_MB, 54.0, yn)
+    mc = place_mos("nmosHV", PRE_MC, 60.0, yn)
+    msf = place_mos("nmosHV", PRE_MSF, 76.0, yn)
+    ygate = mnd["G"].center().y
+    # VBN: the gates of the sink, bleeds and diode's feed on one Metal2 line (it crosses the axis)
+    for m in (mnd, mss, mb2, mb1):
+        b.stack(m["G"].center().x, ygate, "Metal1", "Metal2")
+    b.wire("Metal2", [(0, ygate), (mb1["G"].center().x, ygate)], 0.4)
+    # NB: the two bleeds' upper bars; C: bleed Mb1's lower bar, the cascode's sources, the quad's track
+    lo, hi = sorted([mb1["D"], mb2["D"]], key=lambda s: s.left)
+    b.rect("Metal1", lo.right - 0.1, lo.bottom, hi.left + 0.1, lo.top)
+    lo, hi = sorted([mb1["S"], mc["S"]], key=lambda s: s.left)
+    b.rect("Metal1", lo.right - 0.1, lo.bottom, hi.left + 0.1, lo.top)
+    t = tracks[n["C"]]
+    ys = mc["S"].center().y
+    b.rect("Metal3", t.left, t.bottom, t.right, ys + 0.2)
+    xs = X(61.0)
+    b.wire("Metal3", [(t.center().x, ys), (xs, ys)], 0.4)
+    b.stack(xs, ys, "Metal1", "Metal3")
+    # VCP: the cascode's gate, on Metal5 across the axis
+    ycp = mc["G"].center().y
+    b.stack(mc["G"].center().x, ycp, "Metal1", "Metal5")
+    b.wire("Metal5", [(0, ycp), (mc["G"].center().x, ycp)], 0.4)
+    # L: the cascode's drains, on Metal3 to the follower's gate and up to the PMOS rows
+    yd = mc["D"].center().y
+    b.stack(X(61.0), yd, "Metal1", "Metal3")
+    g = msf["G"].center()
+    b.wire("Metal3", [(X(58.0), yd), (g.x, yd), (g.x, g.y)], 0.4)
+    b.stack(g.x, g.y, "Metal1", "Metal3")
+    # SO: the follower's sources and the sink's drains, on Metal4 under the row, to the shifter's gate
+    yso = mc["S"].center().y
+    xsf, xss = X(77.0), X(45.3)
+    b.stack(xsf, yso, "Metal1", "Metal4")
+    b.stack(xss, mss["D"].center().y, "Metal1", "Metal4")
+    b.wire("Metal4", [(xss, mss["D"].center().y), (xss, yso), (X(86.15 if sign > 0 else 86.15), yso)], 0.4)
+    # PMOS block (NWell on VR): PRE_MP_ROWS rows of Mp over NWell tie bars, the diode at the bottom row
+    yp = mc["D"].top + 3.0
+    wp = mos_width(PRE_MP[1], PRE_MP[2])
+    rows = []
+    y = yp
+    for k in range(PRE_MP_ROWS):
+        tie = tap(b, "ntap1", at(9.0, 55.0), y, at(9.0, 55.0) + 55.0, y + 1.0)
+        rows.append(place_mos("pmosHV", PRE_MP, 20.0, y + 2.2, source_to=y + 0.5))
+        b.stack(X(63.0), y + 0.5, "Metal1", "Metal4")
+        y += 9.0
+    mpd = place_mos("pmosHV", PRE_MPD, 10.0, yp + 2.2, source_to=yp + 0.5)
+    b.rect("NWell", X(7.5), yp - 1.0, X(65.0), y - 0.5)
+    vr_top = y - 9.0 + 0.5
+    b.wire("Metal4", [(X(63.0), yp + 0.5), (X(63.0), vr_top)], 0.4)
+    # the diode: its gate on its drain bar (PG)
+    g, d = mpd["G"], mpd["D"]
+    b.rect("Metal1", g.left, g.top - 0.1, g.right, d.bottom + 0.1)
+    # PG: the rows' gates on a Metal3 line at their inner ends, the diode and its feed Mnd
+    xpg = rows[0]["G"].center().x
+    for r in rows:
+        b.stack(xpg, r["G"].center().y, "Metal1", "Metal3")
+    b.wire("Metal3", [(xpg, mnd["D"].center().y), (xpg, rows[-1]["G"].center().y + 3.0)], 0.4)
+    xd = mpd["D"].center().x
+    b.stack(xd, mpd["D"].center().y, "Metal1", "Metal2")
+    b.wire("Metal2", [(xd, mpd["D"].center().y), (xpg, mpd["D"].center().y)], 0.4)
+    b.stack(xpg, mpd["D"].center().y, "Metal2", "Metal3")
+    xn = mnd["D"].center().x
+    b.stack(xn, mnd["D"].center().y, "Metal1", "Metal2")
+    b.wire("Metal2", [(xn, mnd["D"].center().y), (xpg, mnd["D"].center().y)], 0.4)
+    b.stack(xpg, mnd["D"].center().y, "Metal2", "Metal3")
+    # L: the rows' drains on a Metal3 line at their outer ends, down to the cascode
+    xl = X(58.0)
+    for r in rows:
+        b.stack(xl, r["D"].center().y, "Metal1", "Metal3")
+    b.wire("Metal3", [(xl, yd), (xl, rows[-1]["D"].center().y)], 0.4)
+    # VR: the follower's drains up to the VR line
+    yv = msf["D"].center().y
+    b.stack(X(78.0), yv, "Metal1", "Metal4")
+    b.wire("Metal4", [(X(63.0), yv), (X(78.0), yv), ], 0.4)
+    b.wire("Metal4", [(X(63.0), yv), (X(63.0), yp + 0.5)], 0.4)
+    b.port(n["VR"], "Metal4", X(63.0), yp + 5.0, 0.3)
+    # the load RL beside the PMOS block: L at its foot, VR at its head
+    r = b.device("rppd", PRE_RL, at(66.0, 2.0), yp + 4.0)
+    foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+    b.stack(X(67.0), foot.center().y, "Metal1", "Metal3")
+    b.wire("Metal3", [(xl, foot.center().y), (X(67.0), foot.center().y)], 0.4)
+    b.stack(X(67.0), head.center().y, "Metal1", "Metal4")
+    b.wire("Metal4", [(X(63.0), head.center().y), (X(67.0), head.center().y)], 0.4)
+    # Cpg over the PMOS block: bottom plate VR (Metal5), top plate PG
+    yc0 = y + 2.0
+    c = b.device("cmim", PRE_CPG, at(20.0, 40.0), yc0)
+    b.stack(X(63.0), vr_top, "Metal4", "Metal5")
+    b.wire("Metal5", [(X(63.0), vr_top), (X(63.0), yc0 + 5.0), (X(59.0), yc0 + 5.0)], 1.0)
+    tm1 = c.boxes("TopMetal1")[0]
+    yc = tm1.bottom + 3.0
+    b.vias(tm1.left + 2, yc - 1.5, tm1.right - 2, yc + 1.5, "TopMetal1", "TopMetal2")
+    ypg = rows[-1]["G"].center().y + 2.0
+    b.vias(xpg - 1.0, ypg - 1.0, xpg + 1.0, ypg + 1.0, "Metal3", "TopMetal2")
+    b.wire("TopMetal2", [(xpg, ypg), (xpg, yc)], 2.0)
+    b.rect("TopMetal2", xpg, yc - 1.5, (tm1.left + 2) if sign > 0 else (tm1.right - 2), yc + 1.5)
+    # the level shifter Mpf in its own NWell on PO (its source and bulk), drains to VSS
+    ypf = yn
+    tie = tap(b, "ntap1", at(85.0, 10.0), ypf - 2.2, at(85.0, 10.0) + 10.0, ypf - 1.2)
+    mpf = place_mos("pmosHV", PRE_MPF, 86.0, ypf, source_to=ypf - 1.7)
+    b.rect("NWell", X(84.0), ypf - 3.2, X(96.0), mpf["act"].top + 1.0)
+    ptop = tap(b, "ptap1", at(85.0, 10.0), mpf["D"].top + 2.2, at(85.0, 10.0) + 10.0, mpf["D"].top + 3.2)
+    b.rect("Metal1", X(86.5), mpf["D"].bottom, X(87.5), ptop.bottom + 0.1)
+    # that tie and the drains join VSS by metal: Metal2 round the shifter to the guard ring's corner
+    yt = (ptop.bottom + ptop.top) / 2
+    b.stack(X(94.5), yt, "Metal1", "Metal2")
+    b.wire("Metal2", [(X(94.5), yt), (X(96.5), yt), (X(96.5), ring_top - 0.5), (X(54.45), ring_top - 0.5)], 0.4)
+    b.stack(X(54.45), ring_top - 0.5, "Metal1", "Metal2")
+    xg = mpf["G"].center().x
+    b.wire("Metal4", [(X(86.15) if False else xsf, yso), (xg, yso), (xg, mpf["G"].center().y)], 0.4)
+    b.stack(xg, mpf["G"].center().y, "Metal1", "Metal4")
+    b.port(n["PO"], "Metal1", X(90.0), mpf["S"].center().y, 0.3)
+    b.port(n["SO"], "Metal4", X(70.0), yso, 0.3)
+    # Rps beside the shifter: PO at its foot (the shifter's source bar), VR at its head
+    r = b.device("rppd", PRE_RPS, at(98.0, 1.0), ypf)
+    foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+    b.wire("Metal1", [(X(98.5), foot.center().y), (X(98.5), mpf["S"].center().y), (X(93.0), mpf["S"].center().y)], 0.5)
+    b.stack(X(98.5), head.center().y, "Metal1", "Metal4")
+    b.wire("Metal4", [(X(63.0), head.center().y), (X(98.5), head.center().y)], 0.4)
+    b.wire("Metal4", [(X(63.0), head.center().y), (X(63.0), vr_top)], 0.4)
+    # Rf and Cf beside the input: IN at Rf's foot and Cf's bottom plate, FB at Rf's head and Cf's top
+    t = tracks[n["IN"]]
+    yin = t.bottom + 0.2
+    r = b.device("rppd", PRE_RF, at(103.0, 2.0), yin + 0.28)
+    foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+    b.wire("Metal3", [(t.center().x, yin), (X(104.0), yin)], 0.4)
+    b.stack(X(104.0), yin, "Metal1", "Metal5")
+    b.port(n["IN"], "Metal3", X(80.0), yin, 0.3)
+    c = b.device("cmim", PRE_CF, at(108.0, 6.6), -2.0)
+    m5 = c.boxes("Metal5")[0]
+    b.wire("Metal5", [(X(104.0), yin), (m5.center().x, yin)], 0.4)
+    tm1 = c.boxes("TopMetal1")[0]
+    b.vias(tm1.left + 0.5, tm1.bottom + 0.5, tm1.right - 0.5, tm1.top - 0.5, "TopMetal1", "TopMetal2")
+    yfb = head.top + 2.0
+    b.rect("Metal1", head.left, head.bottom, head.right, yfb + 1.0)
+    b.vias(X(104.0) - 1.0, yfb - 1.0, X(104.0) + 1.0, yfb + 1.0, "Metal1", "TopMetal2")
+    b.wire("TopMetal2", [(tm1.center().x, tm1.center().y), (tm1.center().x, yfb), (X(104.0), yfb)], 2.0)
+    b.port(n["FB"], "Metal1", X(104.0), head.center().y, 0.3)
+    return {"top": yc0 + 40.0, "mnd": mnd, "mc": mc}
+
+
+def dualpre():
+    b = Block("dualpre")
+    # the input quad: A = signal preamp (C_S, IN), B = dummy (C_D, IND), emitters on VSS
+    nets = {"A": {"C": "CS", "B": "IN", "E": "VSS"}, "B": {"C": "CD", "B": "IND", "E": "VSS"}}
+    probe = b.ly.create_cell("npn13G2", "SG13_dev", {"Nx": PRE_Q_NX}).dbbox()
+    x0 = -(4 * probe.width() + 3 * 1.5) / 2
+    tracks, quad = npn_array(b, ["BAAB", "ABBA"], nets, PRE_Q_NX, x0, 0.0, left={"CS", "IN", "VSS"})
+    # the guard ring (VSS) round the quad; the emitters' track reaches its bottom bar
+    rl, rb, rr, rt = quad.left - 6.0, quad.bottom - 3.0, quad.right + 6.0, quad.top + 1.5
+    ring(b, "ptap1", rl, rb, rr, rt)
+    e = tracks["VSS"]
+    b.rect("Metal5", e.left, rb + 0.3, e.right, e.top)
+    b.stack(e.center().x, rb + 0.5, "Metal1", "Metal5")
+    b.port("VSS", "Metal1", 0, rb + 0.5, 0.3)
+    # the two preamps, mirror images about x = 0
+    s = preamp(b, -1, {"IN": "IN", "C": "CS", "SO": "SOS", "FB": "FBS", "PO": "POS", "VR": "VRS"}, quad, rt, tracks)
+    d = preamp(b, +1, {"IN": "IND", "C": "CD", "SO": "SOD", "FB": "FBD", "PO": "POD", "VR": "VRD"}, quad, rt, tracks)
+    b.port("VBN", "Metal2", 0, s["mnd"]["G"].center().y, 0.3)
+    b.port("VCP", "Metal5", 0, s["mc"]["G"].center().y, 0.3)
+    # the balance capacitor on IND, one half each side of the axis under the ring; bottom plates VSS
+    side = float(PRE_CD["w"][:-1])
+    ytop = rb - 6.0
+    plates = []
+    for sign in (-1, 1):
+        x = 1.5 if sign > 0 else -1.5 - side
+        c = b.device("cmim", PRE_CD, x, ytop - side)
+        tm1 = c.boxes("TopMetal1")[0]
+        b.vias(tm1.left + 2, ytop - 6.0, tm1.right - 2, ytop - 3.0, "TopMetal1", "TopMetal2")
+        plates.append(c.boxes("Metal5")[0])
+        xv = x + side / 2
+        b.rect("Metal5", xv - 1.0, ytop, xv + 1.0, rb + 0.8)
+        b.vias(xv - 1.0, rb + 0.1, xv + 1.0, rb + 0.9, "Metal1", "Metal5")
+    t = tracks["IND"]
+    xi = t.center().x
+    b.rect("Metal3", t.left, ytop + 2.5, t.right, t.bottom)
+    b.vias(xi - 1.0, ytop + 2.5, xi + 1.0, ytop + 4.5, "Metal3", "TopMetal2")
+    b.rect("TopMetal2", xi - 1.0, ytop - 6.0, xi + 1.0, ytop + 4.5)
+    b.rect("TopMetal2", plates[0].left + 2.6, ytop - 6.0, plates[1].right - 2.6, ytop - 3.0)
+    # VBP and VDD are ports of the schematic that no device of dualpre uses: labelled pads only
+    b.rect("Metal2", -3.0, rb - 3.0, -2.0, rb - 2.0)
+    b.port("VBP", "Metal2", -2.5, rb - 2.5, 0.3)
+    b.rect("Metal2", 2.0, rb - 3.0, 3.0, rb - 2.0)
+    b.port("VDD", "Metal2", 2.5, rb - 2.5, 0.3)
+    b.write()
+
+
 railfilt()
 diffstage()
+dualpre()
