@@ -36,3 +36,14 @@ block:
 
 clean:
 	rm -rf build
+
+# The core's layout: layout/core.py draws railfilt, diffstage and dualpre with the kit's PCells into
+# build/layout/*.gds (never committed); signoff/core.toml judges them. core-plot draws
+# docs/plots/core.png from those GDS files.
+.PHONY: layout core-plot
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r layout/core.py
+
+core-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r docs/plot_core.py

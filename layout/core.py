@@ -321,7 +321,6 @@ def railfilt():
     b.write()
 
 
-
 # ------------------------------------------------------------------------------------------------
 # diffstage (cells/diffstage.sp): a degenerated npn13G2 pair, hv-NMOS tails, bleeds and cascodes,
 # rppd loads to VDD with MIM capacitors across them. Side 1 (Q1, C1, E1, OUTN) is drawn left of the
@@ -440,7 +439,6 @@ def diffstage():
     b.write()
 
 
-
 # ------------------------------------------------------------------------------------------------
 # dualpre (cells/dualpre.sp): two identical transimpedance preamps, signal (IN, left of x = 0) and
 # dummy (IND, right), drawn as mirror images about x = 0; their input devices share one
@@ -519,14 +517,14 @@ def preamp(b, sign, n, quad, ring_top, tracks):
     xsf, xss = X(77.0), X(45.3)
     b.stack(xsf, yso, "Metal1", "Metal4")
     b.stack(xss, mss["D"].center().y, "Metal1", "Metal4")
-    b.wire("Metal4", [(xss, mss["D"].center().y), (xss, yso), (X(86.15 if sign > 0 else 86.15), yso)], 0.4)
+    b.wire("Metal4", [(xss, mss["D"].center().y), (xss, yso), (xsf, yso)], 0.4)
     # PMOS block (NWell on VR): PRE_MP_ROWS rows of Mp over NWell tie bars, the diode at the bottom row
     yp = mc["D"].top + 3.0
     wp = mos_width(PRE_MP[1], PRE_MP[2])
     rows = []
     y = yp
     for k in range(PRE_MP_ROWS):
-        tie = tap(b, "ntap1", at(9.0, 55.0), y, at(9.0, 55.0) + 55.0, y + 1.0)
+        tap(b, "ntap1", at(9.0, 55.0), y, at(9.0, 55.0) + 55.0, y + 1.0)
         rows.append(place_mos("pmosHV", PRE_MP, 20.0, y + 2.2, source_to=y + 0.5))
         b.stack(X(63.0), y + 0.5, "Metal1", "Metal4")
         y += 9.0
@@ -582,7 +580,7 @@ def preamp(b, sign, n, quad, ring_top, tracks):
     b.rect("TopMetal2", xpg, yc - 1.5, (tm1.left + 2) if sign > 0 else (tm1.right - 2), yc + 1.5)
     # the level shifter Mpf in its own NWell on PO (its source and bulk), drains to VSS
     ypf = yn
-    tie = tap(b, "ntap1", at(85.0, 10.0), ypf - 2.2, at(85.0, 10.0) + 10.0, ypf - 1.2)
+    tap(b, "ntap1", at(85.0, 10.0), ypf - 2.2, at(85.0, 10.0) + 10.0, ypf - 1.2)
     mpf = place_mos("pmosHV", PRE_MPF, 86.0, ypf, source_to=ypf - 1.7)
     b.rect("NWell", X(84.0), ypf - 3.2, X(96.0), mpf["act"].top + 1.0)
     ptop = tap(b, "ptap1", at(85.0, 10.0), mpf["D"].top + 2.2, at(85.0, 10.0) + 10.0, mpf["D"].top + 3.2)
@@ -593,7 +591,7 @@ def preamp(b, sign, n, quad, ring_top, tracks):
     b.wire("Metal2", [(X(94.5), yt), (X(96.5), yt), (X(96.5), ring_top - 0.5), (X(54.45), ring_top - 0.5)], 0.4)
     b.stack(X(54.45), ring_top - 0.5, "Metal1", "Metal2")
     xg = mpf["G"].center().x
-    b.wire("Metal4", [(X(86.15) if False else xsf, yso), (xg, yso), (xg, mpf["G"].center().y)], 0.4)
+    b.wire("Metal4", [(xsf, yso), (xg, yso), (xg, mpf["G"].center().y)], 0.4)
     b.stack(xg, mpf["G"].center().y, "Metal1", "Metal4")
     b.port(n["PO"], "Metal1", X(90.0), mpf["S"].center().y, 0.3)
     b.port(n["SO"], "Metal4", X(70.0), yso, 0.3)
