@@ -1,0 +1,674 @@
+"""Butrel core layout: railfilt, diffstage and dualpre, drawn with the kit's PCells (library SG13_dev).
+
+Run from the project's root (make layout):
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/core.py
+It writes build/layout/railfilt.gds, diffstage.gds and dualpre.gds (build/ is never committed).
+
+Each block's section starts with a table of its devices, sized as in its schematic in cells/, so
+that a resized schematic is followed by editing one line here. Coordinates are in um; each PCell is
+placed one at a time; wires are drawn by hand (no router). signoff/core.toml judges the three
+cells (DRC, LVS against cells/*.sp, one row each on its own bench).
+"""
+import math
+import os
+
+import pya
+
+OUT = os.path.join("build", "layout")
+
+# The kit's GDS layers (sg13g2.lyp): drawing datatype 0, pin datatype 2.
+LAYER = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "ThickGateOx": 44,
+    "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
+    "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# The via between METALS[i] and METALS[i + 1]: name, size, space (arrays of more than 3 x 3: V1.b1),
+# enclosure by the lower metal and by the upper (0.06 covers the 0.05 endcap rules all round).
+VIA = [("Via1", 0.19, 0.29, 0.06, 0.06), ("Via2", 0.19, 0.29, 0.06, 0.06),
+       ("Via3", 0.19, 0.29, 0.06, 0.06), ("Via4", 0.19, 0.29, 0.06, 0.06),
+       ("TopVia1", 0.42, 0.42, 0.10, 0.42), ("TopVia2", 0.90, 1.06, 0.50, 0.50)]
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+class Block:
+    """One cell in its own GDS: PCells placed one at a time, rectangles, vias and port labels."""
+
+    def __init__(self, name):
+        self.name = name
+        self.ly = pya.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(name)
+
+    def layer(self, name, datatype=0):
+        return self.ly.layer(LAYER[name], datatype)
+
+    def rect(self, name, x1, y1, x2, y2):
+        """A rectangle, its corners on the kit's 5 nm grid."""
+        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+        self.top.shapes(self.layer(name)).insert(
+            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def wire(self, name, points, width):
+        """A Manhattan wire through points, each segment a rectangle reaching half a width past its ends."""
+        h = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.rect(name, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+
+    def vias(self, x1, y1, x2, y2, low, high):
+        """Metal from low to high over the rectangle, and a centred array of each via between them."""
+        i, j = METALS.index(low), METALS.index(high)
+        for k in range(i, j + 1):
+            self.rect(METALS[k], x1, y1, x2, y2)
+        for k in range(i, j):
+            name, size, space, enc_lo, enc_hi = VIA[k]
+            enc = max(enc_lo, enc_hi)
+            nx = max(1, int((x2 - x1 - 2 * enc + space) / (size + space) + 1e-6))
+            ny = max(1, int((y2 - y1 - 2 * enc + space) / (size + space) + 1e-6))
+            x0 = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
+            y0 = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
+            for a in range(nx):
+                for b in range(ny):
+                    xa, yb = x0 + a * (size + space), y0 + b * (size + space)
+                    self.rect(name, xa, yb, xa + size, yb + size)
+
+    def stack(self, x, y, low, high, size=0.4):
+        """A square via stack centred on (x, y)."""
+        self.vias(x - size / 2, y - size / 2, x + size / 2, y + size / 2, low, high)
+
+    def port(self, text, name, x, y, size=0.5):
+        """A port: a pin shape and its text on the metal's pin datatype, in the top cell."""
+        pin = self.layer(name, 2)
+        self.top.shapes(pin).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+        self.top.shapes(pin).insert(pya.DText(text, pya.DTrans(x, y)))
+
+    def device(self, pcell, params, x, y, rot=0, mirror=False):
+        """Place one PCell of SG13_dev; returns it as a Device that knows where its shapes landed."""
+        variant = self.ly.create_cell(pcell, "SG13_dev", params)
+        if variant is None:
+            raise SystemExit(f"{self.name}: the kit has no PCell {pcell}")
+        trans = pya.DCplxTrans(1, rot, mirror, x, y)
+        self.top.insert(pya.DCellInstArray(variant.cell_index(), trans))
+        return Device(self, variant, trans)
+
+    def write(self):
+        os.makedirs(OUT, exist_ok=True)
+        path = os.path.join(OUT, self.name + ".gds")
+        self.ly.write(path)
+        box = self.top.dbbox()
+        print(f"{path}: {box.width():.1f} x {box.height():.1f} um")
+
+
+class Device:
+    def __init__(self, block, cell, trans):
+        self.block, self.cell, self.trans = block, cell, trans
+
+    def boxes(self, name, datatype=0):
+        """The merged shapes of one layer, in the top cell's um, sorted left to right, then up."""
+        ly = self.block.ly
+        region = pya.Region(self.cell.begin_shapes_rec(ly.layer(LAYER[name], datatype))).merged()
+        found = [p.bbox().to_dtype(ly.dbu).transformed(self.trans) for p in region.each()]
+        return sorted(found, key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
+
+    def bbox(self):
+        return self.cell.dbbox().transformed(self.trans)
+
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def tap(b, kind, x1, y1, x2, y2):
+    """A substrate tie (ptap1) or an NWell tie (ntap1) filling the rectangle; returns its Metal1."""
+    d = b.device(kind, {"w": um(round(x2 - x1, 3)), "l": um(round(y2 - y1, 3))}, x1, y1)
+    return d.boxes("Metal1")[0]
+
+
+def ring(b, kind, x1, y1, x2, y2, width=1.0):
+    """A guard ring of four tie bars inside the rectangle, 0.6 um apart at the corners (so that no two
+    PCells overlap) and joined there by Metal1; returns the Metal1 of the four bars."""
+    g = 0.6
+    bars = [tap(b, kind, x1, y1, x2, y1 + width), tap(b, kind, x1, y2 - width, x2, y2),
+            tap(b, kind, x1, y1 + width + g, x1 + width, y2 - width - g),
+            tap(b, kind, x2 - width, y1 + width + g, x2, y2 - width - g)]
+    for x in (x1, x2 - width):
+        b.rect("Metal1", x + 0.2, y1 + 0.5, x + width - 0.2, y2 - 0.5)
+    return bars
+
+
+def mos(b, pcell, w, l, ng, x, y, source_to=None, gate_right=False):
+    """An hv MOS of ng fingers with its active's lower left corner at (x, y): the even Metal1 strips
+    (sources) joined by a Metal1 bar below the channel, reaching down to source_to if given; the odd
+    strips (drains) by a bar above; the gates by a poly bar over the channel's top end, contacted over
+    the first strip (the last with gate_right). Returns the Metal1 boxes S, D and G and the active."""
+    d = b.device(pcell, {"w": um(w), "l": um(l), "ng": str(ng)}, x, y)
+    act = max(d.boxes("Activ"), key=lambda a: a.area())
+    strips = d.boxes("Metal1")
+    gates = d.boxes("GatPoly")
+    left, right = strips[0].left, strips[-1].right
+    low = act.bottom - 1.0 if source_to is None else source_to
+    for s in strips[0::2]:
+        b.rect("Metal1", s.left, low, s.right, act.bottom)
+    source = pya.DBox(left, low, right, act.bottom - 0.5)
+    b.rect("Metal1", *box(source))
+    for s in strips[1::2]:
+        b.rect("Metal1", s.left, act.top, s.right, act.top + 1.4)
+    drain = pya.DBox(left, act.top + 0.9, right, act.top + 1.4)
+    b.rect("Metal1", *box(drain))
+    end = strips[-1] if gate_right else strips[0]
+    if gate_right and ng % 2 == 1:
+        raise SystemExit(f"{b.name}: a gate contact on the right needs an even number of fingers")
+    xc = (end.left + end.right) / 2
+    b.rect("GatPoly", min(gates[0].left, xc - 0.15), act.top + 0.18, max(gates[-1].right, xc + 0.15), act.top + 0.62)
+    b.rect("Cont", xc - 0.08, act.top + 0.32, xc + 0.08, act.top + 0.48)
+    gate = pya.DBox(xc - 0.2, act.top + 0.2, xc + 0.2, act.top + 0.6)
+    b.rect("Metal1", *box(gate))
+    b.rect("ThickGateOx", act.left - 0.62, act.bottom - 0.62, act.right + 0.62, act.top + 0.92)
+    return {"S": source, "D": drain, "G": gate, "act": act}
+
+
+def box(b):
+    return b.left, b.bottom, b.right, b.top
+
+
+def npn_array(b, rows, nets, nx, x0, y0, left, gap=1.5):
+    """Matched npn13G2 (Nx = nx), one separate instance a letter: rows from the bottom, e.g.
+    ["BAAB", "ABBA"]; nets[letter] = {"C": .., "B": .., "E": ..}. Bases and collectors reach Metal2
+    lines in the channels below and above each row (a device of a farther line crosses the nearer
+    ones on Metal1), and each net's lines meet on a Metal3 track at the left or right; emitters reach
+    Metal4 lines over each row, which meet on a Metal5 track further out. Returns the box of each
+    net's track (Metal3 for bases and collectors, Metal5 for emitters; nets in left on the left side)
+    and the array's outline."""
+    pitch, width, margin = 1.0, 0.4, 0.9
+    probe = b.ly.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
+    outline = probe.dbbox()
+    cols = max(len(r) for r in rows)
+    below = [list(dict.fromkeys(nets[c]["B"] for c in r)) for r in rows]
+    above = [list(dict.fromkeys(nets[c]["C"] for c in r)) for r in rows]
+    # channel k lies under row k (k = len(rows): over the last row)
+    lines_in = [below[0]] + [above[k] + below[k + 1] for k in range(len(rows) - 1)] + [above[-1]]
+    chan_h = [2 * margin + len(ls) * pitch for ls in lines_in]
+    row_y, y = [], y0 + chan_h[0]
+    for k in range(len(rows)):
+        row_y.append(y)
+        y += outline.height() + chan_h[k + 1]
+    line_y = {}                                    # (channel, net) -> y of the line's centre
+    for k, ls in enumerate(lines_in):
+        if k < len(rows):                          # bases of row k, nearest first, going down
+            for i, net in enumerate(below[k]):
+                line_y[k, net] = row_y[k] - margin - (i + 0.5) * pitch
+        if k > 0:                                  # collectors of row k - 1, nearest first, going up
+            for i, net in enumerate(above[k - 1]):
+                line_y[k, net] = row_y[k - 1] + outline.height() + margin + (i + 0.5) * pitch
+    reach = {}                                     # (channel, net) -> [x min, x max] of its vias
+    e_lines = {}                                   # (row, emitter net) -> (y, x min, x max)
+    x_right = x0
+    for k, r in enumerate(rows):
+        e_nets = list(dict.fromkeys(nets[c]["E"] for c in r))
+        for i, c in enumerate(r):
+            x = x0 + i * (outline.width() + gap) - outline.left
+            d = b.device("npn13G2", {"Nx": nx}, x, row_y[k] - outline.bottom)
+            m1 = d.boxes("Metal1")
+            base = min(m1, key=lambda s: s.bottom)
+            coll = max(m1, key=lambda s: s.top)
+            emit = d.boxes("Metal2")[0]
+            x_right = max(x_right, d.bbox().right)
+            spots = max(1, nx // 3)
+            xs = [base.left + (base.width()) * (j + 0.5) / spots for j in range(spots)]
+            for xs_ in xs:
+                for strip, chan, net, down in ((base, k, nets[c]["B"], True), (coll, k + 1, nets[c]["C"], False)):
+                    yl = line_y[chan, net]
+                    if down:
+                        b.rect("Metal1", xs_ - 0.2, yl - 0.2, xs_ + 0.2, strip.top)
+                    else:
+                        b.rect("Metal1", xs_ - 0.2, strip.bottom, xs_ + 0.2, yl + 0.2)
+                    b.vias(xs_ - 0.2, yl - 0.2, xs_ + 0.2, yl + 0.2, "Metal1", "Metal2")
+                    span = reach.setdefault((chan, net), [xs_, xs_])
+                    span[0], span[1] = min(span[0], xs_), max(span[1], xs_)
+                n = len(e_nets)
+                ye = (emit.bottom + emit.top) / 2 + (e_nets.index(nets[c]["E"]) - (n - 1) / 2) * 0.8
+                b.vias(xs_ - 0.2, ye - 0.2, xs_ + 0.2, ye + 0.2, "Metal2", "Metal4")
+                span = e_lines.setdefault((k, nets[c]["E"]), [ye, xs_, xs_])
+                span[1], span[2] = min(span[1], xs_), max(span[2], xs_)
+    # side tracks: bases and collectors on Metal3, emitters on Metal5 further out, each on its side
+    tracks = {}
+    bc_nets = list(dict.fromkeys(net for _, net in line_y))
+    e_all = list(dict.fromkeys(net for _, net in e_lines))
+    x_left = x0
+    count = [0, 0]
+
+    def track_x(net):
+        side = 0 if net in left else 1
+        count[side] += 1
+        off = margin + (count[side] - 0.5) * pitch
+        return x_left - off if side == 0 else x_right + off
+
+    for net in bc_nets:
+        xt = track_x(net)
+        ys = []
+        for (chan, n2), yl in line_y.items():
+            if n2 != net:
+                continue
+            lo, hi = reach[chan, n2]
+            b.rect("Metal2", min(lo, xt) - 0.2, yl - width / 2, max(hi, xt) + 0.2, yl + width / 2)
+            b.vias(xt - 0.2, yl - 0.2, xt + 0.2, yl + 0.2, "Metal2", "Metal3")
+            ys.append(yl)
+        tracks[net] = pya.DBox(xt - 0.2, min(ys) - 0.2, xt + 0.2, max(ys) + 0.2)
+        b.rect("Metal3", *box(tracks[net]))
+    for net in e_all:
+        xt = track_x(net)
+        ys = []
+        for (k, n2), (ye, lo, hi) in e_lines.items():
+            if n2 != net:
+                continue
+            b.rect("Metal4", min(lo, xt) - 0.2, ye - 0.2, max(hi, xt) + 0.2, ye + 0.2)
+            b.vias(xt - 0.2, ye - 0.2, xt + 0.2, ye + 0.2, "Metal4", "Metal5")
+            ys.append(ye)
+        tracks[net] = pya.DBox(xt - 0.2, min(ys) - 0.2, xt + 0.2, max(ys) + 0.2)
+        b.rect("Metal5", *box(tracks[net]))
+    top = row_y[-1] + outline.height() + chan_h[-1]
+    return tracks, pya.DBox(x_left, y0, x_right, top)
+
+# ------------------------------------------------------------------------------------------------
+# railfilt (cells/railfilt.sp): VDD -> rppd -> VR, and 14 MIM capacitors from VR (top plate) to VSS.
+RAILFILT_R = ("rppd", {"w": "10u", "l": "7.4u"})     # XR VDD VR VSS: 199 Ohm, 10 um wide
+RAILFILT_C = ("cmim", {"w": "70u", "l": "70u"})      # XC1 .. XC14 VR VSS: 7.36 pF each
+RAILFILT_NC = 14
+RAILFILT_COLUMNS = 7                                 # two rows of seven capacitors
+
+
+def railfilt():
+    b = Block("railfilt")
+    side, pitch = 70.0, 72.0                          # MIM 70 um square, 2 um apart (MIM.b 0.6)
+    rows = RAILFILT_NC // RAILFILT_COLUMNS
+    caps = []
+    for n in range(RAILFILT_NC):
+        col, row = n % RAILFILT_COLUMNS, n // RAILFILT_COLUMNS
+        caps.append(b.device(*RAILFILT_C, col * pitch, row * pitch))
+    right = (RAILFILT_COLUMNS - 1) * pitch + side
+    top = (rows - 1) * pitch + side
+    # VSS: the bottom plates (Metal5) are one sheet under the whole array
+    b.rect("Metal5", -0.6, -0.6, right + 0.6, top + 0.6)
+    # VR: each top plate (TopMetal1) reaches a TopMetal2 strap across its row through TopVia2
+    for row in range(rows):
+        y = row * pitch + side / 2
+        b.rect("TopMetal2", -14, y - 5, right - 2, y + 5)
+        for col in range(RAILFILT_COLUMNS):
+            x = col * pitch
+            b.vias(x + 2, y - 5, x + side - 2, y + 5, "TopMetal1", "TopMetal2")
+    b.rect("TopMetal2", -14, side / 2 - 5, -4, (rows - 1) * pitch + side / 2 + 5)
+    # the series resistor, left of the array: VDD at its bottom head, VR at its top head
+    r = b.device(*RAILFILT_R, -40, 50)
+    low, high = r.boxes("Metal1")[0], r.boxes("Metal1")[-1]
+    if low.bottom > high.bottom:
+        low, high = high, low
+    b.rect("Metal1", low.left, low.top, low.right, 44)
+    b.port("VDD", "Metal1", (low.left + low.right) / 2, 45)
+    b.rect("Metal1", high.left, high.bottom, high.right, 63)
+    b.vias(high.left, 59, high.right, 63, "Metal1", "TopMetal2")
+    b.rect("TopMetal2", high.left, 59, -4, 63)
+    b.port("VR", "TopMetal2", -9, side / 2)
+    # substrate tie on VSS (the resistor's and the capacitors' substrate), joined to the sheet
+    tie = b.device("ptap1", {"w": "4u", "l": "4u"}, -25, 10)
+    m1 = tie.boxes("Metal1")[0]
+    b.vias(m1.left, m1.bottom, m1.right, m1.top, "Metal1", "Metal5")
+    b.rect("Metal5", m1.left, m1.bottom, 0, m1.top)
+    b.port("VSS", "Metal5", -10, (m1.bottom + m1.top) / 2)
+    b.write()
+
+
+# ------------------------------------------------------------------------------------------------
+# diffstage (cells/diffstage.sp): a degenerated npn13G2 pair, hv-NMOS tails, bleeds and cascodes,
+# rppd loads to VDD with MIM capacitors across them. Side 1 (Q1, C1, E1, OUTN) is drawn left of the
+# axis x = 0, side 2 right of it. Sizes as in the schematic:
+DIFF_Q_NX = 1        # XQ1, XQ2: Nx=2 each, drawn as two Nx=1 halves each in a cross-quad
+DIFF_RE = {"w": "1u", "l": "2.64u"}               # XRE E1 E2: 0.74 kOhm
+DIFF_T = (40, 2, 20)     # XT1, XT2 w=2u l=2u m=20: one device of 20 fingers of 2 um each (w, l, ng)
+DIFF_B = (2, 2, 1)       # XB1, XB2 w=2u l=2u: the keep-alive bleeds
+DIFF_M = (40, 0.5, 8)    # XM1, XM2 w=40u l=0.5u: cascodes, drawn as 8 fingers of 5 um
+DIFF_RL = {"w": "1u", "l": "11.34u"}              # XRL1, XRL2: 3 kOhm loads to VDD
+DIFF_CI = {"w": "19.58u", "l": "19.58u"}          # XCI1, XCI2: 0.58 pF, OUTN/OUTP (top) to VDD
+
+
+def mos_width(l, ng):
+    """The active's width of an hv MOS PCell of ng fingers."""
+    return ng * (l + 0.38) + 0.3
+
+
+def diffstage():
+    b = Block("diffstage")
+    # tails on the bottom row, their sources on the guard ring's bottom bar
+    wt = mos_width(DIFF_T[1], DIFF_T[2])
+    ring_l, ring_b = -2.5 - wt - 3.1, -6.0
+    t1 = mos(b, "nmosHV", *DIFF_T, -2.5 - wt, 0, source_to=ring_b + 0.5)
+    t2 = mos(b, "nmosHV", *DIFF_T, 2.5, 0, source_to=ring_b + 0.5)
+    ybn = (t1["G"].bottom + t1["G"].top) / 2
+    # the emitter resistor between the tails' drains (E1 left, E2 right)
+    re = b.device("rppd", DIFF_RE, 1.32, 5.0, rot=90)
+    head_l, head_r = re.boxes("Metal1")[0], re.boxes("Metal1")[-1]
+    yre = (head_l.bottom + head_l.top) / 2
+    b.wire("Metal1", [(head_l.center().x, yre), (-3.0, yre), (-3.0, t1["D"].center().y)], 0.3)
+    b.wire("Metal1", [(head_r.center().x, yre), (3.0, yre), (3.0, t2["D"].center().y)], 0.3)
+    # the input pair: a cross-quad of Nx=1 halves, A = XQ1 (C1, INP, E1), B = XQ2 (C2, INN, E2)
+    nets = {"A": {"C": "C1", "B": "INP", "E": "E1"}, "B": {"C": "C2", "B": "INN", "E": "E2"}}
+    probe = b.ly.create_cell("npn13G2", "SG13_dev", {"Nx": DIFF_Q_NX}).dbbox()
+    x0 = -(2 * probe.width() + 1.5) / 2
+    tracks, quad = npn_array(b, ["BA", "AB"], nets, DIFF_Q_NX, x0, 7.0, left={"C1", "INP", "E1"})
+    for net, tail in (("E1", t1), ("E2", t2)):
+        t = tracks[net]
+        xc, yd = t.center().x, tail["D"].center().y
+        b.rect("Metal5", t.left, yd - 0.2, t.right, t.bottom)
+        b.stack(xc, yd, "Metal1", "Metal5")
+    # cascodes and bleeds near the ring's sides; the cascode's sources (C1, C2) are the bottom bars
+    yc = quad.top + 2.0
+    wm, wb = mos_width(DIFF_M[1], DIFF_M[2]), mos_width(DIFF_B[1], DIFF_B[2])
+    xb1 = ring_l + 3.5
+    xm1 = xb1 + wb + 3.0
+    b1 = mos(b, "nmosHV", *DIFF_B, xb1, yc)
+    m1 = mos(b, "nmosHV", *DIFF_M, xm1, yc)
+    xm2 = -xm1 - wm
+    xb2 = -xb1 - wb
+    m2 = mos(b, "nmosHV", *DIFF_M, xm2, yc)
+    b2 = mos(b, "nmosHV", *DIFF_B, xb2, yc)
+    ring_r = -ring_l
+    for bl, m, net, ring_x in ((b1, m1, "C1", ring_l + 0.5), (b2, m2, "C2", ring_r - 0.5)):
+        lo, hi = sorted([bl["S"], m["S"]], key=lambda s: s.left)
+        b.rect("Metal1", lo.right - 0.1, lo.bottom, hi.left + 0.1, lo.top)
+        t = tracks[net]
+        ys = m["S"].center().y
+        xs = m["S"].right - 0.4 if net == "C1" else m["S"].left + 0.4
+        b.rect("Metal3", t.left, t.bottom, t.right, ys + 0.2)
+        b.wire("Metal3", [(t.center().x, ys), (xs, ys)], 0.4)
+        b.stack(xs, ys, "Metal1", "Metal3")
+        # the bleed's other bar is VSS: to the ring's side bar
+        d = bl["D"]
+        b.rect("Metal1", min(ring_x, d.left), d.bottom, max(ring_x, d.right), d.top)
+    # VBN: the tails' gates on a Metal2 line, up to the bleeds' gates on Metal3
+    gx = [g["G"].center().x for g in (t1, t2, b1, b2)]
+    b.wire("Metal2", [(min(gx), ybn), (max(gx), ybn)], 0.4)
+    for g in (t1["G"], t2["G"]):
+        b.stack(g.center().x, ybn, "Metal1", "Metal2")
+    for g in (b1["G"], b2["G"]):
+        x = g.center().x
+        b.stack(x, ybn, "Metal2", "Metal3")
+        b.wire("Metal3", [(x, ybn), (x, g.center().y)], 0.4)
+        b.stack(x, g.center().y, "Metal1", "Metal3")
+    b.port("VBN", "Metal2", 0, ybn, 0.3)
+    # VCD: the cascodes' gates on one Metal2 line
+    ycd = m1["G"].center().y
+    for g in (m1["G"], m2["G"]):
+        b.stack(g.center().x, ycd, "Metal1", "Metal2")
+    b.wire("Metal2", [(m1["G"].center().x, ycd), (m2["G"].center().x, ycd)], 0.4)
+    b.port("VCD", "Metal2", 0, ycd, 0.3)
+    # loads over the cascodes (OUTN = XM1's drain, OUTP = XM2's), the capacitors beside them
+    ytop = 0.0
+    vdd_y = None
+    for m, out, sign in ((m1, "OUTN", 1), (m2, "OUTP", -1)):
+        d = m["D"]
+        xr = d.center().x - 0.5
+        r = b.device("rppd", DIFF_RL, xr, d.top + 4.0)
+        low, high = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+        b.rect("Metal1", low.left, d.bottom, low.right, low.top)
+        b.port(out, "Metal1", d.center().x + sign * 2.0, d.center().y, 0.3)
+        # the capacitor's top plate reaches the output through a stack beside the load's foot
+        xs, ys = low.center().x, d.top + 1.9
+        b.vias(xs - 1.0, ys - 1.0, xs + 1.0, ys + 1.0, "Metal1", "TopMetal2")
+        xc = xr + 4.0 if sign > 0 else xr + 1.0 - 4.0 - 19.58
+        c = b.device("cmim", DIFF_CI, xc, d.top + 4.0)
+        tm1 = c.boxes("TopMetal1")[0]
+        b.vias(tm1.left + 2, tm1.center().y - 1.5, tm1.right - 2, tm1.center().y + 1.5, "TopMetal1", "TopMetal2")
+        b.rect("TopMetal2", min(xs - 1.0, tm1.left + 2), ys - 1.0, max(xs + 1.0, tm1.right - 2), ys + 1.0)
+        b.rect("TopMetal2", tm1.left + 2, ys - 1.0, tm1.right - 2, tm1.center().y + 1.5)
+        # VDD: the load's top head up to Metal5, which joins the capacitor's bottom plate
+        vdd_y = high.top + 1.2
+        b.rect("Metal1", high.left, high.bottom, high.right, vdd_y + 0.6)
+        b.vias(high.left, vdd_y - 0.6, high.right, vdd_y + 0.6, "Metal1", "Metal5")
+        ytop = max(ytop, vdd_y + 0.6, c.bbox().top)
+    b.rect("Metal5", xm1 + wm / 2 - 0.5, vdd_y - 0.6, xm2 + wm / 2 + 0.5, vdd_y + 0.6)
+    b.port("VDD", "Metal5", 0, vdd_y, 0.3)
+    # ports of the pair's inputs on their tracks, and the guard ring (VSS) round the whole block
+    for net in ("INP", "INN"):
+        t = tracks[net]
+        b.port(net, "Metal3", t.center().x, t.center().y, 0.3)
+    ring(b, "ptap1", ring_l, ring_b, ring_r, ytop + 2.0)
+    b.port("VSS", "Metal1", 0, ring_b + 0.5, 0.3)
+    b.write()
+
+
+# ------------------------------------------------------------------------------------------------
+# dualpre (cells/dualpre.sp): two identical transimpedance preamps, signal (IN, left of x = 0) and
+# dummy (IND, right), drawn as mirror images about x = 0; their input devices share one
+# common-centroid cross-quad in the middle (signal A, dummy B: ABBA over BAAB), inside a guard ring.
+# Sizes as in the schematic (dualpre_tia, each preamp):
+PRE_Q_NX = 10            # XQa1, XQa2, XQb1, XQb2: four separate Nx=10 instances a preamp
+PRE_MC = (140, 0.5, 14)  # XMc w=140u l=0.5u ng=14: cascode, gate VCP (w, l, ng)
+PRE_MB = (2, 2, 1)       # XMb1, XMb2 w=2u l=2u: keep-alive bleed, two in series
+PRE_MND = (4, 2, 2)      # XMnd1, XMnd2 w=2u l=2u: in parallel, drawn as one device of two fingers
+PRE_MPD = (4, 2, 1)      # XMpd w=4u l=2u: the PMOS source's diode
+PRE_MP = (64, 2, 16)     # XMp w=384u l=2u ng=96: drawn as PRE_MP_ROWS devices of 16 fingers
+PRE_MP_ROWS = 6
+PRE_MSF = (40, 0.5, 4)   # XMsf w=40u l=0.5u ng=4: source follower to SO
+PRE_MSS = (30, 2, 15)    # XMss w=2u l=2u m=15: its current sink, one device of 15 fingers
+PRE_MPF = (80, 0.5, 8)   # XMpf w=80u l=0.5u ng=8: level shifter to PO, in its own NWell on PO
+PRE_RL = {"w": "2u", "l": "28u"}        # XRL VR L: 3.65 kOhm load
+PRE_RF = {"w": "2u", "l": "46.08u"}     # XRf FB IN: 6.00 kOhm feedback
+PRE_RPS = {"w": "1u", "l": "50u"}       # XRps VR PO: 12.9 kOhm
+PRE_CPG = {"w": "40u", "l": "40u"}      # XCpg PG VR: 2.4 pF
+PRE_CF = {"w": "6.6u", "l": "6.6u"}     # XCf FB IN: 0.067 pF
+PRE_CD = {"w": "70.7u", "l": "70.7u"}   # XCd1, XCd2 IND VSS: the balance capacitor, 2 x 7.51 pF
+
+
+def preamp(b, sign, n, quad, ring_top, tracks):
+    """One preamp beside the quad: sign -1 draws the signal preamp to the left of x = 0, +1 the
+    dummy to the right, as mirror images; local x grows away from the axis. n maps the schematic's
+    port names (IN, SO, FB, PO, VR) to this preamp's nets."""
+    def X(x):
+        return sign * x
+
+    def at(local, width):
+        """The world x of the left edge of a device that spans local .. local + width."""
+        return local if sign > 0 else -(local + width)
+
+    def place_mos(pcell, size, local, y, **kw):
+        w, l, ng = size
+        width = mos_width(l, ng)
+        return mos(b, pcell, w, l, ng, at(local, width), y, gate_right=(sign < 0 and ng % 2 == 0), **kw)
+
+    # NMOS row over the ring: sink, bleeds, cascode, follower; VSS sources reach the ring's top bar
+    yn = ring_top + 2.5
+    mnd = place_mos("nmosHV", PRE_MND, 1.5, yn, source_to=ring_top - 0.5)
+    mss = place_mos("nmosHV", PRE_MSS, 9.5, yn, source_to=ring_top - 0.5)
+    mb2 = place_mos("nmosHV", PRE_MB, 48.5, yn, source_to=ring_top - 0.5)
+    mb1 = place_mos("nmosHV", PRE_MB, 54.0, yn)
+    mc = place_mos("nmosHV", PRE_MC, 60.0, yn)
+    msf = place_mos("nmosHV", PRE_MSF, 76.0, yn)
+    ygate = mnd["G"].center().y
+    # VBN: the gates of the sink, bleeds and diode's feed on one Metal2 line (it crosses the axis)
+    for m in (mnd, mss, mb2, mb1):
+        b.stack(m["G"].center().x, ygate, "Metal1", "Metal2")
+    b.wire("Metal2", [(0, ygate), (mb1["G"].center().x, ygate)], 0.4)
+    # NB: the two bleeds' upper bars; C: bleed Mb1's lower bar, the cascode's sources, the quad's track
+    lo, hi = sorted([mb1["D"], mb2["D"]], key=lambda s: s.left)
+    b.rect("Metal1", lo.right - 0.1, lo.bottom, hi.left + 0.1, lo.top)
+    lo, hi = sorted([mb1["S"], mc["S"]], key=lambda s: s.left)
+    b.rect("Metal1", lo.right - 0.1, lo.bottom, hi.left + 0.1, lo.top)
+    t = tracks[n["C"]]
+    ys = mc["S"].center().y
+    b.rect("Metal3", t.left, t.bottom, t.right, ys + 0.2)
+    xs = X(61.0)
+    b.wire("Metal3", [(t.center().x, ys), (xs, ys)], 0.4)
+    b.stack(xs, ys, "Metal1", "Metal3")
+    # VCP: the cascode's gate, on Metal5 across the axis
+    ycp = mc["G"].center().y
+    b.stack(mc["G"].center().x, ycp, "Metal1", "Metal5")
+    b.wire("Metal5", [(0, ycp), (mc["G"].center().x, ycp)], 0.4)
+    # L: the cascode's drains, on Metal3 to the follower's gate and up to the PMOS rows
+    yd = mc["D"].center().y
+    b.stack(X(61.0), yd, "Metal1", "Metal3")
+    g = msf["G"].center()
+    b.wire("Metal3", [(X(58.0), yd), (g.x, yd), (g.x, g.y)], 0.4)
+    b.stack(g.x, g.y, "Metal1", "Metal3")
+    # SO: the follower's sources and the sink's drains, on Metal4 under the row, to the shifter's gate
+    yso = mc["S"].center().y
+    xsf, xss = X(77.0), X(45.3)
+    b.stack(xsf, yso, "Metal1", "Metal4")
+    b.stack(xss, mss["D"].center().y, "Metal1", "Metal4")
+    b.wire("Metal4", [(xss, mss["D"].center().y), (xss, yso), (xsf, yso)], 0.4)
+    # PMOS block (NWell on VR): PRE_MP_ROWS rows of Mp over NWell tie bars, the diode at the bottom row
+    yp = mc["D"].top + 3.0
+    wp = mos_width(PRE_MP[1], PRE_MP[2])
+    rows = []
+    y = yp
+    for k in range(PRE_MP_ROWS):
+        tap(b, "ntap1", at(9.0, 55.0), y, at(9.0, 55.0) + 55.0, y + 1.0)
+        rows.append(place_mos("pmosHV", PRE_MP, 20.0, y + 2.2, source_to=y + 0.5))
+        b.stack(X(63.0), y + 0.5, "Metal1", "Metal4")
+        y += 9.0
+    mpd = place_mos("pmosHV", PRE_MPD, 10.0, yp + 2.2, source_to=yp + 0.5)
+    b.rect("NWell", X(7.5), yp - 1.0, X(65.0), y - 0.5)
+    vr_top = y - 9.0 + 0.5
+    b.wire("Metal4", [(X(63.0), yp + 0.5), (X(63.0), vr_top)], 0.4)
+    # the diode: its gate on its drain bar (PG)
+    g, d = mpd["G"], mpd["D"]
+    b.rect("Metal1", g.left, g.top - 0.1, g.right, d.bottom + 0.1)
+    # PG: the rows' gates on a Metal3 line at their inner ends, the diode and its feed Mnd
+    xpg = rows[0]["G"].center().x
+    for r in rows:
+        b.stack(xpg, r["G"].center().y, "Metal1", "Metal3")
+    b.wire("Metal3", [(xpg, mnd["D"].center().y), (xpg, rows[-1]["G"].center().y + 3.0)], 0.4)
+    xd = mpd["D"].center().x
+    b.stack(xd, mpd["D"].center().y, "Metal1", "Metal2")
+    b.wire("Metal2", [(xd, mpd["D"].center().y), (xpg, mpd["D"].center().y)], 0.4)
+    b.stack(xpg, mpd["D"].center().y, "Metal2", "Metal3")
+    xn = mnd["D"].center().x
+    b.stack(xn, mnd["D"].center().y, "Metal1", "Metal2")
+    b.wire("Metal2", [(xn, mnd["D"].center().y), (xpg, mnd["D"].center().y)], 0.4)
+    b.stack(xpg, mnd["D"].center().y, "Metal2", "Metal3")
+    # L: the rows' drains on a Metal3 line at their outer ends, down to the cascode
+    xl = X(58.0)
+    for r in rows:
+        b.stack(xl, r["D"].center().y, "Metal1", "Metal3")
+    b.wire("Metal3", [(xl, yd), (xl, rows[-1]["D"].center().y)], 0.4)
+    # VR: the follower's drains up to the VR line
+    yv = msf["D"].center().y
+    b.stack(X(78.0), yv, "Metal1", "Metal4")
+    b.wire("Metal4", [(X(63.0), yv), (X(78.0), yv), ], 0.4)
+    b.wire("Metal4", [(X(63.0), yv), (X(63.0), yp + 0.5)], 0.4)
+    b.port(n["VR"], "Metal4", X(63.0), yp + 5.0, 0.3)
+    # the load RL beside the PMOS block: L at its foot, VR at its head
+    r = b.device("rppd", PRE_RL, at(66.0, 2.0), yp + 4.0)
+    foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+    b.stack(X(67.0), foot.center().y, "Metal1", "Metal3")
+    b.wire("Metal3", [(xl, foot.center().y), (X(67.0), foot.center().y)], 0.4)
+    b.stack(X(67.0), head.center().y, "Metal1", "Metal4")
+    b.wire("Metal4", [(X(63.0), head.center().y), (X(67.0), head.center().y)], 0.4)
+    # Cpg over the PMOS block: bottom plate VR (Metal5), top plate PG
+    yc0 = y + 2.0
+    c = b.device("cmim", PRE_CPG, at(20.0, 40.0), yc0)
+    b.stack(X(63.0), vr_top, "Metal4", "Metal5")
+    b.wire("Metal5", [(X(63.0), vr_top), (X(63.0), yc0 + 5.0), (X(59.0), yc0 + 5.0)], 1.0)
+    tm1 = c.boxes("TopMetal1")[0]
+    yc = tm1.bottom + 3.0
+    b.vias(tm1.left + 2, yc - 1.5, tm1.right - 2, yc + 1.5, "TopMetal1", "TopMetal2")
+    ypg = rows[-1]["G"].center().y + 2.0
+    b.vias(xpg - 1.0, ypg - 1.0, xpg + 1.0, ypg + 1.0, "Metal3", "TopMetal2")
+    b.wire("TopMetal2", [(xpg, ypg), (xpg, yc)], 2.0)
+    b.rect("TopMetal2", xpg, yc - 1.5, (tm1.left + 2) if sign > 0 else (tm1.right - 2), yc + 1.5)
+    # the level shifter Mpf in its own NWell on PO (its source and bulk), drains to VSS
+    ypf = yn
+    tap(b, "ntap1", at(85.0, 10.0), ypf - 2.2, at(85.0, 10.0) + 10.0, ypf - 1.2)
+    mpf = place_mos("pmosHV", PRE_MPF, 86.0, ypf, source_to=ypf - 1.7)
+    b.rect("NWell", X(84.0), ypf - 3.2, X(96.0), mpf["act"].top + 1.0)
+    ptop = tap(b, "ptap1", at(85.0, 10.0), mpf["D"].top + 2.2, at(85.0, 10.0) + 10.0, mpf["D"].top + 3.2)
+    b.rect("Metal1", X(86.5), mpf["D"].bottom, X(87.5), ptop.bottom + 0.1)
+    # that tie and the drains join VSS by metal: Metal2 round the shifter to the guard ring's corner
+    yt = (ptop.bottom + ptop.top) / 2
+    b.stack(X(94.5), yt, "Metal1", "Metal2")
+    b.wire("Metal2", [(X(94.5), yt), (X(96.5), yt), (X(96.5), ring_top - 0.5), (X(54.45), ring_top - 0.5)], 0.4)
+    b.stack(X(54.45), ring_top - 0.5, "Metal1", "Metal2")
+    xg = mpf["G"].center().x
+    b.wire("Metal4", [(xsf, yso), (xg, yso), (xg, mpf["G"].center().y)], 0.4)
+    b.stack(xg, mpf["G"].center().y, "Metal1", "Metal4")
+    b.port(n["PO"], "Metal1", X(90.0), mpf["S"].center().y, 0.3)
+    b.port(n["SO"], "Metal4", X(70.0), yso, 0.3)
+    # Rps beside the shifter: PO at its foot (the shifter's source bar), VR at its head
+    r = b.device("rppd", PRE_RPS, at(98.0, 1.0), ypf)
+    foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+    b.wire("Metal1", [(X(98.5), foot.center().y), (X(98.5), mpf["S"].center().y), (X(93.0), mpf["S"].center().y)], 0.5)
+    b.stack(X(98.5), head.center().y, "Metal1", "Metal4")
+    b.wire("Metal4", [(X(63.0), head.center().y), (X(98.5), head.center().y)], 0.4)
+    b.wire("Metal4", [(X(63.0), head.center().y), (X(63.0), vr_top)], 0.4)
+    # Rf and Cf beside the input: IN at Rf's foot and Cf's bottom plate, FB at Rf's head and Cf's top
+    t = tracks[n["IN"]]
+    yin = t.bottom + 0.2
+    r = b.device("rppd", PRE_RF, at(103.0, 2.0), yin + 0.28)
+    foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+    b.wire("Metal3", [(t.center().x, yin), (X(104.0), yin)], 0.4)
+    b.stack(X(104.0), yin, "Metal1", "Metal5")
+    b.port(n["IN"], "Metal3", X(80.0), yin, 0.3)
+    c = b.device("cmim", PRE_CF, at(108.0, 6.6), -2.0)
+    m5 = c.boxes("Metal5")[0]
+    b.wire("Metal5", [(X(104.0), yin), (m5.center().x, yin)], 0.4)
+    tm1 = c.boxes("TopMetal1")[0]
+    b.vias(tm1.left + 0.5, tm1.bottom + 0.5, tm1.right - 0.5, tm1.top - 0.5, "TopMetal1", "TopMetal2")
+    yfb = head.top + 2.0
+    b.rect("Metal1", head.left, head.bottom, head.right, yfb + 1.0)
+    b.vias(X(104.0) - 1.0, yfb - 1.0, X(104.0) + 1.0, yfb + 1.0, "Metal1", "TopMetal2")
+    b.wire("TopMetal2", [(tm1.center().x, tm1.center().y), (tm1.center().x, yfb), (X(104.0), yfb)], 2.0)
+    b.port(n["FB"], "Metal1", X(104.0), head.center().y, 0.3)
+    return {"top": yc0 + 40.0, "mnd": mnd, "mc": mc}
+
+
+def dualpre():
+    b = Block("dualpre")
+    # the input quad: A = signal preamp (C_S, IN), B = dummy (C_D, IND), emitters on VSS
+    nets = {"A": {"C": "CS", "B": "IN", "E": "VSS"}, "B": {"C": "CD", "B": "IND", "E": "VSS"}}
+    probe = b.ly.create_cell("npn13G2", "SG13_dev", {"Nx": PRE_Q_NX}).dbbox()
+    x0 = -(4 * probe.width() + 3 * 1.5) / 2
+    tracks, quad = npn_array(b, ["BAAB", "ABBA"], nets, PRE_Q_NX, x0, 0.0, left={"CS", "IN", "VSS"})
+    # the guard ring (VSS) round the quad; the emitters' track reaches its bottom bar
+    rl, rb, rr, rt = quad.left - 6.0, quad.bottom - 3.0, quad.right + 6.0, quad.top + 1.5
+    ring(b, "ptap1", rl, rb, rr, rt)
+    e = tracks["VSS"]
+    b.rect("Metal5", e.left, rb + 0.3, e.right, e.top)
+    b.stack(e.center().x, rb + 0.5, "Metal1", "Metal5")
+    b.port("VSS", "Metal1", 0, rb + 0.5, 0.3)
+    # the two preamps, mirror images about x = 0
+    s = preamp(b, -1, {"IN": "IN", "C": "CS", "SO": "SOS", "FB": "FBS", "PO": "POS", "VR": "VRS"}, quad, rt, tracks)
+    d = preamp(b, +1, {"IN": "IND", "C": "CD", "SO": "SOD", "FB": "FBD", "PO": "POD", "VR": "VRD"}, quad, rt, tracks)
+    b.port("VBN", "Metal2", 0, s["mnd"]["G"].center().y, 0.3)
+    b.port("VCP", "Metal5", 0, s["mc"]["G"].center().y, 0.3)
+    # the balance capacitor on IND, one half each side of the axis under the ring; bottom plates VSS
+    side = float(PRE_CD["w"][:-1])
+    ytop = rb - 6.0
+    plates = []
+    for sign in (-1, 1):
+        x = 1.5 if sign > 0 else -1.5 - side
+        c = b.device("cmim", PRE_CD, x, ytop - side)
+        tm1 = c.boxes("TopMetal1")[0]
+        b.vias(tm1.left + 2, ytop - 6.0, tm1.right - 2, ytop - 3.0, "TopMetal1", "TopMetal2")
+        plates.append(c.boxes("Metal5")[0])
+        xv = x + side / 2
+        b.rect("Metal5", xv - 1.0, ytop, xv + 1.0, rb + 0.8)
+        b.vias(xv - 1.0, rb + 0.1, xv + 1.0, rb + 0.9, "Metal1", "Metal5")
+    t = tracks["IND"]
+    xi = t.center().x
+    b.rect("Metal3", t.left, ytop + 2.5, t.right, t.bottom)
+    b.vias(xi - 1.0, ytop + 2.5, xi + 1.0, ytop + 4.5, "Metal3", "TopMetal2")
+    b.rect("TopMetal2", xi - 1.0, ytop - 6.0, xi + 1.0, ytop + 4.5)
+    b.rect("TopMetal2", plates[0].left + 2.6, ytop - 6.0, plates[1].right - 2.6, ytop - 3.0)
+    # VBP and VDD are ports of the schematic that no device of dualpre uses: labelled pads only
+    b.rect("Metal2", -3.0, rb - 3.0, -2.0, rb - 2.0)
+    b.port("VBP", "Metal2", -2.5, rb - 2.5, 0.3)
+    b.rect("Metal2", 2.0, rb - 3.0, 3.0, rb - 2.0)
+    b.port("VDD", "Metal2", 2.5, rb - 2.5, 0.3)
+    b.write()
+
+
+railfilt()
+diffstage()
+dualpre()
