@@ -9,8 +9,12 @@
 * NMOS units (the diode tracks the cascodes' threshold, the rppd sets V_G - V_T).
 *   VCP 1.77 V tt (1.65 ff_hot, 1.88 ss_cold): preamp cascode, VCE 0.57 to 0.70 V at 1.3 mA,
 *       V_G - V_T 1.01 V at ff_hot (D6).
-*   VCD 2.40 V tt (2.24 ff_hot, 2.55 ss_cold): diffstage and shaper cascodes. To move VCD, change
-*       XRcd's l alone: 10 mV per um at tt (0.51 kOhm/um at 20 uA).
+*   VCD 2.63 V tt (2.46 ff_hot, 2.75 ss_cold): diffstage and shaper cascodes, 0.23 V above the
+*       first cut's so that diffstage's collectors stand at its bases (1.4 to 1.8 V) and the shaper's
+*       0.13 to 0.26 V above theirs (review of the first cut, C4); the largest |VCE| under them is
+*       1.32 V (signoff sim stress, ss_hot, 1.2 pC). To move VCD, change XRcd's l alone: 10 mV per
+*       um at tt (0.51 kOhm/um at 20 uA).
+* The PTAT line for the pairs of diffstage and shaper is a cell of its own (cells/ptat.sp).
 * Start-up: MS1 (a 1 uA pull-up) holds SU high while VBN is low; MS3 then drives current into the
 * reference diode from VDD. Once VBN is up, MS2 pulls SU to VSS and MS3 is off (VGS = -1.04 V).
 * Current from VDD 60 uA (VBP leg 19, VCP 20, VCD 20, start-up sense 1), plus IREF.
@@ -36,10 +40,10 @@ XRcp VCP NCP VSS rppd w=0.5u l=72u
 XMd1 NCP NCP VSS VSS sg13_hv_nmos w=2u l=2u
 XMd2 NCP NCP VSS VSS sg13_hv_nmos w=2u l=2u
 XCcp VCP VSS cap_cmim w=40u l=40u
-* VCD = VGS(2 units, 20 uA) + 20 uA x 69.2 kOhm; 2.4 pF to VSS. XRcd's l sets VCD.
+* VCD = VGS(2 units, 20 uA) + 20 uA x 82.4 kOhm; 2.4 pF to VSS. XRcd's l sets VCD.
 XMp5 VCD VBP VDD VDD sg13_hv_pmos w=8u l=2u
 XMp6 VCD VBP VDD VDD sg13_hv_pmos w=8u l=2u
-XRcd VCD NCD VSS rppd w=0.5u l=136u
+XRcd VCD NCD VSS rppd w=0.5u l=160u     $ 82.4 kOhm (136 um in the first cut): VCD up 0.23 V
 XMd3 NCD NCD VSS VSS sg13_hv_nmos w=2u l=2u
 XMd4 NCD NCD VSS VSS sg13_hv_nmos w=2u l=2u
 XCcd VCD VSS cap_cmim w=40u l=40u

@@ -10,18 +10,21 @@
 * Nets between blocks are named as in docs/interfaces.md; cmp_p and cmp_n are the comparator
 * inputs that every fC figure reads.
 *
-* The leaf cells (bias, railfilt, dualpre, diffstage, shaper, blr, comp, oneshot) are listed in
+* The leaf cells (bias, ptat, railfilt, dualpre, diffstage, shaper, blr, comp, oneshot) are listed in
 * signoff/butrel.toml and supplied by signoff; benches include this file.
 
 .subckt butrel IN IND VDD VSS IREF ITHP ITHN HIT
 xbias   IREF vbn vbp vcp vcd VDD VSS bias
+* PTAT unit-sink gate for the degenerated pairs of diffstage and shaper (their VBN port): their gain
+* holds over temperature (review of the first cut, C3)
+xptat   vbt VDD VSS ptat
 * one RC-filtered rail a preamp, so the two loops see the same ripple (design review D3)
 xrfs    VDD vrs VSS railfilt
 xrfd    VDD vrd VSS railfilt
 * each loop is closed here: SOS joined to FBS, SOD to FBD (the loop bench opens these joins)
 xpre    IN IND sos sod sos sod pos pod vrs vrd vbn vbp vcp VDD VSS dualpre
-xdiff   pos pod dp dn vbn vcd VDD VSS diffstage
-xshp    dp dn shp shn vbn vcd VDD VSS shaper
+xdiff   pos pod dp dn vbt vcd VDD VSS diffstage
+xshp    dp dn shp shn vbt vcd VDD VSS shaper
 xblr    shp shn cmp_p cmp_n vbn vbp VDD VSS blr
 xcmp    cmp_p cmp_n ITHP ITHN fire vbn vbp VDD VSS comp
 xos     fire HIT VDD VSS oneshot
@@ -39,4 +42,5 @@ cw9 fire VSS 20f
 cw10 vbn VSS 50f
 cw11 vbp VDD 50f
 cw12 vcd VSS 50f
+cw13 vbt VSS 50f
 .ends butrel

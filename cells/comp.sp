@@ -9,10 +9,18 @@
 * Bias: VBN unit sink sg13_hv_nmos w=2u l=2u (10 uA), VBP unit source sg13_hv_pmos w=8u l=2u (10 uA).
 *
 * VCE rule: the npn collectors sit under hv-NMOS cascodes whose gate GC is built from the tail
-* node T (a diode-connected npn13G2, an hv-NMOS diode and 35 kOhm x 10 uA), so the collector
-* follows the input common mode: VCB about +0.1 V, VCE about 0.8 V at balance, at most about
-* 1.1 V on the cut-off side; each collector keeps a 100 kOhm bleed to its emitter so that no
-* cascode is ever cut off.
+* node T (a diode-connected npn13G2, an hv-NMOS diode and 25 kOhm x 10 uA), so the collector
+* follows the input common mode: VCB +0.08 to +0.11 V and VCE 0.72 to 0.90 V at balance (idle
+* levels from a transient of the channel, every corner); each collector keeps a 100 kOhm bleed to
+* its emitter so that no cascode is ever cut off.
+* Headroom at 3.0 V (review of the first cut, C2): with 120 fC the inputs swing to about 2.0 V
+* (ss_hot) and GC runs into VDD. Wide cascodes (low VGS), GC's own low-overdrive PMOS source,
+* 6.5 kOhm loads and a PMOS clamp across O1/O2 keep the conducting cascode saturated, so the
+* largest forward VBC of the pair is 0.33 V (ss_hot; 0.80 V in the first cut at ss_cold).
+* Levels at idle (tt / ss_cold / ff_hot, transient): BP 1.51 / 1.62 / 1.40 V, C1 1.61 / 1.70 /
+* 1.51 V, T 0.68 / 0.69 / 0.68 V, O1 2.89 / 2.56 / 3.22 V, GC 2.63 / 2.84 / 2.40 V: at ss_cold
+* GC's source has 0.16 V, in its knee, and GC stops a little under where T would put it.
+* Current from VDD about 0.31 mA (benches/blocks/comp.sp, tt).
 *
 .subckt comp INP INN ITHP ITHN OUT VBN VBP VDD VSS
 
@@ -59,23 +67,30 @@ XMH1 H1 F HS VSS sg13_hv_nmos w=2u l=0.45u      $ switch, on while fired (F high
 XMH2 H2 NB HS VSS sg13_hv_nmos w=2u l=0.45u     $ switch, on while idle (NB high)
 XMHS HS VBN VSS VSS sg13_hv_nmos w=2u l=2u      $ 10 uA hysteresis current (one unit)
 
-* ---- tracking cascode gate: GC = T + VBE + VGS + 10 uA x 35k
-XMPB GC VBP VDD VDD sg13_hv_pmos w=8u l=2u      $ 10 uA bias for the GC stack (one VBP unit)
-XRSH GC GX VSS rppd w=0.5u l=68.0u     $ 35 kOhm: 0.35 V, less the cascode's body effect: VCB about +0.15 V
-XMDX GX GX GQ VSS sg13_hv_nmos w=2u l=0.5u      $ replica of the cascode VGS at 5 uA/um
+* ---- tracking cascode gate: GC = T + VBE + VGS + 10 uA x 25k
+XMNG PG VBN VSS VSS sg13_hv_nmos w=2u l=2u      $ one VBN unit, 10 uA, into a local PMOS diode
+XMPG PG PG VDD VDD sg13_hv_pmos w=32u l=2u      $ 4 x a VBP unit's width: overdrive about 0.2 V, not 0.41
+XMPB GC PG VDD VDD sg13_hv_pmos w=32u l=2u      $ 10 uA for the GC stack; stays a source up to GC = VDD - 0.2 V
+XRSH GC GX VSS rppd w=0.5u l=48.4u     $ 25 kOhm: 0.25 V; 35 kOhm left GC no room at ss_cold
+XMDX GX GX GQ VSS sg13_hv_nmos w=6u l=0.5u      $ replica of the cascode VGS at the cascode's 1.7 uA/um
 XQDX GQ GQ T VSS npn13G2 Nx=1          $ diode-connected replica of the input VBE (VCE = VBE)
 XCGC GC T cap_cmim w=14u l=14u         $ 0.3 pF: GC follows T at signal speed
-XMC1 O1 GC C1 VSS sg13_hv_nmos w=14u l=0.5u     $ cascode, 70 uA at balance (5 uA/um)
-XMC2 O2 GC C2 VSS sg13_hv_nmos w=14u l=0.5u     $ cascode, matched
+XMC1 O1 GC C1 VSS sg13_hv_nmos w=42u l=0.5u     $ cascode, 70 uA at balance (1.7 uA/um): low VGS
+XMC2 O2 GC C2 VSS sg13_hv_nmos w=42u l=0.5u     $ cascode, matched
 XRB1 C1 E1 VSS rppd w=0.5u l=194.8u   $ 100 kOhm collector-emitter keep-alive: 8 uA at balance, 12 uA cut off
 XRB2 C2 E2 VSS rppd w=0.5u l=194.8u   $ matched; a resistor (0.2% sigma) rather than a 2% MOS unit bleed
 
-* ---- loads: 70 uA x 9k = 0.63 V drop at balance; gain 9k / (1.75k + re) = 4.1
-XRL1 VDD O1 VSS rppd w=2u l=69.3u      $ 9.0 kOhm load, side 1: 0.6 V of room above the cascode at ss_cold
-XRL2 VDD O2 VSS rppd w=2u l=69.3u      $ 9.0 kOhm load, side 2
+* ---- loads: 70 uA x 6.5k = 0.46 V drop at balance; gain 6.5k / (1.75k + re) = 3.0
+XRL1 VDD O1 VSS rppd w=2u l=49.9u      $ 6.5 kOhm load, side 1: 9 kOhm took O1 under the cascode with 120 fC
+XRL2 VDD O2 VSS rppd w=2u l=49.9u      $ 6.5 kOhm load, side 2
+* overload clamp: antiparallel diode-connected hv-PMOS (each in its own n-well on its source), about
+* +-0.8 V across O1/O2, off near the trip point; in overload it holds the conducting side's load node
+* about 0.4 V under its idle level, so that its cascode stays saturated at VDD = 3.0 V
+XDO1 O1 O1 O2 O2 sg13_hv_pmos w=4u l=0.45u      $ as the shaper's clamps
+XDO2 O2 O2 O1 O1 sg13_hv_pmos w=4u l=0.45u
 
 * ---- second stage: hv-NMOS pair with hv-PMOS diode loads (gain gm_n/gm_p about 2, fast), 100 uA
-XM3 D3 O1 S2 VSS sg13_hv_nmos w=20u l=1u        $ 50 uA; W x L = 20 um2: 2.2 mV pair sigma, /4.1 at the input
+XM3 D3 O1 S2 VSS sg13_hv_nmos w=20u l=1u        $ 50 uA; W x L = 20 um2: 2.2 mV pair sigma, /3.0 at the input
 XM4 D4 O2 S2 VSS sg13_hv_nmos w=20u l=1u        $ matched
 XMS2 S2 VBN VSS VSS sg13_hv_nmos w=2u l=2u m=10 $ tail 100 uA (10 units)
 XMP3 D3 D3 VDD VDD sg13_hv_pmos w=20u l=1u      $ diode load, 50 uA at VSG about 1.1 V; L=1u for low CLM in the mirrors

@@ -135,8 +135,13 @@ def offset():
     say("trip_fc", trip * COMP_V_PER_A / g)
 
 
+# benches/stress.sp: the 120 fC pulse at 400 ns, the 1.2 pC pulse at 1.4 us. Forward base-collector
+# voltage is judged under pulses up to 120 fC, so over the record before the 1.2 pC pulse.
+STRESS_OVERLOAD_T = 1.4e-6
+
+
 def stress():
-    bench_npn(folder() / "stress.raw")
+    bench_npn(folder() / "stress.raw", vbc_stop=STRESS_OVERLOAD_T)
 
 
 def startup():
@@ -147,15 +152,24 @@ def startup():
     bench_npn(folder_ / "startup.raw")
 
 
-def bench_npn(raw_path):
+def bench_npn(raw_path, vbc_stop=None):
+    """vce_max and vbe_rev_max over the whole record; with vbc_stop, vbc_fwd_max (the largest
+    forward base-collector voltage) over the record before vbc_stop."""
     deck = (folder() / "run.sp").read_text()
     cells = (folder() / "cells.spice").read_text()
     path, nets = npn.top_instance(deck, "butrel")
     devices = npn.instances(deck + "\n" + cells, "butrel", path, nets)
-    vce, vce_at, vbe, vbe_at = npn.worst(devices, raw.read_raw(raw_path))
+    waves = raw.read_raw(raw_path)
+    vce, vce_at, vbe, vbe_at = npn.worst(devices, waves)
     print(f"* {len(devices)} npn13G2 instances; largest |VCE| at {vce_at}, largest reverse VBE at {vbe_at}")
     say("vce_max", vce)
     say("vbe_rev_max", vbe)
+    if vbc_stop is not None:
+        if "time" not in waves:
+            raise MeasureError(f"{raw_path.name} has no time vector")
+        vbc, vbc_at = npn.worst_vbc(devices, waves, waves["time"], vbc_stop)
+        print(f"* largest forward VBC before {vbc_stop * 1e9:g} ns at {vbc_at}")
+        say("vbc_fwd_max", vbc)
 
 
 def loop_bench():
@@ -194,6 +208,33 @@ def chain():
     say("fires_total", len(widths))
 
 
+# benches/overload.sp: the 1.2 pC pulse at 200 ns, the 4 fC pulse at 500 ns; the 4 fC pulse's fire must
+# start within 100 ns of it.
+OVERLOAD_T1, OVERLOAD_T2, REFIRE_WINDOW = 200 * NS, 500 * NS, 100 * NS
+
+
+def overload():
+    """refires: fires of the 4 fC pulse 300 ns after 1.2 pC (one expected); fire_errors: every other
+    wrong count (a fire before the 1.2 pC pulse, the 1.2 pC pulse firing other than once, any fire
+    after the 4 fC pulse's window)."""
+    table = read_table(folder() / "overload.txt")
+    t, d = column(table, "time"), column(table, "d")
+    if t[-1] < OVERLOAD_T2 + 4 * REFIRE_WINDOW:
+        raise MeasureError("the overload record ends too soon after the 4 fC pulse")
+    fires = hits(table, 0)
+    before = [rise for rise, _ in fires if rise < OVERLOAD_T1]
+    first = [rise for rise, _ in fires if OVERLOAD_T1 <= rise < OVERLOAD_T2]
+    refire = [rise for rise, _ in fires if OVERLOAD_T2 <= rise < OVERLOAD_T2 + REFIRE_WINDOW]
+    late = [rise for rise, _ in fires if rise >= OVERLOAD_T2 + REFIRE_WINDOW]
+    for rise in late:
+        print(f"* a late fire at {rise / NS:.1f} ns")
+    base = mean(t, d, OVERLOAD_T1 - 80 * NS, OVERLOAD_T1 - 2 * NS)
+    say("shift_mv", (mean(t, d, OVERLOAD_T2 - 20 * NS, OVERLOAD_T2 - 2 * NS) - base) * 1e3)
+    say("first_fires", len(first))
+    say("refires", len(refire))
+    say("fire_errors", len(before) + abs(len(first) - 1) + len(late))
+
+
 def walk():
     from .walk import walk_ns
     table = read_table(folder() / "walk.txt")
@@ -205,7 +246,8 @@ def walk():
 
 
 BENCHES = {"pulse20": pulse20, "noise": noise, "recovery": recovery_bench, "double": double, "ripple": ripple,
-           "offset": offset, "stress": stress, "startup": startup, "loop": loop_bench, "chain": chain, "walk": walk}
+           "offset": offset, "stress": stress, "startup": startup, "loop": loop_bench, "chain": chain, "walk": walk,
+           "overload": overload}
 
 
 def main(argv):

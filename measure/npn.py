@@ -1,7 +1,7 @@
 """Every npn13G2 instance under a bench's top instance, and its worst terminal voltages.
 
-The netlist is read as ngspice reads it: subcircuit definitions, '+' continuations, '*' and ';'
-comments. An instance path is the chain of X names from the top (xdut.xpre.xq1); a net inside a
+The netlist is read as ngspice reads it: subcircuit definitions, '+' continuations, '*' comments
+and the inline comments that ';' or a '$' after white space start. An instance path is the chain of X names from the top (xdut.xpre.xq1); a net inside a
 subcircuit is path.net, and a port takes its parent's net, as ngspice names them.
 """
 import re
@@ -11,13 +11,15 @@ import numpy as np
 from . import MeasureError
 
 NPN = "npn13g2"
+# ngspice's inline comment: a '$' at the start of a line or after white space, to the line's end
+INLINE = re.compile(r"(^|\s)\$.*")
 
 
 def cards(text):
     """Logical lines: continuations joined, comments and blank lines dropped, lower case."""
     out = []
     for line in text.lower().splitlines():
-        line = line.split(";")[0].rstrip()
+        line = INLINE.sub("", line.split(";")[0]).rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
@@ -93,6 +95,38 @@ def worst(devices, waves):
         if this_rev > vbe[0]:
             vbe = (this_rev, path)
     return vce[0], vce[1], max(vbe[0], 0.0), vbe[1]
+
+
+def worst_vbc(devices, waves, time=None, stop=None):
+    """(vbc_max, path): the largest forward base-collector voltage (base above collector) of any
+    instance, over the record or, with time and stop, over the samples before stop. A diode
+    connection (base and collector on one net) reads 0 V; the result is never below 0 V."""
+    keep = slice(None)
+    if stop is not None:
+        if time is None:
+            raise MeasureError("a stop time without the record's time")
+        keep = np.asarray(time) < stop
+        if not np.any(keep):
+            raise MeasureError(f"no sample of the record before {stop:g} s")
+
+    def voltage(net):
+        if net == "0":
+            return 0.0
+        if net not in waves:
+            raise MeasureError(f"net {net} is not in the record")
+        return waves[net]
+
+    best = (-np.inf, None)
+    for path, nets in devices:
+        vbc = np.asarray(voltage(nets["b"]) - voltage(nets["c"]), dtype=float)
+        this = float(np.max(vbc[keep] if vbc.ndim else vbc))
+        if not np.isfinite(this):
+            raise MeasureError(f"{path}: base-collector voltage is not a number")
+        if this > best[0]:
+            best = (this, path)
+    if best[1] is None:
+        raise MeasureError("no npn13G2 to judge")
+    return max(best[0], 0.0), best[1]
 
 
 def top_instance(deck_text, cell):

@@ -87,3 +87,42 @@ def test_offset_without_a_release_fails(run, capsys):
 def test_a_missing_table_fails(run):
     assert benches.main(["x", "pulse20"]) == 1
     assert benches.main(["x", "nosuchbench"]) == 2
+
+
+# ---- overload: 1.2 pC at 200 ns, 4 fC at 500 ns (benches/overload.sp) ---------------------------
+
+def overload_table(run, spans, end=2400):
+    t = np.arange(0, end, 0.1) * NS
+    d = np.where(t > 500 * NS, 0.002, 0.0)                     # a 2 mV shift after the overload
+    table(run / "overload.txt", t, d, logic(t, spans))
+
+
+def test_overload_one_fire_each(run, capsys):
+    overload_table(run, [(203, 260), (507, 515)])
+    assert benches.main(["x", "overload"]) == 0
+    got = figures(capsys)
+    assert (got["first_fires"], got["refires"], got["fire_errors"]) == (1, 1, 0)
+    assert got["shift_mv"] == pytest.approx(0.0, abs=1e-6)       # the shift starts after 498 ns
+
+
+@pytest.mark.parametrize("spans, refires, errors", [
+    ([(203, 260)], 0, 0),                                      # the 4 fC pulse is missed
+    ([(203, 260), (507, 515), (900, 906)], 1, 1),              # a late fire from the baseline
+    ([(203, 260), (300, 306), (507, 515)], 1, 1),              # the 1.2 pC pulse fires twice
+    ([(120, 126), (203, 260), (507, 515)], 1, 1),              # a fire before the overload
+    ([(507, 515)], 1, 1),                                      # the 1.2 pC pulse does not fire
+    ([(203, 260), (507, 515), (2350, 2400)], 1, 1),            # HIT still high at the end counts
+])
+def test_overload_wrong_counts(run, capsys, spans, refires, errors):
+    overload_table(run, spans)
+    assert benches.main(["x", "overload"]) == 0
+    got = figures(capsys)
+    assert (got["refires"], got["fire_errors"]) == (refires, errors)
+
+
+def test_overload_short_or_missing_record_fails(run, capsys):
+    assert benches.main(["x", "overload"]) == 1                # no table
+    overload_table(run, [(203, 260), (507, 515)], end=700)
+    assert benches.main(["x", "overload"]) == 1                # ends 200 ns after the 4 fC pulse
+    (run / "overload.txt").write_text("time d v(hitp)\n0 0 0\n1e-9 x 0\n2e-9 0 0\n")
+    assert benches.main(["x", "overload"]) == 1                # garbled

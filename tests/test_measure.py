@@ -226,6 +226,55 @@ def test_npn_worst_picks_the_largest_in_either_order(order):
     assert (vbe, vbe_at) == (pytest.approx(0.3), "xb")     # emitter 0.3 V above base
 
 
+def test_npn_reads_inline_comments():
+    # a '$' or ';' comment after an instance must not hide it (the comparator's pair is written so)
+    text = (CASES / "inline_comments.sp").read_text()
+    path, nets = npn.top_instance(text, "butrel")
+    found = dict(npn.instances(text, "butrel", path, nets))
+    assert found == {"xdut.xc.xq1": {"c": "xdut.n1", "b": "top_a", "e": "xdut.tail"},
+                     "xdut.xc.xq2": {"c": "xdut.n2", "b": "top_b", "e": "xdut.tail"}}
+
+
+def vbc_record():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    return t, {"time": t, "b1": np.array([1.6, 1.9, 1.6, 2.4]), "c1": np.full(4, 1.6),
+               "b2": np.array([1.5, 1.5, 1.8, 1.5]), "c2": np.array([1.5, 1.5, 1.45, 2.0]),
+               "d": np.array([0.7, 0.8, 0.9, 0.7])}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_npn_forward_vbc_known_answer_in_either_order(order):
+    t, waves_ = vbc_record()
+    devices = [("xa", {"c": "c1", "b": "b1", "e": "0"}), ("xb", {"c": "c2", "b": "b2", "e": "0"}),
+               ("xdiode", {"c": "d", "b": "d", "e": "0"})][::order]
+    # over the whole record xa's base is 0.8 V above its collector at 3 ns
+    assert npn.worst_vbc(devices, waves_) == (pytest.approx(0.8), "xa")
+    # before 2.5 ns: xa 0.3 V at 1 ns, xb 0.35 V at 2 ns
+    assert npn.worst_vbc(devices, waves_, t, 2.5e-9) == (pytest.approx(0.35), "xb")
+
+
+def test_npn_forward_vbc_never_below_zero_and_a_diode_reads_zero():
+    t, waves_ = vbc_record()
+    assert npn.worst_vbc([("xdiode", {"c": "d", "b": "d", "e": "0"})], waves_) == (0.0, "xdiode")
+    reverse = {"time": t, "b": np.zeros(4), "c": np.ones(4)}
+    assert npn.worst_vbc([("xr", {"c": "c", "b": "b", "e": "0"})], reverse) == (0.0, "xr")
+
+
+def test_npn_forward_vbc_garbled_or_missing_input_fails():
+    t, waves_ = vbc_record()
+    devices = [("xa", {"c": "c1", "b": "b1", "e": "0"})]
+    with pytest.raises(MeasureError):
+        npn.worst_vbc([("xa", {"c": "nothere", "b": "b1", "e": "0"})], waves_)
+    with pytest.raises(MeasureError):
+        npn.worst_vbc(devices, waves_, t, -1.0)                  # no sample before the stop
+    with pytest.raises(MeasureError):
+        npn.worst_vbc(devices, waves_, None, 1e-9)               # a stop without the time
+    with pytest.raises(MeasureError):
+        npn.worst_vbc(devices, dict(waves_, b1=np.array([1.6, np.nan, 1.6, 1.6])))
+    with pytest.raises(MeasureError):
+        npn.worst_vbc([], waves_)
+
+
 def test_npn_missing_net_fails():
     with pytest.raises(MeasureError):
         npn.worst([("xa", {"c": "c1", "b": "b1", "e": "e"})], {"c1": np.zeros(2)})

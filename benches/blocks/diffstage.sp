@@ -14,8 +14,10 @@ VBPS vbps 0 {vdd-1.07-10}
 RBP vbp vbps 1MEG
 CBP vbp vbps 1p
 XBP vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u
-* VCD: 2.4 V through 10 kOhm
-VCDS vcds 0 2.4
+* the pairs' PTAT line VBT from the ptat cell itself (as butrel.sp joins it)
+XPT vbt vdd vss ptat
+* VCD: 2.63 V (the bias cell's at tt) through 10 kOhm
+VCDS vcds 0 2.63
 RCD vcds vcd 10k
 * preamp stand-ins: POS = 1.6 V + q x (tube current of 1 fC in its first 8 ns) x 4 kOhm,
 * clipped at 1.0 V above baseline (the preamp's range), through 300 Ohm with 5 pF (1.5 ns);
@@ -73,9 +75,9 @@ RPS2 sig2 pos2 300
 VMIN pos2 inp 0
 CPS2 pos2 vss 5p
 VMDS vdd vdd_ds 0
-XDS inp pod dp dn vbn vcd vdd_ds vss diffstage
+XDS inp pod dp dn vbt vcd vdd_ds vss diffstage
 * load: the next stage itself (shaper, its restorer and the comparator's 1 pF)
-XSH dp dn shp shn vbn vcd vdd vss shaper
+XSH dp dn shp shn vbt vcd vdd vss shaper
 XBLR shp shn cmpp cmpn vbn vbp vdd vss blr
 CLP cmpp vss 1p
 CLN cmpn vss 1p

@@ -14,8 +14,10 @@ VBPS vbps 0 {vdd-1.07-10}
 RBP vbp vbps 1MEG
 CBP vbp vbps 1p
 XBP vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u
-* VCD: 2.4 V through 10 kOhm
-VCDS vcds 0 2.4
+* the pairs' PTAT line VBT from the ptat cell itself (as butrel.sp joins it)
+XPT vbt vdd vss ptat
+* VCD: 2.63 V (the bias cell's at tt) through 10 kOhm
+VCDS vcds 0 2.63
 RCD vcds vcd 10k
 * diffstage stand-in: Thevenin VDD - 0.63 V +- q x (tube current of 1 fC in 8 ns) x 4 kOhm (gain 2
 * split over the two legs), after a 1.5 ns preamp filter (300 Ohm, 5 pF), then the diffstage's
@@ -71,7 +73,7 @@ CLP inp vdd 0.58p
 RLN fn inn 3k
 CLN inn vdd 0.58p
 VMSH vdd vdd_sh 0
-XSH inp inn shp shn vbn vcd vdd_sh vss shaper
+XSH inp inn shp shn vbt vcd vdd_sh vss shaper
 * load: the restorer and the comparator's 1 pF per side
 XBLR shp shn cmpp cmpn vbn vbp vdd vss blr
 CCP cmpp vss 1p
