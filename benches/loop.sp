@@ -3,11 +3,12 @@
 * diffstage, loaded by the shaper, as in butrel.sp; the other loop stays closed.
 .include benches/stimulus.inc
 xbias irefp vbn vbp vcp vcd vdd vss bias
+xptat vbt vdd vss ptat
 xrfs vdd vrs vss railfilt
 xrfd vdd vrd vss railfilt
 xpre inp indp sos sod fbs fbd pos pod vrs vrd vbn vbp vcp vdd vss dualpre
-xdiff pos pod dp dn vbn vcd vdd vss diffstage
-xshp dp dn shp shn vbn vcd vdd vss shaper
+xdiff pos pod dp dn vbt vcd vdd vss diffstage
+xshp dp dn shp shn vbt vcd vdd vss shaper
 * the wire loads of butrel.sp on these nets
 cw1 pos vss 20f
 cw2 pod vss 20f
@@ -16,6 +17,7 @@ cw4 dn vss 20f
 cw10 vbn vss 50f
 cw11 vbp vdd 50f
 cw12 vcd vss 50f
+cw13 vbt vss 50f
 * the breaks: v_f = v_o + v_z
 vzs fbs sos dc 0 ac 1
 izs 0 sos dc 0 ac 0
