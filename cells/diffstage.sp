@@ -20,9 +20,13 @@
 * (2.44 to 2.75 V), no DC current.
 * Current from VDD at tt: 2 x (190 + 9.5) uA = 0.40 mA (0.28 mA ss_cold, 0.56 mA ff_hot).
 .subckt diffstage INP INN OUTP OUTN VBN VCD VDD VSS
-* input pair: Nx=2 each, 190 uA at 27 C (0.1 mA per emitter unit), small input capacitance
-XQ1 C1 INP E1 VSS npn13G2 Nx=2
-XQ2 C2 INN E2 VSS npn13G2 Nx=2
+* input pair: two separate Nx=1 halves a side (each side Nx=2 in all), 190 uA a side at 27 C
+* (0.1 mA per emitter unit), small input capacitance; drawn as a cross-quad (layout/core.py), and
+* separate instances so that each half draws its own mismatch, as the cross-quad averages it
+XQ1A C1 INP E1 VSS npn13G2 Nx=1
+XQ1B C1 INP E1 VSS npn13G2 Nx=1
+XQ2A C2 INN E2 VSS npn13G2 Nx=1
+XQ2B C2 INN E2 VSS npn13G2 Nx=1
 * emitter degeneration between the split tails, no DC current: 2 x 3 k / 6 - 2 x 130 Ohm re = 0.74 kOhm
 * (the ladder's resistors were 0.65 fC of the ENC at gain 2)
 XRE E1 E2 VSS rppd w=1u l=2.64u
@@ -43,7 +47,7 @@ XRL2 VDD OUTP VSS rppd w=1u l=11.34u
 * that the shaper's pole-zero load was fitted with (1.5 ns pole; 2 fC peak here within 1% of the first cut)
 XCI1 OUTN VDD cap_cmim w=18.9u l=18.9u
 XCI2 OUTP VDD cap_cmim w=18.9u l=18.9u
-* wire load, estimated: 20 fF on each output run to the shaper
-CW1 OUTN VSS 20f
-CW2 OUTP VSS 20f
+* No estimated wire load here: the block is drawn (layout/core.py) and simulated from its
+* extraction (signoff/butrel.toml), which carries its own wiring; the run to the shaper is
+* butrel.sp's cw3/cw4.
 .ends diffstage

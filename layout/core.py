@@ -325,13 +325,13 @@ def railfilt():
 # diffstage (cells/diffstage.sp): a degenerated npn13G2 pair, hv-NMOS tails, bleeds and cascodes,
 # rppd loads to VDD with MIM capacitors across them. Side 1 (Q1, C1, E1, OUTN) is drawn left of the
 # axis x = 0, side 2 right of it. Sizes as in the schematic:
-DIFF_Q_NX = 1        # XQ1, XQ2: Nx=2 each, drawn as two Nx=1 halves each in a cross-quad
+DIFF_Q_NX = 1        # XQ1A/B, XQ2A/B: two Nx=1 halves a side, in a cross-quad
 DIFF_RE = {"w": "1u", "l": "2.64u"}               # XRE E1 E2: 0.74 kOhm
 DIFF_T = (40, 2, 20)     # XT1, XT2 w=2u l=2u m=20: one device of 20 fingers of 2 um each (w, l, ng)
 DIFF_B = (2, 2, 1)       # XB1, XB2 w=2u l=2u: the keep-alive bleeds
-DIFF_M = (40, 0.5, 8)    # XM1, XM2 w=40u l=0.5u: cascodes, drawn as 8 fingers of 5 um
+DIFF_M = (120, 0.5, 6)   # XM1, XM2 w=120u l=0.5u ng=6: cascodes, 6 fingers of 20 um
 DIFF_RL = {"w": "1u", "l": "11.34u"}              # XRL1, XRL2: 3 kOhm loads to VDD
-DIFF_CI = {"w": "19.58u", "l": "19.58u"}          # XCI1, XCI2: 0.58 pF, OUTN/OUTP (top) to VDD
+DIFF_CI = {"w": "18.9u", "l": "18.9u"}            # XCI1, XCI2: 0.54 pF, OUTN/OUTP (top) to VDD
 
 
 def mos_width(l, ng):
@@ -417,7 +417,7 @@ def diffstage():
         # the capacitor's top plate reaches the output through a stack beside the load's foot
         xs, ys = low.center().x, d.top + 1.9
         b.vias(xs - 1.0, ys - 1.0, xs + 1.0, ys + 1.0, "Metal1", "TopMetal2")
-        xc = xr + 4.0 if sign > 0 else xr + 1.0 - 4.0 - 19.58
+        xc = xr + 4.0 if sign > 0 else xr + 1.0 - 4.0 - float(DIFF_CI["w"][:-1])
         c = b.device("cmim", DIFF_CI, xc, d.top + 4.0)
         tm1 = c.boxes("TopMetal1")[0]
         b.vias(tm1.left + 2, tm1.center().y - 1.5, tm1.right - 2, tm1.center().y + 1.5, "TopMetal1", "TopMetal2")
