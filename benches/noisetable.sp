@@ -1,0 +1,27 @@
+* noisetable: the noise bench (benches/noise.sp) with ngspice's noise summary by device, for the table
+* of docs/noise_table.md. Not a row bench: docs/noise_table.py runs it at one corner with the kit's
+* corner models and the cells of cells/ in front (as the block runner does), and reads its three
+* tables: the 2 fC pulse (gain), the output noise spectrum, and every noise source integrated over
+* the band (ngspice's noise2 plot, one line a source). Same tube, pins, pulse, band and solver as
+* the noise bench (ngspice's default solver: KLU breaks .noise).
+.include benches/stimulus.inc
+.include benches/nodeset.inc
+.param q1=2f t1=100n
+xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+* HIT pin load
+chit hitp vss 100f
+.options method=gear reltol=1e-4 noopiter
+.control
+set wr_vecnames
+set wr_singlescale
+tran 20p 300n 0 50p
+let d = v(xdut.cmp_p) - v(xdut.cmp_n)
+wrdata noisetable_gain.txt d v(hitp)
+* the last argument (1) asks for the summary of every noise source
+noise v(xdut.cmp_p, xdut.cmp_n) itube dec 20 10k 5g 1
+setplot noise2
+print all > noisetable_totals.txt
+setplot noise1
+wrdata noisetable_spectrum.txt onoise_spectrum
+.endc
+.end
