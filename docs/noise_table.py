@@ -40,10 +40,11 @@ NS = 1e-9
 # Contributors, first match wins; a device's path is its instance path without ngspice's leading
 # device letter (e.g. xdut.xpre.xs.xqa1.qnpn13g2).
 GROUPS = [
-    ("signal input npn13G2 (XQa1..XQb2)", r"xdut\.xpre\.xs\.xq"),
-    ("dummy input npn13G2 (XQa1..XQb2)", r"xdut\.xpre\.xd\.xq"),
+    ("signal input npn13G2 (XQa1..XQb4)", r"xdut\.xpre\.xs\.xq"),
+    ("dummy input npn13G2 (XQa1..XQb4)", r"xdut\.xpre\.xd\.xq"),
     ("signal Rf", r"xdut\.xpre\.xs\.xrf\."),
     ("dummy Rf", r"xdut\.xpre\.xd\.xrf\."),
+    ("rail bypasses (XMby, its diode and feed, both preamps)", r"xdut\.xpre\.x[sd]\.x(mby|mbd|mbn\d*|cpb)\."),
     ("signal load PMOS source (XMp, its diode and feed)", r"xdut\.xpre\.xs\.xm(p|pd|nd\d*)\."),
     ("dummy load PMOS source (XMp, its diode and feed)", r"xdut\.xpre\.xd\.xm(p|pd|nd\d*)\."),
     ("signal level shifter (XMpf, XRps)", r"xdut\.xpre\.xs\.x(mpf|rps)\."),

@@ -2,12 +2,17 @@
 * Run: python3 benches/blocks/run.py dualpre --corner CORNER (run.py puts the kit's corner models
 * and every cell of cells/ after this title line). Prints a summary at the end: loop phase margins
 * (Tian's method at the SOS-FBS and SOD-FBD joins, each loop with its own input network and the
-* 0.3 pF diffstage load), Ic of each input npn13G2, rail currents, DC levels, VCE of every npn13G2,
-* and peak, area (first 8 ns) and 10-90 % rise of SOS and POS for 2 fC and 20 fC tube pulses.
-* Idle values are read from the transient at 45 ns, not from .op.
+* 0.3 pF diffstage load; the loop bench of the row loads them with the diffstage and shaper), Ic of
+* each preamp (its eight input npn13G2), the rail currents (railfilt's resistor and dualpre's bypass
+* from VDD), DC levels, VCE of the input npn13G2, the load source XMp's and the bypass XMby's
+* source-drain voltage and saturation voltage, and peak, area (first 8 ns) and 10-90 % rise of SOS
+* and POS for 2 fC and 20 fC tube pulses; for 120 fC the least VSD of XMp and XMby during the pulse
+* (review of the first cut, C4). Idle values are read from the transient at 45 ns, not from .op.
 .param qin=2f
-* tube current scale: i(t) = A/(t - t0 + 1 ns) with A = Q/ln 9; the PWL below is (1 ns)/(t - t0 + 1 ns)
-.param gq={qin/(2.1972245773*1n)}
+* tube current scale: i(t) = A/(t - t0 + 1 ns), rising linearly over the first 0.2 ns, with the first
+* 8 ns carrying Q as in benches/stimulus.inc: A = Q / (ln 7.5 + 1 - 5 ln 1.2) = Q / 2.10329; the PWL
+* below is (1 ns)/(t - t0 + 1 ns)
+.param gq={qin/(2.10329*1n)}
 .option method=gear reltol=1e-4
 * supply and ground pins, each through 1 Ohm from bench sources on bench ground
 vsup vsp 0 {vdd}
@@ -26,7 +31,9 @@ vmrs VDD VDDS 0
 vmrd VDD VDDD 0
 xrs VDDS VRS VSS railfilt
 xrd VDDD VRD VSS railfilt
-xdut IN IND SOS SOD FBS FBD POS POD VRS VRD VBN VBP VCP VDD VSS dualpre
+* dualpre's own VDD (its rail bypasses), with an ammeter
+vmdp VDD VDDP 0
+xdut IN IND SOS SOD FBS FBD POS POD VRS VRD VBN VBP VCP VDDP VSS dualpre
 * loop joins SOS-FBS and SOD-FBD (made in butrel.sp), here each through a Tian probe: a series
 * voltage source and a shunt current source, both zero in the transient
 vps SOS FBS dc 0 ac 0
@@ -81,9 +88,12 @@ cind IND VSS 7p
 cpos POS VSS 0.3p
 cpod POD VSS 0.3p
 .control
-save all @q.xdut.xs.xqa1.qnpn13g2[ic] @q.xdut.xs.xqa2.qnpn13g2[ic] @q.xdut.xs.xqb1.qnpn13g2[ic] @q.xdut.xs.xqb2.qnpn13g2[ic] @q.xdut.xd.xqa1.qnpn13g2[ic] @q.xdut.xd.xqa2.qnpn13g2[ic] @q.xdut.xd.xqb1.qnpn13g2[ic] @q.xdut.xd.xqb2.qnpn13g2[ic]
+save all @q.xdut.xs.xqa1.qnpn13g2[ic] @q.xdut.xs.xqa2.qnpn13g2[ic] @q.xdut.xs.xqa3.qnpn13g2[ic] @q.xdut.xs.xqa4.qnpn13g2[ic] @q.xdut.xs.xqb1.qnpn13g2[ic] @q.xdut.xs.xqb2.qnpn13g2[ic] @q.xdut.xs.xqb3.qnpn13g2[ic] @q.xdut.xs.xqb4.qnpn13g2[ic] @q.xdut.xd.xqa1.qnpn13g2[ic] @q.xdut.xd.xqa2.qnpn13g2[ic] @q.xdut.xd.xqa3.qnpn13g2[ic] @q.xdut.xd.xqa4.qnpn13g2[ic] @q.xdut.xd.xqb1.qnpn13g2[ic] @q.xdut.xd.xqb2.qnpn13g2[ic] @q.xdut.xd.xqb3.qnpn13g2[ic] @q.xdut.xd.xqb4.qnpn13g2[ic]
 * ---- loop gain, Tian's method (Middlebrook's double injection): voltage run, then current run
 op
+let vdss_p = @n.xdut.xs.xmp.nsg13_hv_pmos[vdss]
+let vdss_b = @n.xdut.xs.xmby.nsg13_hv_pmos[vdss]
+set r_sat = "saturation voltage (from .op) of XMp $&vdss_p V, of XMby $&vdss_b V"
 alter vps acmag=1
 alter vpd acmag=1
 ac dec 40 10k 10g
@@ -115,20 +125,29 @@ let fcd_mhz = fc_d/1e6
 set r_pm = "signal $&pm_s deg at $&fcs_mhz MHz (DC loop gain $&loopdc_s_db dB); dummy $&pm_d deg at $&fcd_mhz MHz (DC loop gain $&loopdc_d_db dB)"
 * ---- 2 fC pulse at 50 ns; idle values at 45 ns
 tran 20p 250n 0 50p
-meas tran ic_s_qa1 find @q.xdut.xs.xqa1.qnpn13g2[ic] at=45n
-meas tran ic_s_qa2 find @q.xdut.xs.xqa2.qnpn13g2[ic] at=45n
-let ic_s_qa = ic_s_qa1 + ic_s_qa2
-meas tran ic_s_qb1 find @q.xdut.xs.xqb1.qnpn13g2[ic] at=45n
-meas tran ic_s_qb2 find @q.xdut.xs.xqb2.qnpn13g2[ic] at=45n
-let ic_s_qb = ic_s_qb1 + ic_s_qb2
-meas tran ic_d_qa1 find @q.xdut.xd.xqa1.qnpn13g2[ic] at=45n
-meas tran ic_d_qa2 find @q.xdut.xd.xqa2.qnpn13g2[ic] at=45n
-let ic_d_qa = ic_d_qa1 + ic_d_qa2
-meas tran ic_d_qb1 find @q.xdut.xd.xqb1.qnpn13g2[ic] at=45n
-meas tran ic_d_qb2 find @q.xdut.xd.xqb2.qnpn13g2[ic] at=45n
-let ic_d_qb = ic_d_qb1 + ic_d_qb2
+meas tran ic_s_a1 find @q.xdut.xs.xqa1.qnpn13g2[ic] at=45n
+meas tran ic_s_a2 find @q.xdut.xs.xqa2.qnpn13g2[ic] at=45n
+meas tran ic_s_a3 find @q.xdut.xs.xqa3.qnpn13g2[ic] at=45n
+meas tran ic_s_a4 find @q.xdut.xs.xqa4.qnpn13g2[ic] at=45n
+meas tran ic_s_b1 find @q.xdut.xs.xqb1.qnpn13g2[ic] at=45n
+meas tran ic_s_b2 find @q.xdut.xs.xqb2.qnpn13g2[ic] at=45n
+meas tran ic_s_b3 find @q.xdut.xs.xqb3.qnpn13g2[ic] at=45n
+meas tran ic_s_b4 find @q.xdut.xs.xqb4.qnpn13g2[ic] at=45n
+meas tran ic_d_a1 find @q.xdut.xd.xqa1.qnpn13g2[ic] at=45n
+meas tran ic_d_a2 find @q.xdut.xd.xqa2.qnpn13g2[ic] at=45n
+meas tran ic_d_a3 find @q.xdut.xd.xqa3.qnpn13g2[ic] at=45n
+meas tran ic_d_a4 find @q.xdut.xd.xqa4.qnpn13g2[ic] at=45n
+meas tran ic_d_b1 find @q.xdut.xd.xqb1.qnpn13g2[ic] at=45n
+meas tran ic_d_b2 find @q.xdut.xd.xqb2.qnpn13g2[ic] at=45n
+meas tran ic_d_b3 find @q.xdut.xd.xqb3.qnpn13g2[ic] at=45n
+meas tran ic_d_b4 find @q.xdut.xd.xqb4.qnpn13g2[ic] at=45n
+let ic_s_qa = ic_s_a1 + ic_s_a2 + ic_s_a3 + ic_s_a4
+let ic_s_qb = ic_s_b1 + ic_s_b2 + ic_s_b3 + ic_s_b4
+let ic_d_qa = ic_d_a1 + ic_d_a2 + ic_d_a3 + ic_d_a4
+let ic_d_qb = ic_d_b1 + ic_d_b2 + ic_d_b3 + ic_d_b4
 meas tran i_rail_s find i(vmrs) at=45n
 meas tran i_rail_d find i(vmrd) at=45n
+meas tran i_dp_vdd find i(vmdp) at=45n
 meas tran i_bias_vdd find i(vmb) at=45n
 meas tran i_supply find i(vsup) at=45n
 meas tran m_in find v(IN) at=45n
@@ -142,6 +161,7 @@ meas tran m_load_d find v(xdut.xd.L) at=45n
 meas tran m_coll_s find v(xdut.xs.C) at=45n
 meas tran m_coll_d find v(xdut.xd.C) at=45n
 meas tran m_vss find v(VSS) at=45n
+meas tran m_vdd find v(VDD) at=45n
 meas tran m_vrs find v(VRS) at=45n
 meas tran m_vrd find v(VRD) at=45n
 meas tran m_vbn find v(VBN) at=45n
@@ -156,15 +176,20 @@ let icd_a = ic_d_qa*1e3
 let icd_b = ic_d_qb*1e3
 let irs = i_rail_s*1e3
 let ird = i_rail_d*1e3
+let idp = i_dp_vdd*1e3
 let itot = -i_supply*1e3
 let vce_s = m_coll_s-m_vss
 let vce_d = m_coll_d-m_vss
-set r_ic = "half a (xqa1+xqa2) / half b (xqb1+xqb2): signal $&ics_a / $&ics_b mA, dummy $&icd_a / $&icd_b mA (signal $&ic_s_ma, dummy $&ic_d_ma)"
-set r_rail = "VRS $&irs mA, VRD $&ird mA, whole bench supply $&itot mA"
+let drop_s = m_vdd-m_vrs
+let vsd_p = m_vrs-m_load_s
+let vsd_b = m_vdd-m_vrs
+set r_ic = "half a (xqa1..4) / half b (xqb1..4): signal $&ics_a / $&ics_b mA, dummy $&icd_a / $&icd_b mA (signal $&ic_s_ma, dummy $&ic_d_ma)"
+set r_rail = "railfilt resistors: VRS $&irs mA, VRD $&ird mA; dualpre from VDD (both bypasses) $&idp mA; whole bench supply $&itot mA"
 set r_dc1 = "IN $&m_in IND $&m_ind SOS $&m_sos SOD $&m_sod POS $&m_pos POD $&m_pod"
-set r_dc2 = "load s $&m_load_s d $&m_load_d, collector s $&m_coll_s d $&m_coll_d, VRS $&m_vrs VRD $&m_vrd"
+set r_dc2 = "load s $&m_load_s d $&m_load_d, collector s $&m_coll_s d $&m_coll_d, VRS $&m_vrs VRD $&m_vrd (drop $&drop_s)"
 set r_dc3 = "VBN $&m_vbn VBP $&m_vbp VCP $&m_vcp VCD $&m_vcd"
-set r_vce = "xdut.xs.xqa $&vce_s xdut.xs.xqb $&vce_s xdut.xd.xqa $&vce_d xdut.xd.xqb $&vce_d"
+set r_vce = "xdut.xs.xq* $&vce_s xdut.xd.xq* $&vce_d"
+set r_sd = "XMp VSD $&vsd_p, XMby VSD $&vsd_b; $r_sat"
 meas tran base find v(SOS) at=49n
 meas tran pk max v(SOS) from=50n to=100n
 let sig = v(SOS)-base
@@ -222,8 +247,21 @@ let sostr20 = 1e9*(ts90-ts10)
 let postr20 = 1e9*(tq90-tq10)
 set r_q20 = "SOS peak $&sospk20 mV area $&sosar20 mV.ns rise $&sostr20 ns; POS peak $&pospk20 mV area $&posar20 mV.ns rise $&postr20 ns"
 set r_vce20 = "signal npn $&vces_min to $&vces_max V, dummy npn up to $&vced_max V"
+* ---- 120 fC pulse: the least source-drain voltage of the load source and of the bypass
+alterparam qin=120f
+reset
+save all
+tran 20p 250n 0 50p
+let vsdp120 = v(VRS)-v(xdut.xs.L)
+let vsdb120 = v(VDD)-v(VRS)
+meas tran vsdp_min min vsdp120 from=50n to=250n
+meas tran vsdb_min min vsdb120 from=50n to=250n
+meas tran sos120 max v(SOS) from=50n to=250n
+meas tran base120 find v(SOS) at=49n
+let sosup = sos120-base120
+set r_q120 = "SOS up $&sosup V; least VSD of XMp $&vsdp_min V, of XMby $&vsdb_min V"
 echo
-echo "==== dualpre block bench summary (areas over the pulse's first 8 ns; Q x Rf = 8 and 80 mV.ns)"
+echo "==== dualpre block bench summary (areas over the pulse's first 8 ns; Q x Rf = 14 and 140 mV.ns)"
 echo "loop phase margin: $r_pm"
 echo "Ic: $r_ic"
 echo "rail currents: $r_rail"
@@ -231,8 +269,10 @@ echo "DC (V): $r_dc1"
 echo "DC (V): $r_dc2"
 echo "bias (V): $r_dc3"
 echo "VCE idle (V): $r_vce"
+echo "sources (V): $r_sd"
 echo "VCE during 20 fC: $r_vce20"
 echo "2 fC: $r_q2"
 echo "20 fC: $r_q20"
+echo "120 fC: $r_q120"
 .endc
 .end

@@ -88,3 +88,31 @@ ss_hot). Analysis: with the dummy preamp that the balance needs (design review D
 peaking, the preamps alone are above the limit at the hot and fast corners; the rows' worst figure
 is in README. Next: a longer shaping inside the peaking limit, a lower bridge current (the 2 fC
 gain is 0.65 of the 20 fC gain), and the input device's current density.
+
+### After the review of the first cut (C1): three attempts at the preamps' noise
+
+Each attempt is one design change measured with `signoff sim signoff/butrel.toml noise` at tt,
+ss_hot and ff_hot on the schematic (run folder under build/signoff/ named in the row). Where the
+noise comes from: docs/noise_table.md (docs/noise_table.py, one .noise run a corner). Row 0 is the
+first measurement, on the first cut's preamps with the tube stimulus corrected to carry its full
+labelled charge (review of the first cut, C5).
+
+| attempt | change | ENC tt | ENC ss_hot | ENC ff_hot | other rows touched (signoff sim, corner) | run |
+|---|---|---|---|---|---|---|
+| 0 | first cut, stimulus corrected | 0.529 | 0.602 | 0.690 | ripple_charge 0.186 fC (ss_hot) | base_noise, base_ss_hot |
+| 1 | rail bypass (hv-PMOS source from VDD, 2.3 mA, in dualpre) with railfilt's R 199 -> 700 Ohm; load rppd AC-coupled to VSS (4.8 pF) instead of to the rail; input 4 -> 8 instances of Nx=10; XMp 96 -> 128 fingers (Ic 2.13 -> 2.45 mA); balance capacitor 15 -> 5 pF; Rf 6 -> 7 kOhm, Cf 0.067 -> 0.057 pF | 0.407 | 0.477 | 0.557 | power 24.8 mW (tt); peaking 7.78 ns, gain 26.9 mV/fC (tt); pm 93.7/89.3 (tt), 94.6/87.9 (ff_cold), 93.8/91.5 deg (ss_hot); recovery 1.08, undershoot 2.29 fC, double fires (ss_hot); ripple_charge 0.160 (ss_hot), 0.174 (ff_hot), 0.125 fC (tt), mismatch samples at tt up to 0.207 fC, no false hits; vce_max 1.33 V (stress, ss_cold; in the shaper), startup fires at ss_cold and ff_cold | a1_noise, a1_p, a1_loop, a1_rd, a1_rip, a1_riptt, a1_st, a1_su |
+
+Attempt 1, how it was found: an ac run from the supply pin (a copy of the channel in build/) showed
+that the rail's ripple reaches each input through the load node, 0.37 mS from the rail into it (the
+first cut's load rppd 0.27 mS, XMp's output conductance and capacitance the rest), so that each input
+moves by -54 dB of the supply at 25 MHz, and the balance must hold that to 1.5 pF. With the load
+rppd AC-coupled the coupling fell 7.5 dB; a longer or wider XMp did not lower it further (its drain
+admittance is 0.12 mS at 25 MHz whatever its length). The rest had to come from a quieter rail: a
+larger rppd at the same drop, which the bypass makes possible (its own drain and gate capacitance
+then pass part of the supply, -18.6 dB on the rail at 25 MHz against -12.4 dB before, -22.9 dB with
+an ideal bypass). With 10 pF of imbalance the ripple rows stay at or under their first-cut figures.
+The bypass also answers the review's C4 for the load source: the rail is 2.72 V at ss_cold (2.52 V
+before) and XMp keeps 0.63 V through a 120 fC pulse against 0.46 V of saturation voltage. ENC is
+still over 0.5 fC at ff_hot: there the 2 fC gain is 13.7 mV/fC against 19.2 at tt (the later
+stages' gain falls with temperature, review C3, which the bias work answers), and the input device's
+collector shot noise grows as T^2 at a constant Ic.
