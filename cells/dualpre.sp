@@ -1,4 +1,5 @@
-* dualpre: two identical transimpedance preamps, signal (IN) and dummy (IND).
+* dualpre: two transimpedance preamps, signal (IN, dualpre_tia) and dummy (IND, dualpre_tiad),
+* the same device for device but for the dummy's ripple injector (see the end of this file).
 *
 * Each preamp (dualpre_tia): npn13G2 common-emitter input, hv-NMOS cascode (gate VCP) with a
 * keep-alive bleed under the collector (design review D6), load to the preamp's own filtered rail:
@@ -10,18 +11,18 @@
 * output for diffstage: an hv-PMOS follower on SO, fed from the rail through an rppd.
 * Each preamp also holds its rail's current bypass: an hv-PMOS current source from VDD into the rail
 * (its gate held to VDD), which carries most of the rail's current, so that railfilt's rppd carries
-* only the rest (about 0.4 mA) and can be 700 Ohm: the rail drops about 0.29 V at every corner and
-* the 25 MHz square reaches the rail about 6 dB weaker than through the first cut's 199 Ohm (review
-* of the first cut, C1 and C4).
+* only the rest (about 0.3 mA) and can be 1 kOhm: the rail drops about 0.3 V at every corner and a
+* 25 MHz sine on the supply reaches the rail about 8 dB weaker than through the first cut's 199 Ohm
+* (review of the first cut, C1 and C4).
 *
 * Levels (benches/blocks/dualpre.sp, block runner, transient at 45 ns, tt / ss_cold / ff_hot):
-* IN 0.76 / 0.84 / 0.67 V, SO 0.78 / 0.86 / 0.68 V, PO 1.59 / 1.73 / 1.41 V, load node 1.71 / 1.89 /
-* 1.49 V, collector 0.63 / 0.67 / 0.59 V, rail 3.01 / 2.72 / 3.30 V (0.29 / 0.27 / 0.30 V under VDD);
-* Ic 2.45 / 2.41 / 2.48 mA a preamp (1.23 mA a half), bypass 2.34 / 2.31 / 2.37 mA a rail, railfilt's
-* resistor 0.41 / 0.36 / 0.47 mA. XMp's VSD 1.30 / 0.83 / 1.81 V against a saturation voltage of
-* 0.52 / 0.46 / 0.59 V (from .op); after a 120 fC pulse at ss_cold its least VSD is 0.63 V (the
-* first cut, review C4: 0.625 V idle, and L about 0.27 V higher in that pulse). The bypass's VSD equals the rail's drop, against
-* 0.14 to 0.19 V of saturation voltage.
+* IN 0.76 / 0.84 / 0.67 V, SO 0.79 / 0.86 / 0.69 V, PO 1.59 / 1.74 / 1.41 V, load node 1.71 / 1.89 /
+* 1.50 V, collector 0.62 / 0.67 / 0.58 V, rail 2.99 / 2.72 / 3.27 V (0.31 / 0.28 / 0.33 V under VDD);
+* Ic 2.60 / 2.56 / 2.64 mA a preamp (1.30 mA a half), bypass 2.60 / 2.56 / 2.63 mA a rail, railfilt's
+* resistor 0.30 / 0.26 / 0.36 mA. XMp's VSD 1.28 / 0.82 / 1.77 V against a saturation voltage of
+* 0.52 / 0.46 / 0.59 V (from .op); through a 120 fC pulse at ss_cold its least VSD is 0.62 V (the
+* first cut, review C4: 0.625 V idle, and L about 0.27 V higher in that pulse). The bypass's VSD
+* equals the rail's drop, against 0.14 / 0.14 / 0.19 V of saturation voltage.
 * PO rises for a signal (charge leaving IN).
 * VBP is in the port list but not used here: PO's source is an rppd from the rail, whose current
 * grows with the supply and so offsets the drift of VBE + VSG (a VBP mirror gave 1.37 to 1.76 V).
@@ -54,14 +55,15 @@ XMb2 NB VBN VSS VSS sg13_hv_nmos w=2u l=2u
 * lower, ac from the supply pin, ss_hot)
 XRL LR L VSS rppd w=2u l=28u
 XCL LR VSS cap_cmim w=56.6u l=56.6u
-* PMOS current source, all of Ic: 128 fingers of the local diode's w=4u l=2u, the diode fed by two
-* VBN units (19 uA) and referred to the rail, so that rail ripple does not move the current. 128
-* fingers (96 in the first cut) give about 2.4 mA: collector shot noise falls as 1/Ic. l=2u: lower
-* gm, so its drain noise stays near 6% of the output noise power.
+* PMOS current source, all of Ic: 136 fingers of the local diode's w=4u l=2u, the diode fed by two
+* VBN units (19 uA) and referred to the rail, so that rail ripple does not move the current. 136
+* fingers (96 in the first cut) give about 2.6 mA: collector shot noise falls as 1/Ic, and the
+* channel stays under 26 mW at tt. l=2u: lower gm, so its drain noise stays near 6% of the output
+* noise power.
 XMpd PG PG VR VR sg13_hv_pmos w=4u l=2u
 XMnd1 PG VBN VSS VSS sg13_hv_nmos w=2u l=2u
 XMnd2 PG VBN VSS VSS sg13_hv_nmos w=2u l=2u
-XMp L PG VR VR sg13_hv_pmos w=512u l=2u ng=128
+XMp L PG VR VR sg13_hv_pmos w=544u l=2u ng=136
 * 2.4 pF holds PG to the rail. In the first cut (Mp at l=0.5u, no Cf) Mp's Cgd moved PG with L
 * above 10 MHz and halved the load impedance there (crossover 84 MHz, phase dip to -114 deg); with
 * l=2u and Cf it is still worth 3 deg of margin, so it stays
@@ -79,27 +81,81 @@ XCf FB IN cap_cmim w=6.1u l=6.1u
 * from the rail: PO = SO + VSG, about 1.6 V; 0.89 of SO's swing reaches PO with 0.3 pF load
 XMpf VSS SO PO PO sg13_hv_pmos w=80u l=0.5u ng=8
 XRps VR PO VSS rppd w=1u l=50u
-* rail bypass: 120 fingers of the diode's w=40u l=1u carry about 2.2 mA from VDD into the rail, so
-* that railfilt's 700 Ohm carries only the rest of the rail's 2.7 mA. Both this and the load source
-* XMp are whole multiples of two VBN units, so their ratio holds at every corner (ss_cold to ff_hot:
-* 2.175 and 2.418 mA, 0.1%). Wide and short: its saturation voltage is 0.14 to 0.19 V against the
-* rail's 0.29 V drop. Its gate is held to VDD by 10 pF (w=l=81.6u) and its own 13 pF of gate
-* capacitance: its 0.8 pF from gate to rail otherwise moves the gate and the current with the supply.
+* rail bypass: 133 fingers of the diode's w=40u l=1u carry about 2.5 mA from VDD into the rail, so
+* that railfilt's 1 kOhm carries only the rest of the rail's 2.8 mA. Both this and the load source
+* XMp are whole multiples of two VBN units, so their ratio holds at every corner (a 120-finger copy
+* and a 128-finger XMp gave 2.175 and 2.418 mA at ss_cold, tt and ff_hot alike, within 0.1%). Wide
+* and short: its saturation voltage is 0.14 to 0.19 V against the rail's 0.3 V drop. Its gate is held
+* to VDD by 20 pF (w=l=115u) and its own 14 pF of gate capacitance: its 0.8 pF from gate to rail
+* otherwise moves the gate, and so the current, with the supply (20 pF against 10: 2 dB less
+* ripple on the rail at 25 MHz).
 XMbd PB PB VDD VDD sg13_hv_pmos w=40u l=1u
 XMbn1 PB VBN VSS VSS sg13_hv_nmos w=2u l=2u
 XMbn2 PB VBN VSS VSS sg13_hv_nmos w=2u l=2u
-XMby VR PB VDD VDD sg13_hv_pmos w=4800u l=1u ng=120
-XCpb PB VDD cap_cmim w=81.6u l=81.6u
+XMby VR PB VDD VDD sg13_hv_pmos w=5320u l=1u ng=133
+XCpb PB VDD cap_cmim w=115u l=115u
 .ends dualpre_tia
+
+.subckt dualpre_tiad IN SO FB PO VR VBN VCP VDD VSS
+* the dummy preamp: dualpre_tia device for device, the same sizes (keep the two equal), but for its
+* feedback (Rf 3.5 kOhm above 5 MHz, 7 kOhm at DC) and the ripple injector XRX, XCX from its rail
+* into its load node L (below, and in dualpre)
+XQa1 C IN VSS VSS npn13G2 Nx=10
+XQa2 C IN VSS VSS npn13G2 Nx=10
+XQa3 C IN VSS VSS npn13G2 Nx=10
+XQa4 C IN VSS VSS npn13G2 Nx=10
+XQb1 C IN VSS VSS npn13G2 Nx=10
+XQb2 C IN VSS VSS npn13G2 Nx=10
+XQb3 C IN VSS VSS npn13G2 Nx=10
+XQb4 C IN VSS VSS npn13G2 Nx=10
+XMc L VCP C VSS sg13_hv_nmos w=140u l=0.5u ng=14
+XMb1 C VBN NB VSS sg13_hv_nmos w=2u l=2u
+XMb2 NB VBN VSS VSS sg13_hv_nmos w=2u l=2u
+XRL LR L VSS rppd w=2u l=28u
+XCL LR VSS cap_cmim w=56.6u l=56.6u
+XMpd PG PG VR VR sg13_hv_pmos w=4u l=2u
+XMnd1 PG VBN VSS VSS sg13_hv_nmos w=2u l=2u
+XMnd2 PG VBN VSS VSS sg13_hv_nmos w=2u l=2u
+XMp L PG VR VR sg13_hv_pmos w=544u l=2u ng=136
+XCpg PG VR cap_cmim w=40u l=40u
+XMsf VR L SO VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XMss SO VBN VSS VSS sg13_hv_nmos w=2u l=2u m=15
+* feedback: 3.5 kOhm (XRf) in series with 3.5 kOhm (XRf2) that 8.9 pF (XCf2) bypasses above 5 MHz,
+* with 0.11 pF (XCf) across (Rf Cf = 0.4 ns, as in the signal preamp). The dummy's output noise from
+* its own Rf and its series noise both scale with its Rf in band: at 3.5 kOhm against 7 the dummy
+* carries a third of the output noise power it did (ENC 0.377 -> 0.359 fC at tt, 0.510 -> 0.488 at
+* ff_hot, copy of the noise bench). At DC it is 7 kOhm like the signal's, so the base current drops
+* the same 73 mV on both and POD stays POS's level (load nodes within 0.2 mV at tt).
+XRf FB FM VSS rppd w=2u l=26.9u
+XRf2 FM IN VSS rppd w=2u l=26.9u
+XCf2 FM IN cap_cmim w=77u l=77u
+XCf FB IN cap_cmim w=8.6u l=8.6u
+XMpf VSS SO PO PO sg13_hv_pmos w=80u l=0.5u ng=8
+XRps VR PO VSS rppd w=1u l=50u
+XMbd PB PB VDD VDD sg13_hv_pmos w=40u l=1u
+XMbn1 PB VBN VSS VSS sg13_hv_nmos w=2u l=2u
+XMbn2 PB VBN VSS VSS sg13_hv_nmos w=2u l=2u
+XMby VR PB VDD VDD sg13_hv_pmos w=5320u l=1u ng=133
+XCpb PB VDD cap_cmim w=115u l=115u
+* ripple injector: 1.25 kOhm rppd and 10 pF cap_cmim in series from the rail to the load node
+XRX VR XX VSS rppd w=2u l=9.6u
+XCX XX L cap_cmim w=81.6u l=81.6u
+.ends dualpre_tiad
 
 .subckt dualpre IN IND SOS SOD FBS FBD POS POD VRS VRD VBN VBP VCP VDD VSS
 XS IN SOS FBS POS VRS VBN VCP VDD VSS dualpre_tia
-XD IND SOD FBD POD VRD VBN VCP VDD VSS dualpre_tia
-* balance capacitor on IND (design review D3), 5.0 pF: IND carries 12 pF (7 pF bench + 5 pF), IN 22 pF.
-* The first cut balanced both at 22 pF with 15 pF here, so the dummy's series noise counted at the
-* signal's weight (40% of the output noise power, review of the first cut, C1). With the rail bypass
-* and the AC-only load above, the rail's ripple moves each input about 10 dB less, so 10 pF of
-* imbalance now gives less ripple at the comparator than 1.5 pF did (0.16 against 0.19 fC at ss_hot,
-* ripple bench). It moves by +-10% with the cap corners, the bench's capacitors do not.
-XCd1 IND VSS cap_cmim w=57.69u l=57.69u
+XD IND SOD FBD POD VRD VBN VCP VDD VSS dualpre_tiad
+* Ripple balance without a balance capacitor (design review D3). IND carries only the bench's 7 pF,
+* IN 22 pF: the first cut put 15 pF on IND so that both loops matched, and the dummy's series noise
+* then counted at the signal's weight (40% of the output noise power, review of the first cut, C1).
+* A supply ripple reaches each input as v_b = i/gm, i being the current the rail drives into the
+* load node (XMp's drain admittance, about 0.12 mS at 25 MHz), and each output carries v_b jw Rf
+* C_in in band: 7 kOhm x 22 pF on the signal side, 3.5 kOhm x 7 pF on the dummy's. The dummy's XRX
+* and XCX (dualpre_tiad) feed its load node from its rail with about six times XMp's admittance, so
+* that the dummy's input moves about 6 times as far as the signal's and the two outputs' ripple
+* match. XRX 1.25 kOhm (rppd): in an ac run from the supply pin (a copy of the channel) the
+* difference at the comparator input is 30 dB or more under the supply at 25 and 75 MHz at all five
+* corners (a 2.5 pF balance capacitor instead, with the dummy's Rf at 7 kOhm: 21 dB). XCX, 10 pF
+* (cap_cmim) in series, so that it draws no DC current and the dummy's Ic and POD stay the signal
+* preamp's; its 13 MHz corner with 1.25 kOhm leads the phase as XMp's drain capacitance does.
 .ends dualpre

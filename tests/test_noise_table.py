@@ -23,7 +23,7 @@ def test_sources_add_by_device_and_an_osdi_line_is_not_taken_as_its_total():
     assert math.sqrt(devices["n.xdut.xpre.xd.xrf.nr1"][0]) == pytest.approx(3e-3)
     assert sum(p for p, _ in devices.values()) == pytest.approx(total ** 2, rel=1e-6)
     assert noise_table.group_of("q.xdut.xpre.xs.xqa1.qnpn13g2").startswith("signal input npn13G2")
-    assert noise_table.group_of("n.xdut.xpre.xd.xrf.nr1") == "dummy Rf"
+    assert noise_table.group_of("n.xdut.xpre.xd.xrf.nr1").startswith("dummy Rf")
     assert noise_table.group_of("rtube") == "tube's 24 Ohm (bench)"
 
 

@@ -1,4 +1,8 @@
 Butrel blr block bench: diffstage -> shaper -> blr chain, comparator inputs loaded by 1 pF each
+* Run: python3 benches/blocks/run.py blr --corner CORNER. For 2, 20, 120 and 1200 fC pulses: gain and
+* peaking at the comparator inputs; after 120 fC the residual and undershoot, the bridge current at
+* baseline, its least in the signal's polarity and its largest once the signal reverses; the largest
+* |VCE| and reverse VBE of the chain's npn13G2.
 * supply and ground pins through 1 Ohm from bench sources
 VDDS vdds 0 {vdd}
 RVDD vdds vdd 1
@@ -133,6 +137,7 @@ foreach qq 2 20 120 1200
     meas tran id4_base avg id4 from=30n to=49n
     let ibr = id1+id2
     meas tran ibridge_min min ibr from=52n to=65n
+    meas tran ibridge_max max ibr from=60n to=300n
     meas tran id2_atpeak find id2 at=$&tpk
     meas tran id3_atpeak find id3 at=$&tpk
     meas tran id1_max max id1 from=60n to=300n
@@ -144,6 +149,11 @@ foreach qq 2 20 120 1200
     meas tran vsup avg v(vdds) from=30n to=49n
     let power_mw = -ivdd*vsup*1e3
     print power_mw
+    let ibase_ua = (id1_base+id2_base)*1e6
+    let ioff_ua = ibridge_min*1e6
+    let irev_ua = ibridge_max*1e6
+    let rev_ratio = irev_ua/ibase_ua
+    echo "bridge current (uA, into T): baseline $&ibase_ua, least in the signal's polarity $&ioff_ua, largest from 10 to 250 ns after it $&irev_ua, $&rev_ratio x baseline"
     meas tran vcmpp find v(cmpp) at=45n
     meas tran vcmpn find v(cmpn) at=45n
     meas tran vshp find v(shp) at=45n
