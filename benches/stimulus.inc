@@ -13,7 +13,7 @@
 * Threshold current pushed into ITHP and drawn out of ITHN. ith_nom is the design's nominal value:
 * 1.86 fC at tt by the threshold bench's charge bisection (README); 2.0 fC would take about 5.2 uA,
 * which misses the double pulse at ss_hot (signoff/pending).
-.param ith_nom=4.55u
+.param ith_nom=8.2u
 .param ith={ith_nom}
 * Supply ramp (startup bench): 0 for a supply that is up from the start.
 .param tramp=0
