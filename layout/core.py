@@ -275,7 +275,7 @@ def npn_array(b, rows, nets, nx, x0, y0, left, gap=1.5):
 
 # ------------------------------------------------------------------------------------------------
 # railfilt (cells/railfilt.sp): VDD -> rppd -> VR, and 14 MIM capacitors from VR (top plate) to VSS.
-RAILFILT_R = ("rppd", {"w": "10u", "l": "7.4u"})     # XR VDD VR VSS: 199 Ohm, 10 um wide
+RAILFILT_R = ("rppd", {"w": "4u", "l": "15.2u"})     # XR VDD VR VSS: 1 kOhm, 4 um wide
 RAILFILT_C = ("cmim", {"w": "70u", "l": "70u"})      # XC1 .. XC14 VR VSS: 7.36 pF each
 RAILFILT_NC = 14
 RAILFILT_COLUMNS = 7                                 # two rows of seven capacitors
@@ -302,12 +302,10 @@ def railfilt():
             b.vias(x + 2, y - 5, x + side - 2, y + 5, "TopMetal1", "TopMetal2")
     b.rect("TopMetal2", -14, side / 2 - 5, -4, (rows - 1) * pitch + side / 2 + 5)
     # the series resistor, left of the array: VDD at its bottom head, VR at its top head
-    r = b.device(*RAILFILT_R, -40, 50)
-    low, high = r.boxes("Metal1")[0], r.boxes("Metal1")[-1]
-    if low.bottom > high.bottom:
-        low, high = high, low
-    b.rect("Metal1", low.left, low.top, low.right, 44)
-    b.port("VDD", "Metal1", (low.left + low.right) / 2, 45)
+    r = b.device(*RAILFILT_R, -40, 40)
+    low, high = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+    b.rect("Metal1", low.left, low.top, low.right, 34)
+    b.port("VDD", "Metal1", (low.left + low.right) / 2, 35)
     b.rect("Metal1", high.left, high.bottom, high.right, 63)
     b.vias(high.left, 59, high.right, 63, "Metal1", "TopMetal2")
     b.rect("TopMetal2", high.left, 59, -4, 63)
