@@ -159,9 +159,8 @@ def mos(b, pcell, w, l, ng, x, y, source_to=None, gate_right=False):
         b.rect("Metal1", s.left, act.top, s.right, act.top + 1.4)
     drain = pya.DBox(left, act.top + 0.9, right, act.top + 1.4)
     b.rect("Metal1", *box(drain))
-    end = strips[-1] if gate_right else strips[0]
-    if gate_right and ng % 2 == 1:
-        raise SystemExit(f"{b.name}: a gate contact on the right needs an even number of fingers")
+    # the contact sits over a source strip: the last with an even ng, the one before it with an odd
+    end = (strips[-1] if ng % 2 == 0 else strips[-2]) if gate_right else strips[0]
     xc = (end.left + end.right) / 2
     b.rect("GatPoly", min(gates[0].left, xc - 0.15), act.top + 0.18, max(gates[-1].right, xc + 0.15), act.top + 0.62)
     b.rect("Cont", xc - 0.08, act.top + 0.32, xc + 0.08, act.top + 0.48)
@@ -438,32 +437,52 @@ def diffstage():
 
 
 # ------------------------------------------------------------------------------------------------
-# dualpre (cells/dualpre.sp): two identical transimpedance preamps, signal (IN, left of x = 0) and
-# dummy (IND, right), drawn as mirror images about x = 0; their input devices share one
-# common-centroid cross-quad in the middle (signal A, dummy B: ABBA over BAAB), inside a guard ring.
-# Sizes as in the schematic (dualpre_tia, each preamp):
-PRE_Q_NX = 10            # XQa1, XQa2, XQb1, XQb2: four separate Nx=10 instances a preamp
+# dualpre (cells/dualpre.sp): two transimpedance preamps, signal (dualpre_tia on IN, left of x = 0)
+# and dummy (dualpre_tiad on IND, right), drawn as mirror images about x = 0; their input devices
+# share one common-centroid array in the middle (signal A, dummy B: ABBA over BAAB, twice), inside
+# a guard ring. Above the preamps, each rail's bypass and its gate capacitor, also mirrored.
+# Sizes as in the schematic (each preamp, the same in both unless marked):
+PRE_Q_NX = 10            # XQa1..XQa4, XQb1..XQb4: eight separate Nx=10 instances a preamp
+PRE_Q_ROWS = ["BAAB", "ABBA", "BAAB", "ABBA"]   # the array's rows from the bottom (A signal, B dummy)
 PRE_MC = (140, 0.5, 14)  # XMc w=140u l=0.5u ng=14: cascode, gate VCP (w, l, ng)
 PRE_MB = (2, 2, 1)       # XMb1, XMb2 w=2u l=2u: keep-alive bleed, two in series
 PRE_MND = (4, 2, 2)      # XMnd1, XMnd2 w=2u l=2u: in parallel, drawn as one device of two fingers
 PRE_MPD = (4, 2, 1)      # XMpd w=4u l=2u: the PMOS source's diode
-PRE_MP = (64, 2, 16)     # XMp w=384u l=2u ng=96: drawn as PRE_MP_ROWS devices of 16 fingers
-PRE_MP_ROWS = 6
+PRE_MP = (68, 2, 17)     # XMp w=544u l=2u ng=136: drawn as PRE_MP_ROWS devices of 17 fingers
+PRE_MP_ROWS = 8
 PRE_MSF = (40, 0.5, 4)   # XMsf w=40u l=0.5u ng=4: source follower to SO
 PRE_MSS = (30, 2, 15)    # XMss w=2u l=2u m=15: its current sink, one device of 15 fingers
 PRE_MPF = (80, 0.5, 8)   # XMpf w=80u l=0.5u ng=8: level shifter to PO, in its own NWell on PO
-PRE_RL = {"w": "2u", "l": "28u"}        # XRL VR L: 3.65 kOhm load
-PRE_RF = {"w": "2u", "l": "46.08u"}     # XRf FB IN: 6.00 kOhm feedback
+PRE_MBN = (4, 2, 2)      # XMbn1, XMbn2 w=2u l=2u: the bypass diode's feed, one device of two fingers
+PRE_MBD = (40, 1, 1)     # XMbd w=40u l=1u: the bypass's diode (PB)
+PRE_MBY = (760, 1, 19)   # XMby w=5320u l=1u ng=133: drawn as PRE_MBY_N devices of 19 fingers of 40 um
+PRE_MBY_N = 7
+PRE_RL = {"w": "2u", "l": "28u"}        # XRL LR L: 3.65 kOhm load, AC-coupled to VSS by XCL
 PRE_RPS = {"w": "1u", "l": "50u"}       # XRps VR PO: 12.9 kOhm
+PRE_CL = {"w": "56.6u", "l": "56.6u"}   # XCL LR VSS: 4.8 pF
 PRE_CPG = {"w": "40u", "l": "40u"}      # XCpg PG VR: 2.4 pF
-PRE_CF = {"w": "6.6u", "l": "6.6u"}     # XCf FB IN: 0.067 pF
-PRE_CD = {"w": "70.7u", "l": "70.7u"}   # XCd1, XCd2 IND VSS: the balance capacitor, 2 x 7.51 pF
+# XCpb PB VDD w=l=115u (20 pF) is over the kit's largest MIM (MIM.g: 5625 um2): drawn as four in
+# parallel of the same area (LVS merges parallel capacitors by area)
+PRE_CPB, PRE_CPB_N = {"w": "57.5u", "l": "57.5u"}, 4
+# feedback, signal preamp (dualpre_tia)
+PRE_RF = {"w": "2u", "l": "53.8u"}      # XRf FB IN: 7.0 kOhm
+PRE_CF = {"w": "6.1u", "l": "6.1u"}     # XCf FB IN: 0.057 pF
+# feedback and ripple injector, dummy preamp (dualpre_tiad); XCf2 and XCX are over MIM.g too and
+# are drawn as two in parallel of the same area each
+PRED_RF = {"w": "2u", "l": "26.9u"}     # XRf FB FM and XRf2 FM IN: 3.5 kOhm each
+PRED_CF = {"w": "8.6u", "l": "8.6u"}    # XCf FB IN: 0.11 pF
+PRED_CF2, PRED_CF2_N = {"w": "54.45u", "l": "54.45u"}, 2   # XCf2 FM IN w=l=77u: 8.9 pF
+PRED_RX = {"w": "2u", "l": "9.6u"}      # XRX VR XX: 1.25 kOhm
+PRED_CX, PRED_CX_N = {"w": "57.7u", "l": "57.7u"}, 2       # XCX XX L w=l=81.6u: 10 pF
 
 
-def preamp(b, sign, n, quad, ring_top, tracks):
-    """One preamp beside the quad: sign -1 draws the signal preamp to the left of x = 0, +1 the
-    dummy to the right, as mirror images; local x grows away from the axis. n maps the schematic's
-    port names (IN, SO, FB, PO, VR) to this preamp's nets."""
+def preamp(b, sign, n, ring_top, ring_bottom, tracks):
+    """One preamp beside the input array: sign -1 draws the signal preamp to the left of x = 0, +1
+    the dummy to the right, as mirror images; local x grows away from the axis. n maps the
+    schematic's port names (IN, SO, FB, PO, VR) to this preamp's nets. The dummy (sign +1) also
+    gets its split feedback and its ripple injector."""
+    dummy = sign > 0
+
     def X(x):
         return sign * x
 
@@ -471,10 +490,14 @@ def preamp(b, sign, n, quad, ring_top, tracks):
         """The world x of the left edge of a device that spans local .. local + width."""
         return local if sign > 0 else -(local + width)
 
-    def place_mos(pcell, size, local, y, **kw):
+    def place_mos(pcell, size, local, y, right=False, **kw):
         w, l, ng = size
         width = mos_width(l, ng)
-        return mos(b, pcell, w, l, ng, at(local, width), y, gate_right=(sign < 0 and ng % 2 == 0), **kw)
+        gate_right = sign < 0 and (ng % 2 == 0 or right)
+        return mos(b, pcell, w, l, ng, at(local, width), y, gate_right=gate_right, **kw)
+
+    def side(params):
+        return float(params["w"][:-1])
 
     # NMOS row over the ring: sink, bleeds, cascode, follower; VSS sources reach the ring's top bar
     yn = ring_top + 2.5
@@ -489,7 +512,19 @@ def preamp(b, sign, n, quad, ring_top, tracks):
     for m in (mnd, mss, mb2, mb1):
         b.stack(m["G"].center().x, ygate, "Metal1", "Metal2")
     b.wire("Metal2", [(0, ygate), (mb1["G"].center().x, ygate)], 0.4)
-    # NB: the two bleeds' upper bars; C: bleed Mb1's lower bar, the cascode's sources, the quad's track
+    # the bypass diode's feed Mbn over Mnd: gate on VBN (Metal2 down to the line), sources to Mnd's
+    # (VSS) on Metal3, drains (PB) up to the bypass on Metal4
+    mbn = place_mos("nmosHV", PRE_MBN, 1.5, yn + 6.5)
+    g = mbn["G"].center()
+    b.stack(g.x, g.y, "Metal1", "Metal2")
+    b.wire("Metal2", [(g.x, ygate), (g.x, g.y)], 0.4)
+    ys_bn, ys_nd = mbn["S"].center().y, mnd["S"].center().y
+    b.stack(X(5.0), ys_bn, "Metal1", "Metal3")
+    b.stack(X(5.0), ys_nd, "Metal1", "Metal3")
+    b.wire("Metal3", [(X(5.0), ys_nd), (X(5.0), ys_bn)], 0.4)
+    ypb0 = mbn["D"].center().y
+    b.stack(X(4.0), ypb0, "Metal1", "Metal4")
+    # NB: the two bleeds' upper bars; C: bleed Mb1's lower bar, the cascode's sources, the array's track
     lo, hi = sorted([mb1["D"], mb2["D"]], key=lambda s: s.left)
     b.rect("Metal1", lo.right - 0.1, lo.bottom, hi.left + 0.1, lo.top)
     lo, hi = sorted([mb1["S"], mc["S"]], key=lambda s: s.left)
@@ -518,12 +553,11 @@ def preamp(b, sign, n, quad, ring_top, tracks):
     b.wire("Metal4", [(xss, mss["D"].center().y), (xss, yso), (xsf, yso)], 0.4)
     # PMOS block (NWell on VR): PRE_MP_ROWS rows of Mp over NWell tie bars, the diode at the bottom row
     yp = mc["D"].top + 3.0
-    wp = mos_width(PRE_MP[1], PRE_MP[2])
     rows = []
     y = yp
     for k in range(PRE_MP_ROWS):
         tap(b, "ntap1", at(9.0, 55.0), y, at(9.0, 55.0) + 55.0, y + 1.0)
-        rows.append(place_mos("pmosHV", PRE_MP, 20.0, y + 2.2, source_to=y + 0.5))
+        rows.append(place_mos("pmosHV", PRE_MP, 20.0, y + 2.2, right=True, source_to=y + 0.5))
         b.stack(X(63.0), y + 0.5, "Metal1", "Metal4")
         y += 9.0
     mpd = place_mos("pmosHV", PRE_MPD, 10.0, yp + 2.2, source_to=yp + 0.5)
@@ -548,22 +582,35 @@ def preamp(b, sign, n, quad, ring_top, tracks):
     b.stack(xpg, mnd["D"].center().y, "Metal2", "Metal3")
     # L: the rows' drains on a Metal3 line at their outer ends, down to the cascode
     xl = X(58.0)
+    yl_top = rows[-1]["D"].center().y
     for r in rows:
         b.stack(xl, r["D"].center().y, "Metal1", "Metal3")
-    b.wire("Metal3", [(xl, yd), (xl, rows[-1]["D"].center().y)], 0.4)
+    b.wire("Metal3", [(xl, yd), (xl, yl_top)], 0.4)
     # VR: the follower's drains up to the VR line
     yv = msf["D"].center().y
     b.stack(X(78.0), yv, "Metal1", "Metal4")
     b.wire("Metal4", [(X(63.0), yv), (X(78.0), yv), ], 0.4)
     b.wire("Metal4", [(X(63.0), yv), (X(63.0), yp + 0.5)], 0.4)
     b.port(n["VR"], "Metal4", X(63.0), yp + 5.0, 0.3)
-    # the load RL beside the PMOS block: L at its foot, VR at its head
+    # the load RL beside the PMOS block: L at its foot, LR at its head, which goes down on TopMetal2
+    # to XCL under the guard ring (bottom plate VSS, on the ring's bottom bar)
     r = b.device("rppd", PRE_RL, at(66.0, 2.0), yp + 4.0)
     foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
     b.stack(X(67.0), foot.center().y, "Metal1", "Metal3")
     b.wire("Metal3", [(xl, foot.center().y), (X(67.0), foot.center().y)], 0.4)
-    b.stack(X(67.0), head.center().y, "Metal1", "Metal4")
-    b.wire("Metal4", [(X(63.0), head.center().y), (X(67.0), head.center().y)], 0.4)
+    ylr = head.top + 1.0
+    b.rect("Metal1", head.left, head.bottom, head.right, ylr + 1.0)
+    b.vias(X(67.0) - 1.0, ylr - 1.0, X(67.0) + 1.0, ylr + 1.0, "Metal1", "TopMetal2")
+    wl = side(PRE_CL)
+    ycl = ring_bottom - 6.0
+    c = b.device("cmim", PRE_CL, at(1.5, wl), ycl - wl)
+    tm1 = c.boxes("TopMetal1")[0]
+    b.vias(tm1.left + 2, ycl - 6.0, tm1.right - 2, ycl - 3.0, "TopMetal1", "TopMetal2")
+    b.rect("TopMetal2", min(tm1.left + 2, X(68.0)), ycl - 6.0, max(tm1.right - 2, X(68.0)), ycl - 3.0)
+    b.wire("TopMetal2", [(X(67.0), ycl - 4.5), (X(67.0), ylr)], 2.0)
+    xv = X(1.5 + wl / 2)
+    b.rect("Metal5", xv - 1.0, ycl, xv + 1.0, ring_bottom + 0.8)
+    b.vias(xv - 1.0, ring_bottom + 0.1, xv + 1.0, ring_bottom + 0.9, "Metal1", "Metal5")
     # Cpg over the PMOS block: bottom plate VR (Metal5), top plate PG
     yc0 = y + 2.0
     c = b.device("cmim", PRE_CPG, at(20.0, 40.0), yc0)
@@ -576,6 +623,28 @@ def preamp(b, sign, n, quad, ring_top, tracks):
     b.vias(xpg - 1.0, ypg - 1.0, xpg + 1.0, ypg + 1.0, "Metal3", "TopMetal2")
     b.wire("TopMetal2", [(xpg, ypg), (xpg, yc)], 2.0)
     b.rect("TopMetal2", xpg, yc - 1.5, (tm1.left + 2) if sign > 0 else (tm1.right - 2), yc + 1.5)
+    if dummy:
+        # the ripple injector: XRX over RL (VR at its foot, XX at its head), XCX beside Cpg as two
+        # capacitors, bottom plates L (from the rows' drain line on Metal3), top plates XX
+        r = b.device("rppd", PRED_RX, at(66.0, 2.0), ylr + 6.0)
+        foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+        b.stack(X(67.0), foot.center().y, "Metal1", "Metal4")
+        b.wire("Metal4", [(X(63.0), foot.center().y), (X(67.0), foot.center().y)], 0.4)
+        yxx = head.top + 1.0
+        b.rect("Metal1", head.left, head.bottom, head.right, yxx + 1.0)
+        b.vias(X(67.0) - 1.0, yxx - 1.0, X(67.0) + 1.0, yxx + 1.0, "Metal1", "TopMetal2")
+        wx = side(PRED_CX)
+        ystrap = yc0 + wx / 2
+        for k in range(PRED_CX_N):
+            c = b.device("cmim", PRED_CX, at(70.0 + k * (wx + 2.3), wx), yc0)
+            tm1 = c.boxes("TopMetal1")[0]
+            b.vias(tm1.left + 2, ystrap - 1.5, tm1.right - 2, ystrap + 1.5, "TopMetal1", "TopMetal2")
+        xend = 70.0 + PRED_CX_N * (wx + 2.3) - 2.3
+        b.rect("Metal5", X(69.4), yc0 - 0.6, X(xend + 0.6), yc0 + wx + 0.6)
+        b.rect("TopMetal2", X(66.0), ystrap - 1.5, X(xend - 2.0), ystrap + 1.5)
+        b.wire("TopMetal2", [(X(67.0), yxx), (X(67.0), ystrap)], 2.0)
+        b.wire("Metal3", [(xl, yl_top), (X(72.0), yl_top), (X(72.0), yc0 + 2.0)], 0.4)
+        b.stack(X(72.0), yc0 + 2.0, "Metal3", "Metal5")
     # the level shifter Mpf in its own NWell on PO (its source and bulk), drains to VSS
     ypf = yn
     tap(b, "ntap1", at(85.0, 10.0), ypf - 2.2, at(85.0, 10.0) + 10.0, ypf - 1.2)
@@ -600,35 +669,108 @@ def preamp(b, sign, n, quad, ring_top, tracks):
     b.stack(X(98.5), head.center().y, "Metal1", "Metal4")
     b.wire("Metal4", [(X(63.0), head.center().y), (X(98.5), head.center().y)], 0.4)
     b.wire("Metal4", [(X(63.0), head.center().y), (X(63.0), vr_top)], 0.4)
-    # Rf and Cf beside the input: IN at Rf's foot and Cf's bottom plate, FB at Rf's head and Cf's top
+    # the feedback beside the input: IN at the foot of the resistor column (the dummy's is XRf2 under
+    # XRf, FM between them), FB at its head; Cf beside the head, its bottom plate IN on Metal5
     t = tracks[n["IN"]]
     yin = t.bottom + 0.2
-    r = b.device("rppd", PRE_RF, at(103.0, 2.0), yin + 0.28)
-    foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+    if dummy:
+        r2 = b.device("rppd", PRED_RF, at(103.0, 2.0), yin + 0.28)
+        foot, fm_lo = sorted(r2.boxes("Metal1"), key=lambda s: s.bottom)
+        r = b.device("rppd", PRED_RF, at(103.0, 2.0), fm_lo.top + 0.43 + 3.0)
+        fm_hi, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
+        b.rect("Metal1", fm_lo.left, fm_lo.bottom, fm_lo.right, fm_hi.top)
+        yfm = (fm_lo.top + fm_hi.bottom) / 2
+    else:
+        r = b.device("rppd", PRE_RF, at(103.0, 2.0), yin + 0.28)
+        foot, head = sorted(r.boxes("Metal1"), key=lambda s: s.bottom)
     b.wire("Metal3", [(t.center().x, yin), (X(104.0), yin)], 0.4)
     b.stack(X(104.0), yin, "Metal1", "Metal5")
     b.port(n["IN"], "Metal3", X(80.0), yin, 0.3)
-    c = b.device("cmim", PRE_CF, at(108.0, 6.6), -2.0)
+    cf = PRED_CF if dummy else PRE_CF
+    wf = side(cf)
+    yfb = head.top + 2.0
+    c = b.device("cmim", cf, at(108.0, wf), yfb - wf / 2)
     m5 = c.boxes("Metal5")[0]
-    b.wire("Metal5", [(X(104.0), yin), (m5.center().x, yin)], 0.4)
     tm1 = c.boxes("TopMetal1")[0]
     b.vias(tm1.left + 0.5, tm1.bottom + 0.5, tm1.right - 0.5, tm1.top - 0.5, "TopMetal1", "TopMetal2")
-    yfb = head.top + 2.0
     b.rect("Metal1", head.left, head.bottom, head.right, yfb + 1.0)
     b.vias(X(104.0) - 1.0, yfb - 1.0, X(104.0) + 1.0, yfb + 1.0, "Metal1", "TopMetal2")
-    b.wire("TopMetal2", [(tm1.center().x, tm1.center().y), (tm1.center().x, yfb), (X(104.0), yfb)], 2.0)
+    b.wire("TopMetal2", [(X(104.0), yfb), (tm1.center().x, yfb)], 2.0)
     b.port(n["FB"], "Metal1", X(104.0), head.center().y, 0.3)
-    return {"top": yc0 + 40.0, "mnd": mnd, "mc": mc}
+    b.wire("Metal5", [(X(104.0), yin), (m5.center().x, yin), (m5.center().x, m5.center().y)], 1.0)
+    if dummy:
+        # XCf2 beyond Cf as two capacitors: bottom plates IN (Metal5 from the column's foot), top
+        # plates FM (a TopMetal2 strap from between the two resistors)
+        w2 = side(PRED_CF2)
+        for k in range(PRED_CF2_N):
+            c = b.device("cmim", PRED_CF2, at(120.0 + k * (w2 + 2.6), w2), yin - 2.0)
+            tm1 = c.boxes("TopMetal1")[0]
+            b.vias(tm1.left + 2, yfm - 1.5, tm1.right - 2, yfm + 1.5, "TopMetal1", "TopMetal2")
+        xend = 120.0 + PRED_CF2_N * (w2 + 2.6) - 2.6
+        b.rect("Metal5", X(119.4), yin - 2.6, X(xend + 0.6), yin - 2.0 + w2 + 0.6)
+        b.wire("Metal5", [(m5.center().x, yin), (X(120.0), yin)], 1.0)
+        b.vias(X(104.0) - 1.0, yfm - 1.0, X(104.0) + 1.0, yfm + 1.0, "Metal1", "TopMetal2")
+        b.rect("TopMetal2", X(104.0), yfm - 1.5, X(xend - 2.0), yfm + 1.5)
+    # the rail's bypass above Cpg (and the dummy's XCX), in an NWell on VDD that crosses the axis:
+    # the diode Mbd, then the PRE_MBY_N devices of Mby (drains VR, sources VDD on the tie bar),
+    # gates PB on a Metal2 line that Mbn's Metal4 reaches; Cpb over them, its top plates PB
+    ybp = yc0 + 64.0
+    wby = mos_width(PRE_MBY[1], PRE_MBY[2])
+    xby = [12.0 + k * (wby + 4.5) for k in range(PRE_MBY_N)]
+    xbend = xby[-1] + wby
+    tap(b, "ntap1", at(1.0, xbend), ybp, at(1.0, xbend) + xbend, ybp + 1.0)
+    mbd = place_mos("pmosHV", PRE_MBD, 6.0, ybp + 2.2, source_to=ybp + 0.5)
+    g, d = mbd["G"], mbd["D"]
+    b.rect("Metal1", g.left, g.top - 0.1, g.right, d.bottom + 0.1)
+    mby = [place_mos("pmosHV", PRE_MBY, x, ybp + 2.2, right=True, source_to=ybp + 0.5) for x in xby]
+    b.rect("NWell", X(0.0), ybp - 1.5, X(xbend + 3.5), mbd["act"].top + 1.2)
+    # its 40 um fingers are too tall for the tie bar alone (LU.a, 20 um): a tie in every gap and at
+    # each end, joined to the bar by Metal1
+    ytt = mbd["act"].top + 0.2
+    for xt in [3.0, (6.0 + mos_width(PRE_MBD[1], PRE_MBD[2]) + xby[0]) / 2] + [x + wby + 2.25 for x in xby]:
+        tap(b, "ntap1", X(xt) - 0.5, ybp + 1.6, X(xt) + 0.5, ytt)
+        b.rect("Metal1", X(xt) - 0.3, ybp + 0.5, X(xt) + 0.3, ytt - 0.5)
+    ds = sorted((m["D"] for m in mby), key=lambda s: s.left)
+    for lo, hi in zip(ds, ds[1:]):
+        b.rect("Metal1", lo.right - 0.1, lo.bottom, hi.left + 0.1, lo.top)
+    yg = mbd["G"].center().y
+    xgs = [m["G"].center().x for m in [mbd] + mby]
+    for x in xgs:
+        b.stack(x, yg, "Metal1", "Metal2")
+    far = max(xgs, key=abs)
+    b.wire("Metal2", [(X(4.0), yg), (far, yg)], 0.4)
+    b.wire("Metal4", [(X(4.0), ypb0), (X(4.0), yg)], 0.4)
+    b.stack(X(4.0), yg, "Metal2", "Metal4")
+    # VR: the drains' bar down to Cpg's bottom plate on Metal5
+    yvr = mby[0]["D"].center().y
+    b.stack(X(45.0), yvr, "Metal1", "Metal5")
+    b.rect("Metal5", X(44.0), yc0 + 40.0, X(46.0), yvr)
+    # Cpb over the bypass: bottom plates VDD on one Metal5 sheet, top plates PB on a TopMetal2 strap,
+    # which reaches the gates' line through a via stack in the gap between the second and third device
+    wc = side(PRE_CPB)
+    ycpb = mbd["D"].top + 4.0
+    ystrap = ycpb + wc / 2
+    for k in range(PRE_CPB_N):
+        c = b.device("cmim", PRE_CPB, at(3.0 + k * (wc + 2.5), wc), ycpb)
+        tm1 = c.boxes("TopMetal1")[0]
+        b.vias(tm1.left + 2, ystrap - 5.0, tm1.right - 2, ystrap + 5.0, "TopMetal1", "TopMetal2")
+    xcend = 3.0 + PRE_CPB_N * (wc + 2.5) - 2.5
+    b.rect("Metal5", X(0.0), ycpb - 0.6, X(xcend + 0.6), ycpb + wc + 0.6)
+    b.rect("TopMetal2", X(5.0), ystrap - 5.0, X(xcend - 2.0), ystrap + 5.0)
+    xgap = X(xby[2] - 2.25)
+    b.vias(xgap - 1.0, yg - 1.0, xgap + 1.0, yg + 1.0, "Metal2", "TopMetal2")
+    b.wire("TopMetal2", [(xgap, yg), (xgap, ystrap)], 2.0)
+    return {"mnd": mnd, "mc": mc, "ybp": ybp, "ycpb": ycpb}
 
 
 def dualpre():
     b = Block("dualpre")
-    # the input quad: A = signal preamp (C_S, IN), B = dummy (C_D, IND), emitters on VSS
+    # the input array: A = signal preamp (CS, IN), B = dummy (CD, IND), emitters on VSS
     nets = {"A": {"C": "CS", "B": "IN", "E": "VSS"}, "B": {"C": "CD", "B": "IND", "E": "VSS"}}
     probe = b.ly.create_cell("npn13G2", "SG13_dev", {"Nx": PRE_Q_NX}).dbbox()
     x0 = -(4 * probe.width() + 3 * 1.5) / 2
-    tracks, quad = npn_array(b, ["BAAB", "ABBA"], nets, PRE_Q_NX, x0, 0.0, left={"CS", "IN", "VSS"})
-    # the guard ring (VSS) round the quad; the emitters' track reaches its bottom bar
+    tracks, quad = npn_array(b, PRE_Q_ROWS, nets, PRE_Q_NX, x0, 0.0, left={"CS", "IN", "VSS"})
+    # the guard ring (VSS) round the array; the emitters' track reaches its bottom bar
     rl, rb, rr, rt = quad.left - 6.0, quad.bottom - 3.0, quad.right + 6.0, quad.top + 1.5
     ring(b, "ptap1", rl, rb, rr, rt)
     e = tracks["VSS"]
@@ -636,34 +778,18 @@ def dualpre():
     b.stack(e.center().x, rb + 0.5, "Metal1", "Metal5")
     b.port("VSS", "Metal1", 0, rb + 0.5, 0.3)
     # the two preamps, mirror images about x = 0
-    s = preamp(b, -1, {"IN": "IN", "C": "CS", "SO": "SOS", "FB": "FBS", "PO": "POS", "VR": "VRS"}, quad, rt, tracks)
-    d = preamp(b, +1, {"IN": "IND", "C": "CD", "SO": "SOD", "FB": "FBD", "PO": "POD", "VR": "VRD"}, quad, rt, tracks)
+    s = preamp(b, -1, {"IN": "IN", "C": "CS", "SO": "SOS", "FB": "FBS", "PO": "POS", "VR": "VRS"}, rt, rb, tracks)
+    preamp(b, +1, {"IN": "IND", "C": "CD", "SO": "SOD", "FB": "FBD", "PO": "POD", "VR": "VRD"}, rt, rb, tracks)
     b.port("VBN", "Metal2", 0, s["mnd"]["G"].center().y, 0.3)
     b.port("VCP", "Metal5", 0, s["mc"]["G"].center().y, 0.3)
-    # the balance capacitor on IND, one half each side of the axis under the ring; bottom plates VSS
-    side = float(PRE_CD["w"][:-1])
-    ytop = rb - 6.0
-    plates = []
-    for sign in (-1, 1):
-        x = 1.5 if sign > 0 else -1.5 - side
-        c = b.device("cmim", PRE_CD, x, ytop - side)
-        tm1 = c.boxes("TopMetal1")[0]
-        b.vias(tm1.left + 2, ytop - 6.0, tm1.right - 2, ytop - 3.0, "TopMetal1", "TopMetal2")
-        plates.append(c.boxes("Metal5")[0])
-        xv = x + side / 2
-        b.rect("Metal5", xv - 1.0, ytop, xv + 1.0, rb + 0.8)
-        b.vias(xv - 1.0, rb + 0.1, xv + 1.0, rb + 0.9, "Metal1", "Metal5")
-    t = tracks["IND"]
-    xi = t.center().x
-    b.rect("Metal3", t.left, ytop + 2.5, t.right, t.bottom)
-    b.vias(xi - 1.0, ytop + 2.5, xi + 1.0, ytop + 4.5, "Metal3", "TopMetal2")
-    b.rect("TopMetal2", xi - 1.0, ytop - 6.0, xi + 1.0, ytop + 4.5)
-    b.rect("TopMetal2", plates[0].left + 2.6, ytop - 6.0, plates[1].right - 2.6, ytop - 3.0)
-    # VBP and VDD are ports of the schematic that no device of dualpre uses: labelled pads only
+    # VDD: the bypasses' tie bars joined across the axis, up to the Cpb sheet on Metal5
+    ybp = s["ybp"]
+    b.vias(-1.5, ybp, 1.5, ybp + 1.0, "Metal1", "Metal5")
+    b.rect("Metal5", -1.0, ybp, 1.0, s["ycpb"])
+    b.port("VDD", "Metal1", 0, ybp + 0.5, 0.3)
+    # VBP is a port of the schematic that no device of dualpre uses: a labelled pad only
     b.rect("Metal2", -3.0, rb - 3.0, -2.0, rb - 2.0)
     b.port("VBP", "Metal2", -2.5, rb - 2.5, 0.3)
-    b.rect("Metal2", 2.0, rb - 3.0, 3.0, rb - 2.0)
-    b.port("VDD", "Metal2", 2.5, rb - 2.5, 0.3)
     b.write()
 
 
