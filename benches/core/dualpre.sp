@@ -42,8 +42,10 @@ let magd = db(td)
 let phd = 180/pi*cph(td)
 meas ac phc_s find phs when mags=0
 meas ac phc_d find phd when magd=0
-let pm_signal = 180+phc_s
-let pm_dummy = 180+phc_d
+* the continuous phase can start a turn away from the principal branch (ff_cold gave 433 deg for 73):
+* each margin is taken back into -180 .. 180 deg
+let pm_signal = 180+phc_s - 360*floor((360+phc_s)/360)
+let pm_dummy = 180+phc_d - 360*floor((360+phc_d)/360)
 let pm_min = min(pm_signal, pm_dummy)
 print pm_signal pm_dummy pm_min
 .endc

@@ -116,3 +116,17 @@ before) and XMp keeps 0.63 V through a 120 fC pulse against 0.46 V of saturation
 still over 0.5 fC at ff_hot: there the 2 fC gain is 13.7 mV/fC against 19.2 at tt (the later
 stages' gain falls with temperature, review C3, which the bias work answers), and the input device's
 collector shot noise grows as T^2 at a constant Ic.
+
+### dualpre redrawn to its noise schematic (layout/core.py)
+
+- DRC LU.a (latch-up: P+ active inside NWell within 20 um of an NWell tie) on the rail bypasses:
+  the 40 um fingers of XMby and XMbd had a tie bar only under them (16 errors, `signoff run
+  signoff/core.toml`). Attempt 1: an NWell tie in every gap of the bypass row and at each end, joined
+  to the bar by Metal1; DRC then zero errors in the same run.
+- MIM.g (at most 5625 um2 a MIM device) rules out the schematic's XCpb (115 x 115 um), the dummy's
+  XCf2 (77 x 77 um) and XCX (81.6 x 81.6 um) as single devices. They are drawn as 4, 2 and 2 MIMs in
+  parallel of the same total area; LVS merges parallel capacitors by area and matches. The
+  schematic still names one device each.
+- benches/core/dualpre.sp took the phase at the 0 dB crossing from a continuous phase that started a
+  turn away at some corners: the signal loop read 433 deg at ff_cold (73 deg) and 434 at tt (74), and
+  the row showed the dummy's larger margin. Each margin is now taken back into -180 .. 180 deg.
