@@ -93,7 +93,11 @@ XMbd PB PB VDD VDD sg13_hv_pmos w=40u l=1u
 XMbn1 PB VBN VSS VSS sg13_hv_nmos w=2u l=2u
 XMbn2 PB VBN VSS VSS sg13_hv_nmos w=2u l=2u
 XMby VR PB VDD VDD sg13_hv_pmos w=5320u l=1u ng=133
-XCpb PB VDD cap_cmim w=115u l=115u
+* XCpb: 4 x 57.5 um squares, 20 pF in all (one 115 um square is over the kit's largest MIM, rule MIM.g)
+XCpb1 PB VDD cap_cmim w=57.5u l=57.5u
+XCpb2 PB VDD cap_cmim w=57.5u l=57.5u
+XCpb3 PB VDD cap_cmim w=57.5u l=57.5u
+XCpb4 PB VDD cap_cmim w=57.5u l=57.5u
 .ends dualpre_tia
 
 .subckt dualpre_tiad IN SO FB PO VR VBN VCP VDD VSS
@@ -128,7 +132,9 @@ XMss SO VBN VSS VSS sg13_hv_nmos w=2u l=2u m=15
 * the same 73 mV on both and POD stays POS's level (load nodes within 0.2 mV at tt).
 XRf FB FM VSS rppd w=2u l=26.9u
 XRf2 FM IN VSS rppd w=2u l=26.9u
-XCf2 FM IN cap_cmim w=77u l=77u
+* XCf2: 2 x 54.45 um squares, 8.9 pF in all (one 77 um square is over the kit's largest MIM)
+XCf2a FM IN cap_cmim w=54.45u l=54.45u
+XCf2b FM IN cap_cmim w=54.45u l=54.45u
 XCf FB IN cap_cmim w=8.6u l=8.6u
 XMpf VSS SO PO PO sg13_hv_pmos w=80u l=0.5u ng=8
 XRps VR PO VSS rppd w=1u l=50u
@@ -136,10 +142,16 @@ XMbd PB PB VDD VDD sg13_hv_pmos w=40u l=1u
 XMbn1 PB VBN VSS VSS sg13_hv_nmos w=2u l=2u
 XMbn2 PB VBN VSS VSS sg13_hv_nmos w=2u l=2u
 XMby VR PB VDD VDD sg13_hv_pmos w=5320u l=1u ng=133
-XCpb PB VDD cap_cmim w=115u l=115u
+* XCpb: 4 x 57.5 um squares, 20 pF in all (one 115 um square is over the kit's largest MIM, rule MIM.g)
+XCpb1 PB VDD cap_cmim w=57.5u l=57.5u
+XCpb2 PB VDD cap_cmim w=57.5u l=57.5u
+XCpb3 PB VDD cap_cmim w=57.5u l=57.5u
+XCpb4 PB VDD cap_cmim w=57.5u l=57.5u
 * ripple injector: 1.25 kOhm rppd and 10 pF cap_cmim in series from the rail to the load node
 XRX VR XX VSS rppd w=2u l=9.6u
-XCX XX L cap_cmim w=81.6u l=81.6u
+* XCX: 2 x 57.7 um squares, 10 pF in all (one 81.6 um square is over the kit's largest MIM)
+XCXa XX L cap_cmim w=57.7u l=57.7u
+XCXb XX L cap_cmim w=57.7u l=57.7u
 .ends dualpre_tiad
 
 .subckt dualpre IN IND SOS SOD FBS FBD POS POD VRS VRD VBN VBP VCP VDD VSS
