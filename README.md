@@ -17,13 +17,17 @@ as common mode.
 Supply 3.0 to 3.6 V, -40 to 105 C. Devices: sg13_hv MOS, npn13G2, rppd, rsil and cap_cmim only.
 Pins: IN (tube anode), IND (dummy input, 7 pF on the board), VDD, VSS, IREF (20 uA in), ITHP/ITHN
 (differential threshold current), HIT (CMOS, at least 5 ns a fire). The nominal threshold current
-is **ITH = 4.55 uA** pushed into ITHP and drawn out of ITHN: **1.86 fC at tt** by charge bisection
-(the threshold bench in the whole signoff run below; 1.60 fC at ss_cold to 2.48 fC at ff_hot).
-2.0 fC at tt would take about 5.2 uA, and with that the 4 fC pulse 30 ns after 20 fC is missed at
-ss_hot, where the threshold rises to about 2.6 fC because the pairs' gain falls with temperature
-(signoff sim double at ss_hot with ITH swept, docs/failures.md); so the benches run at 4.55 uA and the gap to the
-convention's "ITH for 2 fC" is on signoff/pending. The comparator's threshold scale is 3.5 mV per
-uA at its input.
+is **ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **2.009 fC at tt** by charge bisection
+(signoff sim threshold at every corner, schematic: 1.89 fC at ff_cold to 2.27 fC at ss_hot; the
+whole run below gives the figures on the extracted core). The gain after the preamps holds over
+temperature because the degenerated pairs are biased from a current proportional to absolute
+temperature (cells/ptat.sp). The comparator's threshold scale is 3.5 mV per uA at its input.
+
+The core (railfilt, dualpre with its sixteen input devices in one common-centroid array, diffstage
+with its pair as a cross-quad) is drawn by layout/core.py and judged by signoff/core.toml (DRC, LVS,
+one row a block); every row of signoff/butrel.toml simulates those three from their extraction.
+
+![the drawn core](docs/plots/core.png)
 
 ## Results
 
@@ -62,33 +66,45 @@ From the whole signoff run of 2026-12-21 on commit 09ead14 (signoff run signoff/
 ## Commands
 
     make sim     # the channel at typical for a 20 fC pulse: gain, peaking, fire time; docs/plots/pulse20.png
-    make test    # pytest on the measurements, signoff run on every configuration in signoff/, the open list
+    make test    # pytest, the layout, signoff run on every configuration in signoff/, the open list
 
-Also `make bench B=noise C=ss_hot` (one row bench at one corner) and `make block B=dualpre C=tt`
-(one block bench of benches/blocks/). CI (.ci/run, which installs the Python packages and runs
-`make test`) took 13 minutes on 8 cores: `make test` 793 s on a clean clone of commit f50844d on
-2026-12-21, ending SIGNOFF OPEN.
+Also `make bench B=noise C=ss_hot` (one row bench at one corner), `make block B=dualpre C=tt`
+(one block bench of benches/blocks/), `make layout` (build/layout/*.gds from layout/core.py),
+`make core-plot` (docs/plots/core.png from that GDS), `make review-tables` (docs/review_tables.md
+and docs/plots/bridge120.png, design review D1, D2 and D4) and `python3 docs/noise_table.py`
+(docs/noise_table.md, the noise by contributor at tt and ff_hot). CI_TIME_PLACEHOLDER
 
 ## What it needs
 
 - **signoff**, the project's sign-off tool (installed on the machine, `signoff help`). It runs the
-  benches at the corners and mismatch samples of the specification and judges every row. Its last
-  line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
-  failed is on signoff/pending; CI passes on OPEN and fails on FAIL or ERROR.
-- ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with
-  numpy, pytest and matplotlib (requirements.txt; .ci/run installs them).
+  benches at the corners and mismatch samples of the specification and judges every row, and for
+  the drawn core DRC (KLayout), LVS and extraction (Magic and Netgen). Its last line is the verdict:
+  only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+  signoff/pending; CI passes on OPEN and fails on FAIL or ERROR.
+- ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT with its KLayout PCells,
+  KLayout (`klayout -zz`), Python 3.11 with numpy, pytest and matplotlib (requirements.txt; .ci/run
+  installs them).
 
 ## Layout of the repository
 
-- cells/: one subcircuit a file (bias, railfilt, dualpre, diffstage, shaper, blr, comp, oneshot) and
-  cells/butrel.sp, the level above. docs/interfaces.md gives the ports, levels and polarities.
+- cells/: one subcircuit a file (bias, ptat, railfilt, dualpre, diffstage, shaper, blr, comp,
+  oneshot) and cells/butrel.sp, the level above. docs/interfaces.md gives the ports, levels and
+  polarities.
+- layout/core.py: the drawn core (railfilt, diffstage, dualpre), one klayout.db script with the
+  kit's PCells; GDS only under build/.
 - benches/: stimulus.inc (the tube, pins and loads of the bench conventions) and a plain ngspice
-  deck for each row bench; threshold.py is the command bench of the charge bisection;
-  benches/blocks/ holds the designers' block benches and their runner (no row judges them).
-- measure/: the project's measurements (ENC, recovery, threshold bisection, walk, edges, loop
-  gain, npn voltages), product code with pytest cases in tests/.
+  deck for each row bench; threshold.py is the command bench of the charge bisection; benches/core/
+  holds the drawn blocks' own benches (signoff/core.toml); benches/blocks/ holds the designers'
+  block benches, the review bench and their runner (no row judges them).
+- measure/: the project's measurements (ENC, noise hits by Rice's formula, recovery, threshold
+  bisection, walk, edges, loop gain and vector margin, npn voltages), product code with pytest
+  cases in tests/.
 - signoff/: butrel.toml (benches and the project's own rows), butrel.limits.toml (the locked
-  limits, an equal copy), pending (what is not met or not built yet).
-- docs/: review.md (the design review table and what answers each finding), failures.md (design
-  failures and attempts), interfaces.md, plots/ (pulse20.png: generated by docs/plot_pulse20.py
-  from the pulse20 run that `make sim` makes).
+  limits, an equal copy), core.toml (the drawn core, kind analog), pending (what is not met or not
+  built yet).
+- tests/: pytest cases; tests/cases/ (inputs written here), tests/faults/ (planted faults, patches
+  applied to a copy by signoff).
+- docs/: review.md (the review tables: the plan's D1 to D10, R1 to R3, and the first cut's C1 to
+  C8, with what answers each), review_tables.md and noise_table.md (generated, each by the script of
+  the same name), failures.md (design failures and attempts), interfaces.md, plots/ (pulse20.png from
+  docs/plot_pulse20.py, core.png from docs/plot_core.py, bridge120.png from docs/review_tables.py).
