@@ -64,6 +64,45 @@ at one corner while designing, or the whole `signoff run` of signoff/butrel.toml
   tt (signoff sim pulse20, out build/signoff/g172). A pair current that tracks temperature would
   answer D5 at its cause; that is open.
 
+## Gain over temperature and headroom (review of the first cut, C2 to C4)
+
+What was found and changed on the bias branch, as its cells' comments record it (the runs are
+`signoff sim` of one bench at one corner on the schematic, named in each cell):
+
+- **Gain fell 25 to 28% from cold to hot** (C3; design review D5 at its cause): each degenerated
+  pair's re = VT/I at a constant tail. Fix: cells/ptat.sp, a delta-VBE cell biasing every pair of
+  diffstage and shaper. A first cell of area ratio 8 (4 and 8 instances, a two-unit output diode)
+  gave a 2 fC gain sigma of 6.4% over 10 mismatch samples at tt; ratio 20 with 8 and 16 instances
+  and a four-unit diode gives 3.4% (2.2% with the constant tails). The pairs' 2 fC peak ratio now
+  moves -3% to +10% of tt from ss_cold to ff_hot, against +-25% before.
+- **Saturation at 3.0 V** (C2, C4): the comparator's pair reached VBC +0.80 V at ss_cold with
+  120 fC; now 0.33 V at most (ss_hot). Diffstage idle VBC 0.35 V at ss_cold: wider cascodes
+  (w=40u to 120u) and VCD higher; now 0.14 V idle and 0.30 V with 120 fC (ff_cold). The shaper's
+  cascodes had 0.39 V at ss_hot idle: smaller load drops and VREF 0.25 V lower; now 0.77 V, and
+  the pairs' largest forward VBC 0.20 V. The project's rows vbc_fwd, overload_refire and
+  overload_errors judge these at every corner.
+
+## Integration of the three branches
+
+- **The loop bench lost the PTAT line** (`signoff sim loop` after the merge would have biased
+  diffstage and shaper from VBN while butrel.sp uses VBT). Cause: benches/loop.sp instantiates the
+  blocks itself, not butrel.sp. Fix: the loop bench has the ptat cell and its wire load as
+  butrel.sp does.
+- **The threshold at the nominal ITH fell to 1.25 fC** (signoff sim threshold, tt, at 4.55 uA) once
+  the gain after the preamps was flat and higher. Three bisections at tt (9.4 uA: 2.185 fC, 8.4 uA:
+  2.038 fC, 8.2 uA: 2.009 fC) set ITH at 8.2 uA; at every corner 1.89 to 2.27 fC (signoff sim
+  threshold, schematic).
+- **The dummy loop comes near -1 above 10 GHz** (signoff sim loop, ff_cold: the least magnitude of
+  1 + T is 0.25 at 13 GHz on the schematic and 0.17 at 20 GHz on the extracted dual preamp, against
+  the project's row loop_vm_dummy of 0.5). Cause: the dummy's new feedback carries a 0.11 pF Cf
+  (its Rf is half the signal's), and Cf is the path by which the loop gain returns above 1 at GHz
+  (review of the first cut, C6: in copies of the loop bench, removing Cf took the loop gain under
+  0.25 from 1 to 200 GHz). Not fixed: on signoff/pending. Attempt 0 only; a series resistor with
+  Cf (1 to 2 kOhm, so that Cf's zero near 400 MHz stays and its coupling above a few GHz is
+  limited) is the next to try: on the first cut's signal loop it raised the least magnitude of
+  1 + T from 0.52 to 1.16 up to 200 GHz (copies of the loop bench at tt), with a resonant rise of
+  the loop gain near 2 GHz that needs looking at first.
+
 ## ENC (locked row enc, at most 0.5 fC at every corner): still missed
 
 Figures are ENC at the comparator input over the bench's own 2 fC gain; attempts 1 to 5 were run
