@@ -47,7 +47,7 @@ XRL2 VDD OUTP VSS rppd w=1u l=11.34u
 * that the shaper's pole-zero load was fitted with (1.5 ns pole; 2 fC peak here within 1% of the first cut)
 XCI1 OUTN VDD cap_cmim w=18.9u l=18.9u
 XCI2 OUTP VDD cap_cmim w=18.9u l=18.9u
-* No estimated wire load here: the block is drawn (layout/core.py) and simulated from its
-* extraction (signoff/butrel.toml), which carries its own wiring; the run to the shaper is
-* butrel.sp's cw3/cw4.
+* No estimated wire load inside the cell: the block is drawn (layout/core.py), its own wiring is in
+* its extraction (signoff/core.toml), and the run from its outputs to the shaper is butrel.sp's
+* cw3/cw4 (20 fF each; the first cut counted that run twice, here and there).
 .ends diffstage

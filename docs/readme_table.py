@@ -22,8 +22,8 @@ def main(run):
         sys.exit("README has no results markers")
     head, rest = readme.split(BEGIN)
     _, tail = rest.split(END)
-    body = (f"{BEGIN}\nFrom the {run}, railfilt, dualpre and diffstage simulated from their extraction "
-            f"(layout/core.py, capacitance only) and the other blocks as schematics: each row's "
+    body = (f"{BEGIN}\nFrom the {run}, every analog block as a schematic (the drawn core's "
+            f"extraction is judged in signoff/core.toml only): each row's "
             f"limit, its worst figure and where, the least and greatest over the corners and samples, "
             f"and its status. Rows on signoff/pending are open.\n\n{table}\n{END}")
     (ROOT / "README.md").write_text(head + body + tail)

@@ -25,7 +25,9 @@ temperature (cells/ptat.sp). The comparator's threshold scale is 3.5 mV per uA a
 
 The core (railfilt, dualpre with its sixteen input devices in one common-centroid array, diffstage
 with its pair as a cross-quad) is drawn by layout/core.py and judged by signoff/core.toml (DRC, LVS,
-one row a block); every row of signoff/butrel.toml simulates those three from their extraction.
+and one row a block on its extraction). The channel's rows in signoff/butrel.toml still run on the
+schematics: with the three blocks from their extraction, the transients at ff_hot did not finish
+(signoff/pending, core-extracted; docs/failures.md).
 
 ![the drawn core](docs/plots/core.png)
 

@@ -102,6 +102,14 @@ What was found and changed on the bias branch, as its cells' comments record it 
   limited) is the next to try: on the first cut's signal loop it raised the least magnitude of
   1 + T from 0.52 to 1.16 up to 200 GHz (copies of the loop bench at tt), with a resonant rise of
   the loop gain near 2 GHz that needs looking at first.
+- **The channel's transients on the extracted core did not finish at ff_hot** (whole signoff run of
+  signoff/butrel.toml with layout keys for railfilt, dualpre and diffstage: pulse20 and recovery at
+  ff_hot still running after 10 minutes, where the schematic takes under a minute; a copy of the
+  pulse20 deck cut to 60 ns did not finish in 5 minutes). Suspected cause, not shown: a
+  high-frequency oscillation of the extracted dummy loop, whose least magnitude of 1 + T is 0.17 at
+  20 GHz at ff_cold (above). Not fixed; the layout keys are out of signoff/butrel.toml until the
+  dummy's feedback is mended, and the channel's rows run on the schematics (signoff/pending,
+  core-extracted). signoff/core.toml judges the three drawn blocks on their extraction.
 
 ## ENC (locked row enc, at most 0.5 fC at every corner): still missed
 
