@@ -16,7 +16,7 @@
 * Headroom at 3.0 V (review of the first cut, C2): with 120 fC the inputs swing to about 2.0 V
 * (ss_hot) and GC runs into VDD. Wide cascodes (low VGS), GC's own low-overdrive PMOS source,
 * 6.5 kOhm loads and a PMOS clamp across O1/O2 keep the conducting cascode saturated, so the
-* largest forward VBC of the pair is 0.33 V (ss_hot; 0.80 V in the first cut at ss_cold).
+* largest forward VBC of the pair is 0.34 V (ss_hot; 0.80 V in the first cut at ss_cold).
 * Levels at idle (tt / ss_cold / ff_hot, transient): BP 1.51 / 1.62 / 1.40 V, C1 1.61 / 1.70 /
 * 1.51 V, T 0.68 / 0.69 / 0.68 V, O1 2.89 / 2.56 / 3.22 V, GC 2.63 / 2.84 / 2.40 V: at ss_cold
 * GC's source has 0.16 V, in its knee, and GC stops a little under where T would put it.
@@ -83,11 +83,12 @@ XRB2 C2 E2 VSS rppd w=0.5u l=194.8u   $ matched; a resistor (0.2% sigma) rather 
 * ---- loads: 70 uA x 6.5k = 0.46 V drop at balance; gain 6.5k / (1.75k + re) = 3.0
 XRL1 VDD O1 VSS rppd w=2u l=49.9u      $ 6.5 kOhm load, side 1: 9 kOhm took O1 under the cascode with 120 fC
 XRL2 VDD O2 VSS rppd w=2u l=49.9u      $ 6.5 kOhm load, side 2
-* overload clamp: antiparallel diode-connected hv-PMOS (each in its own n-well on its source), about
-* +-0.8 V across O1/O2, off near the trip point; in overload it holds the conducting side's load node
-* about 0.4 V under its idle level, so that its cascode stays saturated at VDD = 3.0 V
-XDO1 O1 O1 O2 O2 sg13_hv_pmos w=4u l=0.45u      $ as the shaper's clamps
-XDO2 O2 O2 O1 O1 sg13_hv_pmos w=4u l=0.45u
+* overload clamp: antiparallel diode-connected hv-PMOS (each in its own n-well on its source), 0.81 to
+* 0.93 V across O1/O2 with 120 fC, off near the trip point; it holds the conducting side's load node
+* within 0.60 to 0.71 V of its idle level (1.86 V at ss_hot, 1.63 V without it), so that its cascode
+* stays saturated at VDD = 3.0 V (signoff sim stress, five corners)
+XDO1 O1 O1 O2 O2 sg13_hv_pmos w=2u l=1u         $ w=2u l=1u: at w=4u l=0.45u one offset sample's
+XDO2 O2 O2 O1 O1 sg13_hv_pmos w=2u l=1u         $ operating point failed (19 of 30 at tt)
 
 * ---- second stage: hv-NMOS pair with hv-PMOS diode loads (gain gm_n/gm_p about 2, fast), 100 uA
 XM3 D3 O1 S2 VSS sg13_hv_nmos w=20u l=1u        $ 50 uA; W x L = 20 um2: 2.2 mV pair sigma, /3.0 at the input

@@ -18,11 +18,12 @@
 * ss_cold, 10.75 ss_hot, 8.30 ff_cold, 13.27 ff_hot; 9.43 / 9.56 uA at 3.0 / 3.6 V (tt). At tt it
 * equals a VBN unit (9.47 uA), so the pairs' currents at tt are those of the first cut.
 * Mismatch (the kit draws 10% of area a npn13G2 instance, D9): QA 0.9 mV, QB 0.65 mV, XNA/XNB 0.36 mV
-* each: 1.28 mV sigma on 77 mV (signoff sim of a working deck, 10 samples at tt), 1.6% of the
-* current; the output diode adds 1% (1.75 mV over four units). The pairs' gain moves about 1.6 times
-* the current's share (the first shaper pair is mostly re), so the ratio 20 rather than 8 and these
-* counts of instances: the 2 fC gain's sigma over 10 samples at tt is 3.4% (2.2% with the first
-* cut's constant tails, 6.4% with a ratio 8 cell of 4 and 8 instances and a two-unit diode).
+* each: 1.28 mV sigma on 79 mV (signoff sim of a working deck, 10 samples at tt), 1.6% of the
+* current; the output diode adds about 1% (1.75 mV over four units, estimated). The pairs' gain moves about 1.6 times
+* the current's share (the first shaper pair is 42% re), so the ratio 20 rather than 8 and these
+* counts of instances: the 2 fC gain's sigma at tt is 3.4% over the ripple bench's 10 samples and
+* 4.2% over the offset bench's 30 (2.2% over 10 with the first cut's constant tails; 6.3% with a
+* ratio 8 cell of 8 and 16 instances, a two-unit diode and the first pair at 60% re).
 * Start-up: XS1 (about 1 uA) holds ST high while VBT is low; XS3 then pulls the PMOS gate D down and
 * current flows in both branches; once VBT is up, XS2 pulls ST to VSS and XS3 is off (VGS 0).
 * The npn13G2 are all diode-connected (VCE = VBE: the VCE rule's diode connection).

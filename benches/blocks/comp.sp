@@ -135,6 +135,12 @@ meas tran vce_qdx_max max vce_qdx
 meas tran vbe_rev_q1_max max vbr_q1
 meas tran vbe_rev_q2_max max vbr_q2
 let vcb1 = v(xdut.c1)-v(xdut.bp)
+* forward base-collector voltage over the whole run (the +-1 V pulses are twice what the shaper lets
+* through, so this reads above the channel's stress bench)
+let vbcf1 = v(xdut.bp)-v(xdut.c1)
+let vbcf2 = v(xdut.bn)-v(xdut.c2)
+meas tran vbc_fwd_q1_max max vbcf1
+meas tran vbc_fwd_q2_max max vbcf2
 meas tran vcb_q1_idle avg vcb1 from=0.5u to=0.95u
 meas tran vce_q1_idle avg vce_q1 from=0.5u to=0.95u
 meas tran vo1_idle avg v(xdut.o1) from=0.5u to=0.95u

@@ -64,6 +64,90 @@ at one corner while designing, or the whole `signoff run` of signoff/butrel.toml
   tt (signoff sim pulse20, out build/signoff/g172). A pair current that tracks temperature would
   answer D5 at its cause; that is open.
 
+## Gain over temperature and headroom
+
+Figures are from `signoff sim` of one bench at the named corners, on the schematic. "Stage peaks"
+are the peaks of a 2 fC pulse at each stage's differential output, from a working copy of the
+recovery bench's 2 fC pulse that saves those nodes (build/ only, not a row); "working threshold"
+is a copy of the threshold bench that sets ITH (the threshold bench itself takes its ITH from
+benches/stimulus.inc and ignores `--at ith`).
+
+- **The gain fell with temperature** (review of the first cut, C3; design review D5 at its cause).
+  The 2 fC gain was 15.48 (tt), 19.11 (ss_cold), 12.24 (ss_hot), 17.53 (ff_cold) and 11.40 mV/fC
+  (ff_hot), with the stimulus corrected (C5). Cause: each degenerated pair's gain is
+  2 RL / (RB + 2 re) with re = VT / I at a constant tail current, and re was 18 to 26% of the
+  degeneration. Fix: the tails of diffstage and the shaper (their VBN port) take VBT from a new
+  cell, cells/ptat.sp: a delta-VBE cell whose current is VT ln 20 over an rppd, with its own
+  start-up, so re stays a fixed share of each pair's rppd degeneration. With that alone the 2 fC
+  peak ratio from diffstage's input to the last pair's output holds within -1% to +9% of tt over
+  the five corners (stage peaks; -2% to +11% after the fixes below). The comparator stays on VBN:
+  its threshold is 2 ITH RE at its balance point, whatever its tail current.
+- **The shaper's cascodes had no room at ss_hot** (C4; 0.39 V at idle in the first cut, 0.25 V
+  with the PTAT cell, whose tails grow 26% hot). With an ideal PTAT stand-in (working copy) the
+  2 fC gain at ss_hot went from 13.5 to 17.4 mV/fC with the supply at 3.3 V instead of 3.0 V, the
+  mark of a stage out of headroom. Fix: the first two pairs' loads from 10 kOhm to 4.74 and
+  3.16 kOhm (degeneration and integration capacitors scaled with them), so every cascode keeps
+  0.77 V or more at ss_hot idle.
+- **Forward base-collector voltage with 120 fC** (C2, C4; new row vbc_fwd, at most 0.4 V). With
+  the PTAT tails and the first cut's levels: comparator pair 0.72 V (ss_hot) and 0.46 V
+  (ss_cold), the shaper's second and third pairs 0.51 and 0.56 V (ss_cold), diffstage 0.47 V
+  (ss_cold; 0.32 V idle) (signoff sim stress). Fixes, in turn:
+  - diffstage: VCD 0.23 V higher (bias, XRcd) and its cascodes w=40u to w=120u: 0.30 V at worst
+    (ff_cold); with w=40u it was 0.40 V at ff_cold;
+  - shaper: VREF a further 0.25 V (13.2 kOhm at 19 uA) under VCD less one VGS, so the collectors
+    stand 0.13 to 0.26 V above the bases, and pair 1 and 2 swings of 0.9 and 0.6 V: 0.20 V;
+  - comparator: cascodes w=14u to w=42u and their replica to match, GC's 10 uA from a local
+    low-overdrive PMOS (w=32u, 0.2 V) instead of a VBP unit, GC's offset resistor 35 to 25 kOhm,
+    loads 9 to 6.5 kOhm: 0.46 V at ss_hot, because O1 still fell to 1.63 V and took the conducting
+    cascode out of saturation; then an antiparallel hv-PMOS clamp across O1/O2 (as in the shaper):
+    0.33 V at ss_hot.
+  Now 0.20 (tt), 0.21 (ss_cold), 0.34 (ss_hot), 0.30 (ff_cold), 0.26 V (ff_hot) (signoff sim
+  stress, five corners, the clamp at w=2u l=1u below): the comparator pair at ss_hot and diffstage
+  at ff_cold bind.
+- **An offset sample lost its operating point** (signoff sim offset, tt, sample 19 of 30:
+  "Transient op failed, timestep too small" after gmin and source stepping) with the comparator's
+  new clamp at w=4u l=0.45u. The same sample converged with the clamp left out, with the first
+  cut's comparator, with the pairs on VBN, with the clamp's n-wells on VDD, and with w=2u l=1u:
+  an operating point on a knife's edge rather than one broken part. Kept: w=2u l=1u, which took
+  the operating points of all 30 offset seeds and the 10 ripple seeds (a scan of the start of each
+  deck) and the whole offset bench (sigma 0.164 fC over 30, the first cut 0.138), with 0.34 V of
+  forward VBC at ss_hot; with the n-wells on VDD it was 0.38 V.
+- **The PTAT tails tripled the gain's spread between mismatch samples.** The cell at area ratio
+  8 (8 and 16 instances, a two-unit output diode, the shaper's first pair at a 0.6 V swing) gave
+  the 2 fC gain a sigma of 6.3% over the 10 mismatch samples at tt (signoff sim ripple, tt; the
+  first cut: 2.2%). Cause: the first pair was 60% re, so its gain moved with the tail current
+  nearly one for one (its peak ratio moved 0.76 times the cell's current over the 10 samples, a
+  working copy), and the cell's current carried 2.5% sigma (1.39 mV on 55 mV of delta VBE);
+  the output diode adds an estimated 1.5%. Fix: area ratio 20 from 8 and 16 instances and a wider
+  NMOS pair (1.28 mV on 79 mV), a four-unit output diode, and the first pair's swing 0.9 V (re 42%
+  of its degeneration): 3.4% over the ripple bench's 10 samples and 4.2% over the offset
+  bench's 30 (signoff sim ripple and offset, tt).
+- **The npn post did not see three comparator npn13G2.** measure/npn.py read a '$' inline
+  comment as netlist words, so an instance whose line ends in one (the comparator's XQ1A, XQ1B
+  and XQDX) was taken for a call of another cell and never judged by vce_max or vbe_rev_max.
+  Fix: it drops '$' comments as ngspice does; a pytest case with both comment styles.
+
+### Gain flatness over the five corners (target about +-10%): three attempts, still short
+
+| attempt | change | 2 fC gain tt / ss_cold / ss_hot / ff_cold / ff_hot (mV/fC) | spread | run |
+|---|---|---|---|---|
+| 0 | first cut, constant tails | 15.48 / 19.11 / 12.24 / 17.53 / 11.40 | +-25% | working deck with the recovery bench's 2 fC pulse, signoff sim |
+| 1 | PTAT tails (area ratio 8) on diffstage and shaper, nothing else | 15.52 / 13.48 / 13.71 / 15.15 / 16.59 | +-10.3% | same |
+| 2 | and the headroom fixes above (shaper loads, VREF, VCD, comparator) | 15.00 / 12.68 / 13.18 / 15.01 / 16.41 | +-12.8% | same |
+| 3 | and the mismatch fixes above (area ratio 20, four-unit diode, pair 1 at 0.9 V) | 15.35 / 13.20 / 13.77 / 15.12 / 16.64 | +-11.5% | signoff sim recovery, five corners (gain2_mv_fc) |
+
+The 20 fC gain after attempt 3: 22.64 / 20.44 / 20.51 / 21.68 / 23.57 mV/fC (signoff sim pulse20),
+at least 15 everywhere. What is left is outside the pairs (stage peaks, attempt 3): the preamp's
+own output for 2 fC is 2.09 mV at tt but 1.78 mV at ss_hot and 2.05 at ss_cold, and at ss_hot
+with the supply at 3.3 V it is 2.05 mV: the preamp loses 13 to 15% to its supply headroom at
+3.0 V on the slow corners (C4, the preamp's PMOS source), and 9% from 3.0 to 3.6 V at tt. The
+restorer passes 0.58 (ss_cold) to 0.65 (ff_hot) of a 2 fC pulse: its diodes run at a constant
+current, so their resistance grows with T. Diffstage through the last pair: -2% to +11% of tt.
+With the preamp as it is, the threshold at a fixed ITH of 5.0 uA (1.98 and 2.01 fC at tt in two
+runs; the bisection resolves 0.05 fC) is 2.21 (ss_cold), 2.27 (ss_hot), 1.95 (ff_cold) and 1.92 fC
+(ff_hot) (working threshold), inside 1.7 to 2.3 fC at every corner, with 1.3% left at ss_hot; the
+double pulse fires at ss_hot up to 6.0 uA.
+
 ## ENC (locked row enc, at most 0.5 fC at every corner): still missed
 
 Figures are ENC at the comparator input over the bench's own 2 fC gain; attempts 1 to 5 were run
