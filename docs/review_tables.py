@@ -28,7 +28,7 @@ T2, T120 = 100 * NS, 600 * NS    # the pulses of benches/blocks/review.sp
 # D1: (label, function of the table at IDLE, unit)
 LEVELS = [
     ("signal preamp: input IN", lambda v: v("v(inp)"), "V"),
-    ("signal preamp: input npn13G2 collector current (4 instances)", lambda v: v("ic_in_s") * 1e3, "mA"),
+    ("signal preamp: input npn13G2 collector current (8 instances)", lambda v: v("ic_in_s") * 1e3, "mA"),
     ("signal preamp: input collector (VCE)", lambda v: v("v(xdut.xpre.xs.c)") - v("v(vss)"), "V"),
     ("signal preamp: load node", lambda v: v("v(xdut.xpre.xs.l)"), "V"),
     ("signal preamp: filtered rail VRS", lambda v: v("v(xdut.vrs)"), "V"),
@@ -38,9 +38,9 @@ LEVELS = [
     ("dummy preamp: level-shifted output POD", lambda v: v("v(xdut.pod)"), "V"),
     ("diffstage: emitter E1", lambda v: v("v(xdut.xdiff.e1)"), "V"),
     ("diffstage: collector C1 (under its cascode)", lambda v: v("v(xdut.xdiff.c1)"), "V"),
-    ("diffstage: XQ1 base-collector (POS - C1, forward if positive)", lambda v: v("v(xdut.pos)") - v("v(xdut.xdiff.c1)"), "V"),
-    ("diffstage: XQ2 base-collector (POD - C2)", lambda v: v("v(xdut.pod)") - v("v(xdut.xdiff.c2)"), "V"),
-    ("diffstage: XQ1 collector-emitter", lambda v: v("v(xdut.xdiff.c1)") - v("v(xdut.xdiff.e1)"), "V"),
+    ("diffstage: XQ1A/B base-collector (POS - C1, forward if positive)", lambda v: v("v(xdut.pos)") - v("v(xdut.xdiff.c1)"), "V"),
+    ("diffstage: XQ2A/B base-collector (POD - C2)", lambda v: v("v(xdut.pod)") - v("v(xdut.xdiff.c2)"), "V"),
+    ("diffstage: XQ1A/B collector-emitter", lambda v: v("v(xdut.xdiff.c1)") - v("v(xdut.xdiff.e1)"), "V"),
     ("diffstage: output DP", lambda v: v("v(xdut.dp)"), "V"),
     ("bias: VCP (preamp cascode gate)", lambda v: v("v(xdut.vcp)"), "V"),
     ("bias: VCD (diffstage and shaper cascode gate)", lambda v: v("v(xdut.vcd)"), "V"),

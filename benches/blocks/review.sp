@@ -19,7 +19,8 @@ set wr_singlescale
 save inp xdut.sos xdut.sod xdut.pos xdut.pod xdut.dp xdut.dn xdut.shp xdut.shn xdut.cmp_p xdut.cmp_n
 + xdut.xcmp.bp xdut.xcmp.bn xdut.vrs xdut.vrd xdut.xpre.xs.l xdut.xpre.xs.c xdut.xpre.xd.l xdut.xpre.xd.c
 + xdut.xdiff.e1 xdut.xdiff.e2 xdut.xdiff.c1 xdut.xdiff.c2 xdut.vcp xdut.vcd xdut.vbn vdd vss hitp
-+ @q.xdut.xpre.xs.xqa1.qnpn13g2[ic] @q.xdut.xpre.xs.xqa2.qnpn13g2[ic] @q.xdut.xpre.xs.xqb1.qnpn13g2[ic] @q.xdut.xpre.xs.xqb2.qnpn13g2[ic]
++ @q.xdut.xpre.xs.xqa1.qnpn13g2[ic] @q.xdut.xpre.xs.xqa2.qnpn13g2[ic] @q.xdut.xpre.xs.xqa3.qnpn13g2[ic] @q.xdut.xpre.xs.xqa4.qnpn13g2[ic]
++ @q.xdut.xpre.xs.xqb1.qnpn13g2[ic] @q.xdut.xpre.xs.xqb2.qnpn13g2[ic] @q.xdut.xpre.xs.xqb3.qnpn13g2[ic] @q.xdut.xpre.xs.xqb4.qnpn13g2[ic]
 + @q.xdut.xblr.xd1a.qnpn13g2[ic] @q.xdut.xblr.xd1b.qnpn13g2[ic] @q.xdut.xblr.xd1c.qnpn13g2[ic] @q.xdut.xblr.xd1d.qnpn13g2[ic]
 + @q.xdut.xblr.xd1a.qnpn13g2[ib] @q.xdut.xblr.xd1b.qnpn13g2[ib] @q.xdut.xblr.xd1c.qnpn13g2[ib] @q.xdut.xblr.xd1d.qnpn13g2[ib]
 + @q.xdut.xblr.xd2a.qnpn13g2[ic] @q.xdut.xblr.xd2b.qnpn13g2[ic] @q.xdut.xblr.xd2c.qnpn13g2[ic] @q.xdut.xblr.xd2d.qnpn13g2[ic]
@@ -29,7 +30,7 @@ save inp xdut.sos xdut.sod xdut.pos xdut.pod xdut.dp xdut.dn xdut.shp xdut.shn x
 + @q.xdut.xblr.xd4a.qnpn13g2[ic] @q.xdut.xblr.xd4b.qnpn13g2[ic] @q.xdut.xblr.xd4c.qnpn13g2[ic] @q.xdut.xblr.xd4d.qnpn13g2[ic]
 + @q.xdut.xblr.xd4a.qnpn13g2[ib] @q.xdut.xblr.xd4b.qnpn13g2[ib] @q.xdut.xblr.xd4c.qnpn13g2[ib] @q.xdut.xblr.xd4d.qnpn13g2[ib]
 tran 50p 1000n 0 100p
-let ic_in_s = @q.xdut.xpre.xs.xqa1.qnpn13g2[ic] + @q.xdut.xpre.xs.xqa2.qnpn13g2[ic] + @q.xdut.xpre.xs.xqb1.qnpn13g2[ic] + @q.xdut.xpre.xs.xqb2.qnpn13g2[ic]
+let ic_in_s = @q.xdut.xpre.xs.xqa1.qnpn13g2[ic] + @q.xdut.xpre.xs.xqa2.qnpn13g2[ic] + @q.xdut.xpre.xs.xqa3.qnpn13g2[ic] + @q.xdut.xpre.xs.xqa4.qnpn13g2[ic] + @q.xdut.xpre.xs.xqb1.qnpn13g2[ic] + @q.xdut.xpre.xs.xqb2.qnpn13g2[ic] + @q.xdut.xpre.xs.xqb3.qnpn13g2[ic] + @q.xdut.xpre.xs.xqb4.qnpn13g2[ic]
 let id1 = @q.xdut.xblr.xd1a.qnpn13g2[ic] + @q.xdut.xblr.xd1b.qnpn13g2[ic] + @q.xdut.xblr.xd1c.qnpn13g2[ic] + @q.xdut.xblr.xd1d.qnpn13g2[ic] + @q.xdut.xblr.xd1a.qnpn13g2[ib] + @q.xdut.xblr.xd1b.qnpn13g2[ib] + @q.xdut.xblr.xd1c.qnpn13g2[ib] + @q.xdut.xblr.xd1d.qnpn13g2[ib]
 let id2 = @q.xdut.xblr.xd2a.qnpn13g2[ic] + @q.xdut.xblr.xd2b.qnpn13g2[ic] + @q.xdut.xblr.xd2c.qnpn13g2[ic] + @q.xdut.xblr.xd2d.qnpn13g2[ic] + @q.xdut.xblr.xd2a.qnpn13g2[ib] + @q.xdut.xblr.xd2b.qnpn13g2[ib] + @q.xdut.xblr.xd2c.qnpn13g2[ib] + @q.xdut.xblr.xd2d.qnpn13g2[ib]
 let id3 = @q.xdut.xblr.xd3a.qnpn13g2[ic] + @q.xdut.xblr.xd3b.qnpn13g2[ic] + @q.xdut.xblr.xd3c.qnpn13g2[ic] + @q.xdut.xblr.xd3d.qnpn13g2[ic] + @q.xdut.xblr.xd3a.qnpn13g2[ib] + @q.xdut.xblr.xd3b.qnpn13g2[ib] + @q.xdut.xblr.xd3c.qnpn13g2[ib] + @q.xdut.xblr.xd3d.qnpn13g2[ib]
