@@ -34,35 +34,41 @@ schematics: with the three blocks from their extraction, the transients at ff_ho
 ## Results
 
 <!-- results: written by docs/readme_table.py -->
-From the whole signoff run of 2026-12-21 on commit 09ead14 (signoff run signoff/butrel.toml: 791 s of simulation on 8 cores), every analog block as a schematic (no layout yet): each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status. Rows on signoff/pending are open.
+From the whole signoff run of 2026-12-22 on commit a11b44d (signoff run signoff/butrel.toml: 1451 s of simulation on 8 cores shared with other runs; the commit's pending list was then older, so that run ended SIGNOFF FAIL on two stale pending rows, since mended: the dummy loop's vector margin is now on signoff/pending and the met ENC row is off it; the row threshold_range was then still 1 to 4 fC, since tightened to 1.7 to 2.3 fC, which its figures meet), every analog block as a schematic (the drawn core's extraction is judged in signoff/core.toml only): each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status. Rows on signoff/pending are open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.7231 | fC | ff_hot | 0.41339 | 0.7231 | missed on the schematic |
-| Gain at the comparator input for a 20 fC pulse | at least 15 | 16.237 | mV/fC | ff_hot | 16.237 | 27.323 | met on the schematic |
-| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.4976 | fC | ff_hot | 0.81111 | 1.4976 | met on the schematic |
-| Undershoot after a 120 fC pulse | at most 3 | 2.6259 | fC | ss_hot | 1.3117 | 2.6259 | met on the schematic |
+| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.46841 | fC | ff_hot | 0.26971 | 0.46841 | met on the schematic |
+| Gain at the comparator input for a 20 fC pulse | at least 15 | 23.044 | mV/fC | ss_cold | 23.044 | 28.261 | met on the schematic |
+| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2684 | fC | ff_hot | 0.87066 | 1.2684 | met on the schematic |
+| Undershoot after a 120 fC pulse | at most 3 | 2.0269 | fC | ss_hot | 0.93607 | 2.0269 | met on the schematic |
 | Fires by a 4 fC pulse 30 ns after a 20 fC pulse (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | False hits under 50 mVpp 25 MHz square on the supply pin and on the ground pin | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.19489 | fC | ss_hot | 0.037635 | 0.19489 | met on the schematic |
-| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.13793 | fC | tt, sigma of 30 samples | 0.13793 | 0.13793 | met on the schematic |
-| Power at typical | at most 30 | 22.443 | mW | tt | 22.443 | 22.443 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3274 | V | ss_cold | 1.0447 | 1.3274 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1124 | V | ff_cold | 0.88433 | 1.1124 | met on the schematic |
-| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 99.468 | deg | tt | 99.468 | 101.07 | met on the schematic |
-| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 90.737 | deg | ff_cold | 90.737 | 96.534 | met on the schematic |
+| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.13787 | fC | ff_hot | 0.019748 | 0.13787 | met on the schematic |
+| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.10279 | fC | tt, sigma of 30 samples | 0.10279 | 0.10279 | met on the schematic |
+| Power at typical | at most 30 | 26.002 | mW | tt | 26.002 | 26.002 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.32 | V | ss_hot | 1.1664 | 1.32 | met on the schematic |
+| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1549 | V | ss_hot | 1.0082 | 1.1549 | met on the schematic |
+| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 93.103 | deg | ff_hot | 93.103 | 96.591 | met on the schematic |
+| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 134.39 | deg | ff_cold | 134.39 | 138.44 | met on the schematic |
 | Fires for a 20 fC pulse after a slow supply ramp (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 1.862 | fC | tt | 1.862 | 1.862 | met on the schematic |
-| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.5603 | ns | tt | 7.5603 | 7.5603 | met on the schematic |
+| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 2.009 | fC | tt | 2.009 | 2.009 | met on the schematic |
+| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.7746 | ns | tt | 7.7746 | 7.7746 | met on the schematic |
 | Wrong fire counts for 1, 4, 20 and 120 fC pulses (none, one, one, one) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Narrowest fire of the one-shot | at least 5 | 6.3915 | ns | ff_cold | 6.3915 | 10.784 | met on the schematic |
+| Narrowest fire of the one-shot | at least 5 | 6.388 | ns | ff_cold | 6.388 | 10.793 | met on the schematic |
 | Model's 20 fC peak at the comparator input against the transistors | at most 10 |  | % |  |  |  | not measured |
-| Time walk from 4 to 120 fC | at most 3 | 4.9027 | ns | ss_hot | 2.6403 | 4.9027 | missed on the schematic (stretch) |
+| Time walk from 4 to 120 fC | at most 3 | 4.5982 | ns | ss_hot | 2.713 | 4.5982 | missed on the schematic (stretch) |
 | Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 |  | fC |  |  |  | not measured (stretch) |
-| Largest reverse base-emitter voltage of any npn13G2 under pulses, overload and the supply square (design review D7) | at most 1.5 | 0.18527 | V | ss_hot | 0 | 0.18527 | met on the schematic |
-| Threshold at the nominal threshold current at every corner, so that the chain's 1 fC and 4 fC pulses mean what they say (design review D5) | at least 1, at most 4 | 1.599 | fC | ss_cold | 1.599 | 2.478 | met on the schematic |
-| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at tt | at most 0.25 | 0.11889 | fC | tt sample 5 | 0.031219 | 0.11889 | met on the schematic |
+| Largest reverse base-emitter voltage of any npn13G2 under pulses, overload and the supply square (design review D7) | at most 1.5 | 0.32643 | V | ff_hot | 0 | 0.32643 | met on the schematic |
+| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC with the supply square (review of the first cut, C2 and C4) | at most 0.4 | 0.3479 | V | ss_hot | 0.21653 | 0.3479 | met on the schematic |
+| Fires by a 4 fC pulse 300 ns after a 1.2 pC pulse (exactly one; review of the first cut, C4) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Other wrong fire counts around a 1.2 pC pulse: before it, its own fire other than one, any after the 4 fC pulse's | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Threshold at the nominal threshold current at every corner, so that the chain's 1 fC and 4 fC pulses mean what they say (design review D5) | at least 1, at most 4 | 1.892 | fC | ff_cold | 1.892 | 2.272 | met on the schematic |
+| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at tt | at most 0.25 | 0.15009 | fC | tt sample 9 | 0.024946 | 0.15009 | met on the schematic |
 | False hits under the supply and ground squares, every mismatch sample at tt | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 1.5989e+05 | Hz | ff_hot | 6.5097e-08 | 1.5989e+05 | missed on the schematic (stretch) |
+| Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.89108 |  | ss_cold | 0.89108 | 1.1977 | met on the schematic |
+| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.22501 |  | tt | 0.22501 | 0.25187 | missed on the schematic |
 <!-- end of results -->
 
 ## Commands
