@@ -177,7 +177,7 @@ double pulse fires at ss_hot up to 6.0 uA.
   dummy's feedback is mended, and the channel's rows run on the schematics (signoff/pending,
   core-extracted). signoff/core.toml judges the three drawn blocks on their extraction.
 
-## ENC (locked row enc, at most 0.5 fC at every corner): still missed
+## ENC (locked row enc, at most 0.5 fC at every corner): met on the schematic, 0.468 fC at worst (ff_hot; whole signoff run on a11b44d)
 
 Figures are ENC at the comparator input over the bench's own 2 fC gain; attempts 1 to 5 were run
 with a copy of the noise bench on the block runner (benches/blocks/run.py, tt unless named), the
@@ -214,6 +214,16 @@ labelled charge (review of the first cut, C5).
 |---|---|---|---|---|---|---|
 | 0 | first cut, stimulus corrected | 0.529 | 0.602 | 0.690 | ripple_charge 0.186 fC (ss_hot) | base_noise, base_ss_hot |
 | 1 | rail bypass (hv-PMOS source from VDD, 2.3 mA, in dualpre) with railfilt's R 199 -> 700 Ohm; load rppd AC-coupled to VSS (4.8 pF) instead of to the rail; input 4 -> 8 instances of Nx=10; XMp 96 -> 128 fingers (Ic 2.13 -> 2.45 mA); balance capacitor 15 -> 5 pF; Rf 6 -> 7 kOhm, Cf 0.067 -> 0.057 pF | 0.407 | 0.477 | 0.557 | power 24.8 mW (tt); peaking 7.78 ns, gain 26.9 mV/fC (tt); pm 93.7/89.3 (tt), 94.6/87.9 (ff_cold), 93.8/91.5 deg (ss_hot); recovery 1.08, undershoot 2.29 fC, double fires (ss_hot); ripple_charge 0.160 (ss_hot), 0.174 (ff_hot), 0.125 fC (tt), mismatch samples at tt up to 0.207 fC, no false hits; vce_max 1.33 V (stress, ss_cold; in the shaper), startup fires at ss_cold and ff_cold | a1_noise, a1_p, a1_loop, a1_rd, a1_rip, a1_riptt, a1_st, a1_su |
+
+Attempts 2 and 3 were measured on the noise branch and are recorded here from the cells' comments,
+which name their runs (copies of the noise bench): 2, the restorer's steering mirrors x4 to x2, half
+the bridge current at baseline: 2 fC gain 19.2 to 23.7 mV/fC at tt (halving the sense tail instead
+gave the same gain, but one mismatch sample's operating point failed); 3, the dummy preamp's own
+feedback (3.5 kOhm in band, 7 kOhm at DC) and a ripple injector from its rail into its load node in
+place of the balance capacitor, railfilt's resistor 1 kOhm: ENC 0.377 to 0.359 fC at tt and 0.510 to
+0.488 fC at ff_hot. With the PTAT tails merged, the whole signoff run on a11b44d gives 0.357 fC at
+tt and 0.468 fC at ff_hot (schematic): the row is met. The noise branch went on after this point;
+what it did later is not in this landing.
 
 Attempt 1, how it was found: an ac run from the supply pin (a copy of the channel in build/) showed
 that the rail's ripple reaches each input through the load node, 0.37 mS from the rail into it (the
