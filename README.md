@@ -80,7 +80,10 @@ Also `make bench B=noise C=ss_hot` (one row bench at one corner), `make block B=
 (one block bench of benches/blocks/), `make layout` (build/layout/*.gds from layout/core.py),
 `make core-plot` (docs/plots/core.png from that GDS), `make review-tables` (docs/review_tables.md
 and docs/plots/bridge120.png, design review D1, D2 and D4) and `python3 docs/noise_table.py`
-(docs/noise_table.md, the noise by contributor at tt and ff_hot). CI_TIME_PLACEHOLDER
+(docs/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
+packages and runs `make test`) passed on a clean clone of commit 7cb2fde with an empty HOME on
+2026-12-22: 74 pytest cases passed, signoff/butrel.toml SIGNOFF OPEN, signoff/core.toml SIGNOFF
+PASS, `make test` 1459 s on 8 cores (about 24 minutes, shared with other runs on the machine).
 
 ## What it needs
 
