@@ -19,7 +19,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -45,10 +45,18 @@ clean:
 # The core's layout: layout/core.py draws railfilt, diffstage and dualpre with the kit's PCells into
 # build/layout/*.gds (never committed); signoff/core.toml judges them. core-plot draws
 # docs/plots/core.png from those GDS files.
-.PHONY: layout core-plot
+.PHONY: layout extract core-plot
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r layout/core.py
+
+# extract: Magic's netlists of the three (signoff extract, capacitance only, as core.toml sets), and
+# layout/merge.py's copies with each multi-finger MOS as one instance with m, which
+# signoff/butrel.toml simulates (build/extracted/, never committed).
+CORE := railfilt dualpre diffstage
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml $(CORE) --to build/extracted
+	@for cell in $(CORE); do $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; done
 
 core-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r docs/plot_core.py

@@ -1,5 +1,5 @@
 * loop: each preamp's loop gain by Tian's method at its feedback return (FBS, FBD), each with its
-* own input network (the tube and 22 pF on IN; 7 pF on IND and the 15 pF inside dualpre) and the
+* own input network (the tube and 22 pF on IN; 7 pF on IND) and the
 * diffstage, loaded by the shaper, as in butrel.sp; the other loop stays closed.
 .include benches/stimulus.inc
 xbias irefp vbn vbp vcp vcd vdd vss bias

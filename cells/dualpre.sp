@@ -1,5 +1,5 @@
 * dualpre: two transimpedance preamps, signal (IN, dualpre_tia) and dummy (IND, dualpre_tiad),
-* the same device for device but for the dummy's ripple injector (see the end of this file).
+* the same device for device but for the dummy's feedback and ripple injector (see dualpre_tiad).
 *
 * Each preamp (dualpre_tia): npn13G2 common-emitter input, hv-NMOS cascode (gate VCP) with a
 * keep-alive bleed under the collector (design review D6), load to the preamp's own filtered rail:
@@ -102,7 +102,7 @@ XCpb4 PB VDD cap_cmim w=57.5u l=57.5u
 
 .subckt dualpre_tiad IN SO FB PO VR VBN VCP VDD VSS
 * the dummy preamp: dualpre_tia device for device, the same sizes (keep the two equal), but for its
-* feedback (Rf 3.5 kOhm above 5 MHz, 7 kOhm at DC) and the ripple injector XRX, XCX from its rail
+* feedback (Rf 3.5 kOhm above 5 MHz, 7 kOhm at DC; XRc in series with Cf) and the ripple injector XRX, XCX from its rail
 * into its load node L (below, and in dualpre)
 XQa1 C IN VSS VSS npn13G2 Nx=10
 XQa2 C IN VSS VSS npn13G2 Nx=10
@@ -125,7 +125,7 @@ XCpg PG VR cap_cmim w=40u l=40u
 XMsf VR L SO VSS sg13_hv_nmos w=40u l=0.5u ng=4
 XMss SO VBN VSS VSS sg13_hv_nmos w=2u l=2u m=15
 * feedback: 3.5 kOhm (XRf) in series with 3.5 kOhm (XRf2) that 8.9 pF (XCf2) bypasses above 5 MHz,
-* with 0.11 pF (XCf) across (Rf Cf = 0.4 ns, as in the signal preamp). The dummy's output noise from
+* with 0.11 pF (XCf, with XRc in series) across (Rf Cf = 0.4 ns, as in the signal preamp). The dummy's output noise from
 * its own Rf and its series noise both scale with its Rf in band: at 3.5 kOhm against 7 the dummy
 * carries a third of the output noise power it did (ENC 0.377 -> 0.359 fC at tt, 0.510 -> 0.488 at
 * ff_hot, copy of the noise bench). At DC it is 7 kOhm like the signal's, so the base current drops
@@ -135,7 +135,14 @@ XRf2 FM IN VSS rppd w=2u l=26.9u
 * XCf2: 2 x 54.45 um squares, 8.9 pF in all (one 77 um square is over the kit's largest MIM)
 XCf2a FM IN cap_cmim w=54.45u l=54.45u
 XCf2b FM IN cap_cmim w=54.45u l=54.45u
-XCf FB IN cap_cmim w=8.6u l=8.6u
+XCf FB FC cap_cmim w=8.6u l=8.6u
+* XRc, 2 kOhm (rppd) in series with XCf (review of the first cut, C6): above 0.7 GHz the loop's
+* feedback is Rf with XRc, not Cf straight onto IN's 7 pF. With Cf alone the loop's least |1 + T|
+* was 0.23 at 12 GHz (tt); with XRc it is 1.10 or more at every corner to 20 GHz (loop bench), 125
+* deg of phase margin at tt against 136. 500 Ohm gave 0.17 at 2.2 GHz, 1 kOhm 0.48 at 1.7 GHz, 4 kOhm
+* 1.16 with 112 deg (copies of the loop bench at tt). In band Cf is 72 kOhm at 20 MHz: XRc's noise
+* and the ripple match at 25 and 75 MHz do not see it (ENC 0.468 fC at ff_hot, unchanged).
+XRc FC IN VSS rppd w=2u l=15.4u
 XMpf VSS SO PO PO sg13_hv_pmos w=80u l=0.5u ng=8
 XRps VR PO VSS rppd w=1u l=50u
 XMbd PB PB VDD VDD sg13_hv_pmos w=40u l=1u

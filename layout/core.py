@@ -470,7 +470,8 @@ PRE_CF = {"w": "6.1u", "l": "6.1u"}     # XCf FB IN: 0.057 pF
 # feedback and ripple injector, dummy preamp (dualpre_tiad); XCf2 and XCX are over MIM.g too and
 # are drawn as two in parallel of the same area each
 PRED_RF = {"w": "2u", "l": "26.9u"}     # XRf FB FM and XRf2 FM IN: 3.5 kOhm each
-PRED_CF = {"w": "8.6u", "l": "8.6u"}    # XCf FB IN: 0.11 pF
+PRED_CF = {"w": "8.6u", "l": "8.6u"}    # XCf FB FC: 0.11 pF
+PRED_RC = {"w": "2u", "l": "15.4u"}     # XRc FC IN: 2 kOhm in series with XCf
 PRED_CF2, PRED_CF2_N = {"w": "54.45u", "l": "54.45u"}, 2   # XCf2 FM IN w=l=77u: 8.9 pF
 PRED_RX = {"w": "2u", "l": "9.6u"}      # XRX VR XX: 1.25 kOhm
 PRED_CX, PRED_CX_N = {"w": "57.7u", "l": "57.7u"}, 2       # XCX XX L w=l=81.6u: 10 pF
@@ -697,7 +698,19 @@ def preamp(b, sign, n, ring_top, ring_bottom, tracks):
     b.vias(X(104.0) - 1.0, yfb - 1.0, X(104.0) + 1.0, yfb + 1.0, "Metal1", "TopMetal2")
     b.wire("TopMetal2", [(X(104.0), yfb), (tm1.center().x, yfb)], 2.0)
     b.port(n["FB"], "Metal1", X(104.0), head.center().y, 0.3)
-    b.wire("Metal5", [(X(104.0), yin), (m5.center().x, yin), (m5.center().x, m5.center().y)], 1.0)
+    if dummy:
+        # XRc under Cf, in the Metal5 corridor from the IN line up to Cf's bottom plate: IN at its
+        # foot, FC (Cf's bottom plate) at its head
+        xr = m5.center().x
+        rc = b.device("rppd", PRED_RC, xr - 1.0, yin + 3.0)
+        foot_c, head_c = sorted(rc.boxes("Metal1"), key=lambda s: s.bottom)
+        b.stack(xr, foot_c.center().y, "Metal1", "Metal5")
+        b.wire("Metal5", [(xr, yin), (xr, foot_c.center().y)], 1.0)
+        b.stack(xr, head_c.center().y, "Metal1", "Metal5")
+        b.wire("Metal5", [(xr, head_c.center().y), (xr, m5.center().y)], 1.0)
+        b.wire("Metal5", [(X(104.0), yin), (xr, yin)], 1.0)
+    else:
+        b.wire("Metal5", [(X(104.0), yin), (m5.center().x, yin), (m5.center().x, m5.center().y)], 1.0)
     if dummy:
         # XCf2 beyond Cf as two capacitors: bottom plates IN (Metal5 from the column's foot), top
         # plates FM (a TopMetal2 strap from between the two resistors)

@@ -18,13 +18,13 @@ def devices(text, name):
 
 
 # the dummy preamp differs from the signal preamp only in its feedback and its ripple injector
-DUMMY_OWN = {"XRf", "XCf", "XRf2", "XCf2a", "XCf2b", "XRX", "XCXa", "XCXb"}
+DUMMY_OWN = {"XRf", "XCf", "XRc", "XRf2", "XCf2a", "XCf2b", "XRX", "XCXa", "XCXb"}
 
 
 def test_dummy_preamp_is_the_signal_preamp_but_for_its_feedback_and_ripple_injector():
     text = (CELLS / "dualpre.sp").read_text()
     signal, dummy = devices(text, "dualpre_tia"), devices(text, "dualpre_tiad")
-    assert set(dummy) - set(signal) == {"XRf2", "XCf2a", "XCf2b", "XRX", "XCXa", "XCXb"}
+    assert set(dummy) - set(signal) == {"XRc", "XRf2", "XCf2a", "XCf2b", "XRX", "XCXa", "XCXb"}
     assert set(signal) <= set(dummy)
     for name, line in signal.items():
         if name not in DUMMY_OWN:
