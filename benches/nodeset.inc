@@ -5,3 +5,6 @@
 * the operating point found is the circuit's own at each corner.
 .nodeset v(inp)=0.78 v(indp)=0.78 v(xdut.sos)=0.79 v(xdut.sod)=0.79 v(xdut.pos)=1.58 v(xdut.pod)=1.58
 .nodeset v(xdut.xpre.xs.c)=0.65 v(xdut.xpre.xd.c)=0.65 v(xdut.xpre.xs.l)=1.72 v(xdut.xpre.xd.l)=1.72
+* the same two nodes by their names in dualpre's extraction (x1/n becomes x1_n); ngspice ignores,
+* with a warning, the spelling that the run's netlist does not have
+.nodeset v(xdut.xpre.xs_c)=0.65 v(xdut.xpre.xd_c)=0.65 v(xdut.xpre.xs_l)=1.72 v(xdut.xpre.xd_l)=1.72

@@ -27,34 +27,39 @@
 * Start-up: XS1 (about 1 uA) holds ST high while VBT is low; XS3 then pulls the PMOS gate D down and
 * current flows in both branches; once VBT is up, XS2 pulls ST to VSS and XS3 is off (VGS 0).
 * The npn13G2 are all diode-connected (VCE = VBE: the VCE rule's diode connection).
+* selft=0 on every npn13G2 here: the kit's self-heating model (a thermal node each) is off. Each
+* device dissipates under 1 uW (QA 1.2 uA, QB 0.6 uA at about 0.68 V), a rise of millikelvin. With
+* it on, mismatch sample 2 (ripple and offset benches at tt, ripple at ss_hot) found no operating
+* point: Newton, gmin and source stepping all ended in NaN in XQA1; with it off they converge to
+* the same VBT within 0.3 mV (1.0486 V against 1.0483 V with gmin at 1e-11, docs/failures.md).
 * Current from VDD: core 2 x 9.5 uA, output 38 uA, start-up sense 1 uA: about 58 uA at tt.
 * Ports: VBT the PTAT unit-sink gate (about 1.05 V at tt), VDD, VSS.
 
 .subckt ptat VBT VDD VSS
-XQA1 A A VSS VSS npn13G2 Nx=1          $ 8 separate instances, one mismatch draw each: 0.9 mV
-XQA2 A A VSS VSS npn13G2 Nx=1
-XQA3 A A VSS VSS npn13G2 Nx=1
-XQA4 A A VSS VSS npn13G2 Nx=1
-XQA5 A A VSS VSS npn13G2 Nx=1
-XQA6 A A VSS VSS npn13G2 Nx=1
-XQA7 A A VSS VSS npn13G2 Nx=1
-XQA8 A A VSS VSS npn13G2 Nx=1
-XQB1 QB QB VSS VSS npn13G2 Nx=10       $ 16 x Nx=10: area ratio 20, VT ln 20; 0.65 mV
-XQB2 QB QB VSS VSS npn13G2 Nx=10
-XQB3 QB QB VSS VSS npn13G2 Nx=10
-XQB4 QB QB VSS VSS npn13G2 Nx=10
-XQB5 QB QB VSS VSS npn13G2 Nx=10
-XQB6 QB QB VSS VSS npn13G2 Nx=10
-XQB7 QB QB VSS VSS npn13G2 Nx=10
-XQB8 QB QB VSS VSS npn13G2 Nx=10
-XQB9 QB QB VSS VSS npn13G2 Nx=10
-XQB10 QB QB VSS VSS npn13G2 Nx=10
-XQB11 QB QB VSS VSS npn13G2 Nx=10
-XQB12 QB QB VSS VSS npn13G2 Nx=10
-XQB13 QB QB VSS VSS npn13G2 Nx=10
-XQB14 QB QB VSS VSS npn13G2 Nx=10
-XQB15 QB QB VSS VSS npn13G2 Nx=10
-XQB16 QB QB VSS VSS npn13G2 Nx=10
+XQA1 A A VSS VSS npn13G2 Nx=1 selft=0          $ 8 separate instances, one mismatch draw each: 0.9 mV
+XQA2 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA3 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA4 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA5 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA6 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA7 A A VSS VSS npn13G2 Nx=1 selft=0
+XQA8 A A VSS VSS npn13G2 Nx=1 selft=0
+XQB1 QB QB VSS VSS npn13G2 Nx=10 selft=0       $ 16 x Nx=10: area ratio 20, VT ln 20; 0.65 mV
+XQB2 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB3 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB4 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB5 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB6 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB7 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB8 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB9 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB10 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB11 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB12 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB13 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB14 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB15 QB QB VSS VSS npn13G2 Nx=10 selft=0
+XQB16 QB QB VSS VSS npn13G2 Nx=10 selft=0
 XR B QB VSS rppd w=2u l=65.3u           $ 8.5 kOhm: 9.5 uA a branch at 27 C, a VBN unit's current at tt (set in simulation)
 XNA G G A VSS sg13_hv_nmos w=48u l=8u   $ equal VGS holds A = B; 384 um2: 0.36 mV sigma a device
 XNB D G B VSS sg13_hv_nmos w=48u l=8u   $ matched to XNA (same source level, same body effect)

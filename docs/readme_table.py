@@ -22,10 +22,12 @@ def main(run):
         sys.exit("README has no results markers")
     head, rest = readme.split(BEGIN)
     _, tail = rest.split(END)
-    body = (f"{BEGIN}\nFrom the {run}, every analog block as a schematic (the drawn core's "
-            f"extraction is judged in signoff/core.toml only): each row's "
-            f"limit, its worst figure and where, the least and greatest over the corners and samples, "
-            f"and its status. Rows on signoff/pending are open.\n\n{table}\n{END}")
+    body = (f"{BEGIN}\nFrom the {run}. Every row's run used the extracted core: railfilt, dualpre "
+            f"and diffstage from their layout (`make extract`: Magic's netlists, capacitance only, "
+            f"multi-finger MOS merged by layout/merge.py), the other blocks (bias, ptat, shaper, blr, "
+            f"comp, oneshot) as schematics with their estimated wire loads. Each row's limit, its worst "
+            f"figure and where, the least and greatest over the corners and samples, and its status "
+            f"as signoff printed it. Rows on signoff/pending are open.\n\n{table}\n{END}")
     (ROOT / "README.md").write_text(head + body + tail)
 
 

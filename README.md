@@ -25,9 +25,9 @@ temperature (cells/ptat.sp). The comparator's threshold scale is 3.5 mV per uA a
 
 The core (railfilt, dualpre with its sixteen input devices in one common-centroid array, diffstage
 with its pair as a cross-quad) is drawn by layout/core.py and judged by signoff/core.toml (DRC, LVS,
-and one row a block on its extraction). The channel's rows in signoff/butrel.toml still run on the
-schematics: with the three blocks from their extraction, the transients at ff_hot did not finish
-(signoff/pending, core-extracted; docs/failures.md).
+and one row a block on its extraction). Every row of the channel in signoff/butrel.toml runs on
+those three blocks' extraction (`make extract`: Magic's netlists, capacitance only, with each
+multi-finger MOS merged into one instance by layout/merge.py), the other blocks as schematics.
 
 ![the drawn core](docs/plots/core.png)
 
@@ -78,6 +78,8 @@ From the whole signoff run of 2026-12-22 on commit a11b44d (signoff run signoff/
 
 Also `make bench B=noise C=ss_hot` (one row bench at one corner), `make block B=dualpre C=tt`
 (one block bench of benches/blocks/), `make layout` (build/layout/*.gds from layout/core.py),
+`make extract` (build/extracted/: the three drawn blocks' netlists that signoff/butrel.toml
+simulates; `signoff run signoff/butrel.toml` needs it first, as `make test` does),
 `make core-plot` (docs/plots/core.png from that GDS), `make review-tables` (docs/review_tables.md
 and docs/plots/bridge120.png, design review D1, D2 and D4) and `python3 docs/noise_table.py`
 (docs/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
@@ -102,7 +104,8 @@ PASS, `make test` 1459 s on 8 cores (about 24 minutes, shared with other runs on
   oneshot) and cells/butrel.sp, the level above. docs/interfaces.md gives the ports, levels and
   polarities.
 - layout/core.py: the drawn core (railfilt, diffstage, dualpre), one klayout.db script with the
-  kit's PCells; GDS only under build/.
+  kit's PCells; GDS only under build/. layout/merge.py: parallel MOS fingers of an extracted
+  netlist as one instance with m.
 - benches/: stimulus.inc (the tube, pins and loads of the bench conventions) and a plain ngspice
   deck for each row bench; threshold.py is the command bench of the charge bisection; benches/core/
   holds the drawn blocks' own benches (signoff/core.toml); benches/blocks/ holds the designers'

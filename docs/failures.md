@@ -163,19 +163,56 @@ double pulse fires at ss_hot up to 6.0 uA.
   the project's row loop_vm_dummy of 0.5). Cause: the dummy's new feedback carries a 0.11 pF Cf
   (its Rf is half the signal's), and Cf is the path by which the loop gain returns above 1 at GHz
   (review of the first cut, C6: in copies of the loop bench, removing Cf took the loop gain under
-  0.25 from 1 to 200 GHz). Not fixed: on signoff/pending. Attempt 0 only; a series resistor with
-  Cf (1 to 2 kOhm, so that Cf's zero near 400 MHz stays and its coupling above a few GHz is
-  limited) is the next to try: on the first cut's signal loop it raised the least magnitude of
-  1 + T from 0.52 to 1.16 up to 200 GHz (copies of the loop bench at tt), with a resonant rise of
-  the loop gain near 2 GHz that needs looking at first.
+  0.25 from 1 to 200 GHz). Attempt 0 was that finding. Attempt 1, a resistor in series with the
+  dummy's Cf (XRc, rppd), in copies of the loop bench at tt (signoff sim loop on a working copy of
+  the cells; least |1 + T|, where, and the dummy's phase margin):
+
+  | XRc | least \|1 + T\| | at | phase margin |
+  |---|---|---|---|
+  | none (attempt 0) | 0.225 | 12.6 GHz | 136 deg |
+  | 500 Ohm | 0.171 | 2.2 GHz | 135 deg |
+  | 1 kOhm | 0.480 | 1.7 GHz | 133 deg |
+  | 2 kOhm | 1.136 | 20 GHz (the sweep's end) | 125 deg |
+  | 4 kOhm | 1.163 | 20 GHz | 112 deg |
+
+  Kept: 2 kOhm. Below 1 kOhm the loop gain's resonant rise near 1 GHz (|T| up to 3.9 with its
+  phase through 0: a second crossing, harmless in itself) meets the phase of Cf's coupling; from
+  2 kOhm on, the feedback above 0.7 GHz is the resistors and the least |1 + T| sits at the sweep's
+  end. On the schematic at the other corners 1.10 to 1.14 (signoff sim loop, ss_cold to ff_hot);
+  on the extraction 0.95 (ss_cold) to 1.11 (signoff sim loop on commit 42381a0, all five corners).
+  ENC at ff_hot stayed 0.468 fC (schematic) and the ripple rows at ss_hot stayed under their limit
+  (0.090 fC nominal, 0.240 fC over ten mismatch samples; the same bench on the commit before gave
+  0.242 fC, with different draws). The row is met; it is off signoff/pending.
+- **Mismatch sample 2 found no operating point** after XRc was added (signoff sim ripple at ss_hot
+  on the schematic; then, on the extraction, the whole signoff run on commit 42381a0 with rshunt:
+  the offset and ripple benches at tt, sample 2). Each time ngspice's Newton, gmin and source
+  stepping and its transient start ended in NaN, "trouble with" the ptat cell's npn13G2 XQA1. One
+  more device moves the kit's random sequence, so every sample is a new draw; XQA1's area draw
+  there is ordinary (1.006; the eight QA 0.90 to 1.07). Attempt 1, rshunt = 1e12 in the spice
+  options: it rescued the schematic case at ss_hot (so did gmin = 1e-10 or vntol = 1e-5 in copies
+  of the deck, nodesets on the ptat cell's nodes did not), but not the extracted ones: luck, not a
+  cause; taken out. Two causes found in copies of the extracted deck at tt: benches/nodeset.inc
+  named the preamps' inner nodes as the schematic does (xdut.xpre.xs.c), and ngspice ignored them
+  on the extraction, whose names are xdut.xpre.xs_c; and the ptat cell's diodes carry the kit's
+  self-heating node, whose Newton steps go to NaN. Either alone did not converge; both did. Fix:
+  nodeset.inc gives both spellings, and the ptat cell's npn13G2 have selft=0 (under 1 uW each; VBT
+  moves 0.3 mV). The ripple bench at tt then ran all ten samples (ripple_charge_mismatch 0.180 fC),
+  the offset bench all thirty (offset_sigma 0.117 fC; signoff sim at tt, extracted core).
 - **The channel's transients on the extracted core did not finish at ff_hot** (whole signoff run of
   signoff/butrel.toml with layout keys for railfilt, dualpre and diffstage: pulse20 and recovery at
   ff_hot still running after 10 minutes, where the schematic takes under a minute; a copy of the
-  pulse20 deck cut to 60 ns did not finish in 5 minutes). Suspected cause, not shown: a
-  high-frequency oscillation of the extracted dummy loop, whose least magnitude of 1 + T is 0.17 at
-  20 GHz at ff_cold (above). Not fixed; the layout keys are out of signoff/butrel.toml until the
-  dummy's feedback is mended, and the channel's rows run on the schematics (signoff/pending,
-  core-extracted). signoff/core.toml judges the three drawn blocks on their extraction.
+  pulse20 deck cut to 60 ns did not finish in 5 minutes). The suspected cause, an oscillation of the
+  extracted dummy loop, was not it: with XRc (above) pulse20 at ff_hot on the extraction finished,
+  in 7 min 15 s (signoff sim on commit 42381a0 before the merge below) with the same data rows
+  (8199) as the schematic's run. The cause was the count of devices: Magic lists every finger of a
+  multi-finger MOS as its own instance, so dualpre came out as 679 instances (the schematic has 90),
+  536 of them the 130-finger load sources and rail bypasses, and each is a PSP evaluation at every
+  time step. Fix: layout/merge.py writes each group of fingers that share their four nets, model,
+  w and l as one instance with m and the mean junction areas (dualpre 636 MOS instances to 24,
+  diffstage 54 to 6; the capacitors and npn13G2 unchanged); signoff/butrel.toml simulates that copy
+  (cell extracted keys) and signoff's LVS matches it against the schematic. The same pulse20 deck
+  at ff_hot: 38.5 s, and the comparator input differed from Magic's own netlist's by at most 1.7 uV
+  over the record (0.576 V peak).
 
 ## ENC (locked row enc, at most 0.5 fC at every corner): met on the schematic, 0.468 fC at worst (ff_hot; whole signoff run on a11b44d)
 

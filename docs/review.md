@@ -41,6 +41,6 @@ signoff/butrel.toml named in README, on the schematics.
 | C3 | gain and threshold drift with temperature (D5 at its cause) | cells/ptat.sp: a delta-VBE cell (area ratio 20, its own start-up) biases every degenerated pair of diffstage and shaper, so re stays a fixed share of each pair's rppd degeneration; nominal ITH 8.2 uA for 2.0 fC at tt; threshold_range tightened to 1.7 to 2.3 fC at every corner | threshold (2.009 fC at tt) and threshold_range, gain, double_pulse, function in README's whole run; `signoff sim threshold` at each corner during the ITH search (benches/stimulus.inc) |
 | C4 | headroom at 3.0 V in diffstage, the shaper's cascodes and the preamp's PMOS source | diffstage: wider cascodes and VCD raised (idle VBC at most 0.14 V, 0.30 V with 120 fC; 0.35 V idle before); shaper: loads and VREF (largest forward VBC 0.20 V); dualpre: the rail bypass keeps the rail at 2.72 V at ss_cold (2.52 V before), XMp keeps 0.62 V through a 120 fC pulse against 0.46 V of saturation voltage; the project's rows overload_refire and overload_errors (after a 1.2 pC pulse, a 4 fC pulse 300 ns later fires exactly once and nothing else fires) | vbc_fwd, overload_refire and overload_errors in README's whole run; idle levels in docs/review_tables.md (D1) |
 | C5 | the tube delivers 4.3% less than its label | benches/stimulus.inc scales A by ln 7.5 + 1 - 5 ln 1.2 so that the first 8 ns, the 0.2 ns ramp included, carry Q; tests/test_stimulus.py runs the stimulus alone in ngspice and integrates its current (2 and 20 fC within 0.2%) | pytest in CI |
-| C6 | loop gain returns above 1 at 2.5 to 20 GHz | the path is the feedback capacitor Cf: in copies of the loop bench at tt (first cut), removing Cf takes the loop gain's magnitude under 0.25 from 1 to 200 GHz, while taking the level shifter's gate off SO or the PMOS source's gate capacitor away changes nothing; the loop bench now prints the least magnitude of 1 + T over the whole sweep to 20 GHz, and the project's rows loop_vm_signal and loop_vm_dummy hold it at 0.5 or more. With the dummy's new feedback (Cf 0.11 pF) the dummy loop's extracted curve comes within 0.17 of -1 at 20 GHz at ff_cold (0.25 on the schematic, 13 GHz): on signoff/pending, not yet answered | loop rows in README's whole run (schematic); `signoff sim loop --corner ff_cold` with the extracted dual preamp gave 0.17 for the dummy loop; the channel's rows on the extraction are open (signoff/pending, core-extracted) |
+| C6 | loop gain returns above 1 at 2.5 to 20 GHz | the path is the feedback capacitor Cf: in copies of the loop bench at tt (first cut), removing Cf takes the loop gain's magnitude under 0.25 from 1 to 200 GHz, while taking the level shifter's gate off SO or the PMOS source's gate capacitor away changes nothing; the loop bench now prints the least magnitude of 1 + T over the whole sweep to 20 GHz, and the project's rows loop_vm_signal and loop_vm_dummy hold it at 0.5 or more. With the dummy's new feedback (Cf 0.11 pF) the dummy loop's extracted curve came within 0.17 of -1 at 20 GHz at ff_cold (0.25 on the schematic, 13 GHz); a 2 kOhm rppd in series with the dummy's Cf (XRc) takes the least magnitude of 1 + T to 0.95 or more at every corner on the extraction, with 96 deg of phase margin or more (docs/failures.md, attempt 1) | loop rows in README's whole run, on the extracted dual preamp, sweep to 20 GHz |
 | C7 | noise is read before the comparator's own filter | the enc row stays at cmp_p - cmp_n, where the specification puts it; the noise-hit rate reads the decision node behind the comparator's 2 ns filter (xcmp.bp - xcmp.bn) against the static trip at that node | noisehits bench in README's whole run |
 | C8 | stale or missing records | railfilt's and dualpre's comments give the levels of their current runs; the review tables of D1 (idle levels at ss_cold, tt, ff_hot), D2 (gain by stage) and D4 (bridge currents through 120 fC, docs/plots/bridge120.png) are written by docs/review_tables.py from one review bench run a corner, which it names | docs/review_tables.md |
