@@ -22,12 +22,31 @@ def main(run):
         sys.exit("README has no results markers")
     head, rest = readme.split(BEGIN)
     _, tail = rest.split(END)
-    body = (f"{BEGIN}\nFrom the {run}. Every row's run used the extracted core: railfilt, dualpre "
-            f"and diffstage from their layout (`make extract`: Magic's netlists, capacitance only, "
-            f"multi-finger MOS merged by layout/merge.py), the other blocks (bias, ptat, shaper, blr, "
-            f"comp, oneshot) as schematics with their estimated wire loads. Each row's limit, its worst "
-            f"figure and where, the least and greatest over the corners and samples, and its status "
-            f"as signoff printed it. Rows on signoff/pending are open.\n\n{table}\n{END}")
+    # which blocks the run simulated from their layout: signoff names a block's netlist in the run
+    # CELL.schematic.spice when it came from the schematic, CELL.spice when from the extraction
+    netlists = sorted((ROOT / "build/signoff/butrel/netlists").glob("*.spice"))
+    if not netlists:
+        sys.exit("build/signoff/butrel/netlists holds no netlist: no run to read")
+    drawn = [p.name[:-len(".spice")] for p in netlists if not p.name.endswith(".schematic.spice")]
+    schematic = [p.name[:-len(".schematic.spice")] for p in netlists if p.name.endswith(".schematic.spice")]
+    core = "extracted" if drawn else "schematic"
+    lines = table.splitlines()
+    rows = [lines[0] + " Core in its run |", lines[1] + "---|"]
+    for line in lines[2:]:
+        cells = [c.strip() for c in line.strip().strip("|").split(" | ")]
+        if len(cells) != 8:
+            sys.exit(f"a row of signoff's table that this script can't read: {line}")
+        rows.append(line + (f" {core} |" if cells[2] else " no run |"))
+    body = (f"{BEGIN}\nFrom the {run}. The column 'Core in its run' says whether the row's run "
+            f"simulated the drawn core from its extraction: "
+            + (f"{', '.join(drawn)} from their layout (`make extract`: Magic's netlists, capacitance "
+               f"only, multi-finger MOS merged by layout/merge.py), " if drawn else "")
+            + f"{', '.join(schematic)} as schematics with their estimated wire loads. In this run "
+            f"signoff's status column says 'on the schematic' for every row all the same (its notes "
+            f"name the blocks simulated from their SPICE netlists). Each row's "
+            f"limit, its worst figure and where, the least and greatest over the corners and samples, "
+            f"and its status as signoff printed it. Rows on signoff/pending are open.\n\n"
+            + "\n".join(rows) + f"\n{END}")
     (ROOT / "README.md").write_text(head + body + tail)
 
 

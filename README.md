@@ -17,9 +17,9 @@ as common mode.
 Supply 3.0 to 3.6 V, -40 to 105 C. Devices: sg13_hv MOS, npn13G2, rppd, rsil and cap_cmim only.
 Pins: IN (tube anode), IND (dummy input, 7 pF on the board), VDD, VSS, IREF (20 uA in), ITHP/ITHN
 (differential threshold current), HIT (CMOS, at least 5 ns a fire). The nominal threshold current
-is **ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **2.009 fC at tt** by charge bisection
-(signoff sim threshold at every corner, schematic: 1.89 fC at ff_cold to 2.27 fC at ss_hot; the
-whole run below gives the figures on the extracted core). The gain after the preamps holds over
+is **ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **1.979 fC at tt** by charge bisection,
+1.892 fC (ff_cold) to 2.243 fC (ss_hot) over the corners (whole run below, extracted core; 2.009 fC
+at tt on the schematic, signoff sim threshold). The gain after the preamps holds over
 temperature because the degenerated pairs are biased from a current proportional to absolute
 temperature (cells/ptat.sp). The comparator's threshold scale is 3.5 mV per uA at its input.
 
@@ -34,41 +34,41 @@ multi-finger MOS merged into one instance by layout/merge.py), the other blocks 
 ## Results
 
 <!-- results: written by docs/readme_table.py -->
-From the whole signoff run of 2026-12-22 on commit a11b44d (signoff run signoff/butrel.toml: 1451 s of simulation on 8 cores shared with other runs; the commit's pending list was then older, so that run ended SIGNOFF FAIL on two stale pending rows, since mended: the dummy loop's vector margin is now on signoff/pending and the met ENC row is off it; the row threshold_range was then still 1 to 4 fC, since tightened to 1.7 to 2.3 fC, which its figures meet), every analog block as a schematic (the drawn core's extraction is judged in signoff/core.toml only): each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status. Rows on signoff/pending are open.
+From the whole signoff run of 2026-12-22 on commit 75d60d6 (signoff run signoff/butrel.toml: SIGNOFF OPEN, 1202 s wall on 8 cores with nothing else running). The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, oneshot, ptat, shaper as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.46841 | fC | ff_hot | 0.26971 | 0.46841 | met on the schematic |
-| Gain at the comparator input for a 20 fC pulse | at least 15 | 23.044 | mV/fC | ss_cold | 23.044 | 28.261 | met on the schematic |
-| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2684 | fC | ff_hot | 0.87066 | 1.2684 | met on the schematic |
-| Undershoot after a 120 fC pulse | at most 3 | 2.0269 | fC | ss_hot | 0.93607 | 2.0269 | met on the schematic |
-| Fires by a 4 fC pulse 30 ns after a 20 fC pulse (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| False hits under 50 mVpp 25 MHz square on the supply pin and on the ground pin | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.13787 | fC | ff_hot | 0.019748 | 0.13787 | met on the schematic |
-| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.10279 | fC | tt, sigma of 30 samples | 0.10279 | 0.10279 | met on the schematic |
-| Power at typical | at most 30 | 26.002 | mW | tt | 26.002 | 26.002 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.32 | V | ss_hot | 1.1664 | 1.32 | met on the schematic |
-| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1549 | V | ss_hot | 1.0082 | 1.1549 | met on the schematic |
-| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 93.103 | deg | ff_hot | 93.103 | 96.591 | met on the schematic |
-| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 134.39 | deg | ff_cold | 134.39 | 138.44 | met on the schematic |
-| Fires for a 20 fC pulse after a slow supply ramp (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 2.009 | fC | tt | 2.009 | 2.009 | met on the schematic |
-| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.7746 | ns | tt | 7.7746 | 7.7746 | met on the schematic |
-| Wrong fire counts for 1, 4, 20 and 120 fC pulses (none, one, one, one) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Narrowest fire of the one-shot | at least 5 | 6.388 | ns | ff_cold | 6.388 | 10.793 | met on the schematic |
-| Model's 20 fC peak at the comparator input against the transistors | at most 10 |  | % |  |  |  | not measured |
-| Time walk from 4 to 120 fC | at most 3 | 4.5982 | ns | ss_hot | 2.713 | 4.5982 | missed on the schematic (stretch) |
-| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 |  | fC |  |  |  | not measured (stretch) |
-| Largest reverse base-emitter voltage of any npn13G2 under pulses, overload and the supply square (design review D7) | at most 1.5 | 0.32643 | V | ff_hot | 0 | 0.32643 | met on the schematic |
-| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC with the supply square (review of the first cut, C2 and C4) | at most 0.4 | 0.3479 | V | ss_hot | 0.21653 | 0.3479 | met on the schematic |
-| Fires by a 4 fC pulse 300 ns after a 1.2 pC pulse (exactly one; review of the first cut, C4) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Other wrong fire counts around a 1.2 pC pulse: before it, its own fire other than one, any after the 4 fC pulse's | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Threshold at the nominal threshold current at every corner, so that the chain's 1 fC and 4 fC pulses mean what they say (design review D5) | at least 1, at most 4 | 1.892 | fC | ff_cold | 1.892 | 2.272 | met on the schematic |
-| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at tt | at most 0.25 | 0.15009 | fC | tt sample 9 | 0.024946 | 0.15009 | met on the schematic |
-| False hits under the supply and ground squares, every mismatch sample at tt | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 1.5989e+05 | Hz | ff_hot | 6.5097e-08 | 1.5989e+05 | missed on the schematic (stretch) |
-| Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.89108 |  | ss_cold | 0.89108 | 1.1977 | met on the schematic |
-| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.22501 |  | tt | 0.22501 | 0.25187 | missed on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core in its run |
+|---|---|---|---|---|---|---|---|---|
+| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.4633 | fC | ff_hot | 0.26649 | 0.4633 | met on the schematic | extracted |
+| Gain at the comparator input for a 20 fC pulse | at least 15 | 23.038 | mV/fC | ss_cold | 23.038 | 28.821 | met on the schematic | extracted |
+| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2339 | fC | ff_hot | 0.84984 | 1.2339 | met on the schematic | extracted |
+| Undershoot after a 120 fC pulse | at most 3 | 1.6277 | fC | ss_hot | 0.93859 | 1.6277 | met on the schematic | extracted |
+| Fires by a 4 fC pulse 30 ns after a 20 fC pulse (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
+| False hits under 50 mVpp 25 MHz square on the supply pin and on the ground pin | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.15747 | fC | ff_hot | 0.015509 | 0.15747 | met on the schematic | extracted |
+| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.11687 | fC | tt, sigma of 30 samples | 0.11687 | 0.11687 | met on the schematic | extracted |
+| Power at typical | at most 30 | 26.008 | mW | tt | 26.008 | 26.008 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3208 | V | ss_hot | 1.166 | 1.3208 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1519 | V | ss_hot | 1.0042 | 1.1519 | met on the schematic | extracted |
+| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 87.403 | deg | ff_cold | 87.403 | 91.051 | met on the schematic | extracted |
+| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 96.026 | deg | ss_cold | 96.026 | 120.31 | met on the schematic | extracted |
+| Fires for a 20 fC pulse after a slow supply ramp (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
+| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 1.979 | fC | tt | 1.979 | 1.979 | met on the schematic | extracted |
+| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.6885 | ns | tt | 7.6885 | 7.6885 | met on the schematic | extracted |
+| Wrong fire counts for 1, 4, 20 and 120 fC pulses (none, one, one, one) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| Narrowest fire of the one-shot | at least 5 | 6.3902 | ns | ff_cold | 6.3902 | 10.794 | met on the schematic | extracted |
+| Model's 20 fC peak at the comparator input against the transistors | at most 10 |  | % |  |  |  | not measured | no run |
+| Time walk from 4 to 120 fC | at most 3 | 4.4771 | ns | ss_hot | 2.6377 | 4.4771 | missed on the schematic (stretch) | extracted |
+| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 |  | fC |  |  |  | not measured (stretch) | no run |
+| Largest reverse base-emitter voltage of any npn13G2 under pulses, overload and the supply square (design review D7) | at most 1.5 | 0.32622 | V | ff_hot | 0 | 0.32622 | met on the schematic | extracted |
+| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC with the supply square (review of the first cut, C2 and C4) | at most 0.4 | 0.34718 | V | ss_hot | 0.21679 | 0.34718 | met on the schematic | extracted |
+| Fires by a 4 fC pulse 300 ns after a 1.2 pC pulse (exactly one; review of the first cut, C4) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
+| Other wrong fire counts around a 1.2 pC pulse: before it, its own fire other than one, any after the 4 fC pulse's | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| Threshold at the nominal threshold current at every corner (design review D5; review of the first cut, C3: 1.7 to 2.3 fC once the gain is flat over temperature) | at least 1.7, at most 2.3 | 2.243 | fC | ss_hot | 1.892 | 2.243 | met on the schematic | extracted |
+| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at tt | at most 0.25 | 0.18015 | fC | tt sample 9 | 0.027265 | 0.18015 | met on the schematic | extracted |
+| False hits under the supply and ground squares, every mismatch sample at tt | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | extracted |
+| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 1.8666e+05 | Hz | ff_hot | 3.8761e-08 | 1.8666e+05 | missed on the schematic (stretch) | extracted |
+| Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.87967 |  | ss_hot | 0.87967 | 1.1339 | met on the schematic | extracted |
+| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.95463 |  | ss_cold | 0.95463 | 1.11 | met on the schematic | extracted |
 <!-- end of results -->
 
 ## Commands
