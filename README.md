@@ -83,9 +83,10 @@ simulates; `signoff run signoff/butrel.toml` needs it first, as `make test` does
 `make core-plot` (docs/plots/core.png from that GDS), `make review-tables` (docs/review_tables.md
 and docs/plots/bridge120.png, design review D1, D2 and D4) and `python3 docs/noise_table.py`
 (docs/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
-packages and runs `make test`) passed on a clean clone of commit 7cb2fde with an empty HOME on
-2026-12-22: 74 pytest cases passed, signoff/butrel.toml SIGNOFF OPEN, signoff/core.toml SIGNOFF
-PASS, `make test` 1459 s on 8 cores (about 24 minutes, shared with other runs on the machine).
+packages and runs `make test`) passed on a clean clone of commit 99e4681 with an empty HOME on
+2026-12-22: 78 pytest cases passed; signoff/butrel.toml SIGNOFF OPEN, its spec check 1161 s, with
+the same table as the whole run above; signoff/core.toml SIGNOFF PASS in about 1.5 minutes; `make
+test` 1249 s on 8 cores (about 21 minutes), nothing else running on the machine.
 
 ## What it needs
 
