@@ -85,7 +85,7 @@ and docs/plots/bridge120.png, design review D1, D2 and D4) and `python3 docs/noi
 (docs/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
 packages and runs `make test`) passed on a clean clone of commit 99e4681 with an empty HOME on
 2026-12-22: 78 pytest cases passed; signoff/butrel.toml SIGNOFF OPEN, its spec check 1161 s, with
-the same table as the whole run above; signoff/core.toml SIGNOFF PASS in about 1.5 minutes; `make
+the same table as the whole run above; signoff/core.toml SIGNOFF PASS (its checks 104 s in all); `make
 test` 1249 s on 8 cores (about 21 minutes), nothing else running on the machine.
 
 ## What it needs
