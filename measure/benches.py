@@ -189,6 +189,7 @@ def bench_npn(raw_path, vbc_stop=None):
 
 
 def loop_bench():
+    margins = []
     for side in ("signal", "dummy"):
         table = read_table(folder() / f"loop_{side}.txt")
         freq = column(table, "frequency")
@@ -197,11 +198,13 @@ def loop_bench():
         i_x = column(table, "ix_re") + 1j * column(table, "ix_im")
         gain = loop.loop_gain(v_o, v_f, i_x)
         margin, crossover = loop.phase_margin(freq, gain)
+        margins.append(margin)
         say(f"pm_{side}_deg", margin)
         say(f"fc_{side}_mhz", crossover / 1e6)
         nearest, where = loop.vector_margin(freq, gain)
         say(f"vm_{side}", nearest)
         say(f"vm_{side}_ghz", where / 1e9)
+    say("pm_min_deg", min(margins))
 
 
 def chain():

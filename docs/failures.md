@@ -218,11 +218,12 @@ double pulse fires at ss_hot up to 6.0 uA.
   dualpre_pm: 62.2 deg at ss_cold for the dummy against 96.0 in the channel's loop bench on the same
   extraction, whole run on 75d60d6; 74.3 against 88.0 deg for the signal loop at tt, at the same
   crossover frequencies). Cause: benches/core/dualpre.sp pushed its test current into FB but took
-  T_i with the formula of a current pushed into SO, and broke both loops in the same runs. Fix: the
-  current goes into SO, T_i = -(1 - i(vz)) / i(vz) as in measure/loop.py, one loop broken at a
-  time, diffstage and shaper on the PTAT line as in butrel.sp. The row then reads 87.4 to 91.1 deg,
-  the channel's loop bench's figures to 0.01 deg at every corner (signoff run signoff/core.toml
-  --only spec).
+  T_i with the formula of a current pushed into SO, and broke both loops in the same runs: a second
+  copy of Tian's method beside measure/loop.py. Fix: the bench now uses the channel loop bench's
+  breaks and runs (benches/loop_breaks.inc, included by both decks) and its post (measure.benches
+  loop, which also prints pm_min_deg), one loop broken at a time, with diffstage and shaper on the
+  PTAT line as in butrel.sp. The row then reads 87.4 to 91.1 deg, the channel's loop bench's
+  figures to 0.01 deg at every corner (signoff run signoff/core.toml --only spec).
 
 ## ENC (locked row enc, at most 0.5 fC at every corner): met on the schematic, 0.468 fC at worst (ff_hot; whole signoff run on a11b44d)
 
