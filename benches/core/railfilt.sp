@@ -5,12 +5,15 @@
 .include benches/stimulus.inc
 .include cells/bias.sp
 .include cells/shaper.sp
+.include cells/ptat.sp
 xbias irefp vbn vbp vcp vcd vdd vss bias
+* diffstage and shaper biased from the PTAT line, as butrel.sp does
+xptat vbt vdd vss ptat
 xrfs vdd vrs vss railfilt
 xrfd vdd vrd vss railfilt
 xpre inp indp sos sod sos sod pos pod vrs vrd vbn vbp vcp vdd vss dualpre
-xdiff pos pod dp dn vbn vcd vdd vss diffstage
-xshp dp dn shp shn vbn vcd vdd vss shaper
+xdiff pos pod dp dn vbt vcd vdd vss diffstage
+xshp dp dn shp shn vbt vcd vdd vss shaper
 .options method=gear reltol=1e-4
 .control
 alter vsup acmag=1

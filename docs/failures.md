@@ -223,7 +223,12 @@ double pulse fires at ss_hot up to 6.0 uA.
   breaks and runs (benches/loop_breaks.inc, included by both decks) and its post (measure.benches
   loop, which also prints pm_min_deg), one loop broken at a time, with diffstage and shaper on the
   PTAT line as in butrel.sp. The row then reads 87.4 to 91.1 deg, the channel's loop bench's
-  figures to 0.01 deg at every corner (signoff run signoff/core.toml --only spec).
+  figures to 0.01 deg at every corner (signoff run signoff/core.toml --only spec). Its twins, the
+  drawn blocks' railfilt and diffstage benches, still biased diffstage and shaper from VBN, not
+  from the PTAT line as butrel.sp does (the fault the channel's loop bench had before, above): now
+  from ptat too. diffstage's gain then reads 5.40 to 5.50 over the corners, flat over temperature
+  as the PTAT tails intend (4.98 to 5.87 from VBN), railfilt's attenuation 18.8 to 21.9 dB (18.9 to
+  21.9); the same run.
 
 ## ENC (locked row enc, at most 0.5 fC at every corner): met on the schematic, 0.468 fC at worst (ff_hot; whole signoff run on a11b44d)
 
