@@ -138,10 +138,12 @@ XCf2b FM IN cap_cmim w=54.45u l=54.45u
 XCf FB FC cap_cmim w=8.6u l=8.6u
 * XRc, 2 kOhm (rppd) in series with XCf (review of the first cut, C6): above 0.7 GHz the loop's
 * feedback is Rf with XRc, not Cf straight onto IN's 7 pF. With Cf alone the loop's least |1 + T|
-* was 0.23 at 12 GHz (tt); with XRc it is 1.10 or more at every corner to 20 GHz (loop bench), 125
-* deg of phase margin at tt against 136. 500 Ohm gave 0.17 at 2.2 GHz, 1 kOhm 0.48 at 1.7 GHz, 4 kOhm
-* 1.16 with 112 deg (copies of the loop bench at tt). In band Cf is 72 kOhm at 20 MHz: XRc's noise
-* and the ripple match at 25 and 75 MHz do not see it (ENC 0.468 fC at ff_hot, unchanged).
+* was 0.23 at 12 GHz (tt); with XRc it is 1.10 or more at every corner to 20 GHz (signoff sim loop,
+* schematic, five corners; 0.95 or more on the extraction, whole run on 75d60d6), 125 deg of phase
+* margin at tt against 136. 500 Ohm gave 0.17 at 2.2 GHz, 1 kOhm 0.48 at 1.7 GHz, 4 kOhm 1.16 with
+* 112 deg (signoff sim loop at tt, schematic). In band Cf is 72 kOhm at 20 MHz: XRc's noise and the
+* ripple match at 25 and 75 MHz do not see it (ENC 0.468 fC at ff_hot, unchanged: signoff sim noise,
+* schematic; 0.463 fC on the extraction in that whole run).
 XRc FC IN VSS rppd w=2u l=15.4u
 XMpf VSS SO PO PO sg13_hv_pmos w=80u l=0.5u ng=8
 XRps VR PO VSS rppd w=1u l=50u
