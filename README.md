@@ -83,10 +83,11 @@ simulates; `signoff run signoff/butrel.toml` needs it first, as `make test` does
 `make core-plot` (docs/plots/core.png from that GDS), `make review-tables` (docs/review_tables.md
 and docs/plots/bridge120.png, design review D1, D2 and D4) and `python3 docs/noise_table.py`
 (docs/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
-packages and runs `make test`) passed on a clean clone of commit 99e4681 with an empty HOME on
-2026-12-22: 78 pytest cases passed; signoff/butrel.toml SIGNOFF OPEN, its spec check 1161 s, with
-the same table as the whole run above; signoff/core.toml SIGNOFF PASS (its checks 104 s in all); `make
-test` 1249 s on 8 cores (about 21 minutes), nothing else running on the machine.
+packages and runs `make test`) passed on a clean clone of commit ea73ca7 with an empty HOME on
+2026-12-22: 78 pytest cases passed; signoff/butrel.toml SIGNOFF OPEN, its spec check 1225 s, with
+the same table as the whole run above; signoff/core.toml SIGNOFF PASS (its checks 98 s in all;
+railfilt 18.8 to 21.9 dB, diffstage gain 5.40 to 5.50, dualpre phase margin 87.4 to 91.1 deg);
+`make test` 1303 s on 8 cores (about 22 minutes), nothing else running on the machine.
 
 ## What it needs
 
