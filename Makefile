@@ -19,7 +19,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+signoff: extract model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -60,3 +60,9 @@ extract: layout
 
 core-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r docs/plot_core.py
+
+# The channel model (model/butrel.va, OpenVAF, no events) compiled for ngspice's pre_osdi.
+.PHONY: model
+model:
+	mkdir -p build/model
+	openvaf model/butrel.va -o build/model/butrel.osdi
