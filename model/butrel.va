@@ -1,8 +1,9 @@
 // butrel_ch: the Butrel channel from IN to HIT as continuous-time equations (OpenVAF, no events).
 // Ports: in (the preamp's virtual ground; the tube current enters here and returns to gnd),
 // cmp (V(cmp,gnd) = cmp_p - cmp_n, baseline 0 V), hit (the one-shot output), gnd.
-// Defaults are rough budget figures (the architecture's budgets, typical) until model/fit.py's tt
-// fit replaces them; each comment names the block bench that is to measure the parameter.
+// Parameters: model/fit.py fits them at each corner from the block benches of benches/model/
+// (benches/model.py, the `model` bench); the defaults are its tt fit. The comparator, the one-shot,
+// cc, rhi, rout and the third ladder pair are not fitted: their defaults are rough figures, kept.
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -11,41 +12,45 @@ module butrel_ch(in, cmp, hit, gnd);
   electrical in, cmp, hit, gnd;
   electrical p1, p2, d1, d2, d3, z1, z2, z3, sh, bc, ci, hy, os;
 
-  // preamp (dualpre bench): input resistance, transimpedance, its two poles
-  parameter real rin = 50 from (0:inf);      // dualpre bench: input impedance at the virtual ground
-  parameter real rt = 2.0e3 from (0:inf);    // dualpre bench: transimpedance (Rf), V/A
-  parameter real tp1 = 1.0e-9 from (0:inf);  // dualpre bench: first pole of the tube response
-  parameter real tp2 = 0.5e-9 from (0:inf);  // dualpre bench: second pole
-  // diffstage and shaper (diffstage and shaper benches): mid-band gain, three integrations
-  parameter real gsh = 85 from (0:inf);      // diffstage+shaper bench: mid-band differential gain
-  parameter real ti = 1.5e-9 from (0:inf);   // diffstage+shaper bench: each stage's integration
-  parameter real vlim = 1.0 from (0:inf);    // shaper bench: the last pair's differential limit, V
-  // pole-zero ladder (shaper bench): three zero/pole pairs
-  parameter real tz1 = 30e-9 from (0:inf);   // shaper bench: ladder zero 1
-  parameter real tq1 = 20e-9 from (0:inf);   // shaper bench: ladder pole 1
-  parameter real tz2 = 300e-9 from (0:inf);  // shaper bench: ladder zero 2
-  parameter real tq2 = 200e-9 from (0:inf);  // shaper bench: ladder pole 2
-  parameter real tz3 = 3e-6 from (0:inf);    // shaper bench: ladder zero 3
-  parameter real tq3 = 2e-6 from (0:inf);    // shaper bench: ladder pole 3
-  // bridge (blr bench): couplers and the steered conductance across their outputs
-  parameter real cc = 4e-12 from (0:inf);    // blr bench: the two 8 pF couplers in series
-  parameter real g0 = 1.0e-3 from (0:inf);   // blr bench: baseline conductance across the outputs
-  parameter real rlo = 0.4 from (0:1);       // blr bench: least conductance over baseline, signal's polarity
-  parameter real rhi = 3.0 from (1:inf);     // blr bench: largest conductance over baseline, on reversal
-  parameter real vsg = 0.05 from (0:inf);    // blr bench: output swing that steers the bridge, V
-  parameter real cl = 1e-12 from (0:inf);    // comp bench: differential load of the comparator input
-  parameter real rout = 10 from (0:inf);     // output resistance at cmp
-  // comparator (comp bench): 2 ns integration, trip, hysteresis, smoothness
-  parameter real tc = 2e-9 from (0:inf);     // comp bench: input RC integration
-  parameter real vth = 40e-3;                // comp bench: trip at the nominal ITH (8.2 uA), V
-  parameter real vhy = 5e-3 from [0:inf);    // comp bench: hysteresis, V
-  parameter real vw = 1e-3 from (0:inf);     // comp bench: width of the smooth decision, V
-  parameter real th = 0.5e-9 from (0:inf);   // comp bench: decision state's time constant
-  // one-shot (oneshot bench): width and supply
-  parameter real tw = 7.5e-9 from (0:inf);   // oneshot bench: fire width
-  parameter real tr = 0.3e-9 from (0:inf);   // oneshot bench: charge time of the timing state
-  parameter real vdd = 3.3 from (0:inf);     // the corner's supply
-  parameter real rhit = 100 from (0:inf);    // oneshot bench: output resistance at hit
+  // Defaults: the tt fit of model/fit.py (signoff sim signoff/butrel.toml model --corner tt,
+  // params.json of that run); the fitted ones name their block bench in benches/model/.
+  // preamp: input resistance, transimpedance, its two poles
+  parameter real rin = 21.29 from (0:inf);     // chain.sp, 2 fC: input resistance at the virtual ground
+  parameter real rt = 6598 from (0:inf);       // chain.sp, 2 fC: transimpedance to pos - pod, V/A
+  parameter real tp1 = 0.458e-9 from (0:inf);  // chain.sp, 2 fC: first pole of the preamp's output
+  parameter real tp2 = 0.490e-9 from (0:inf);  // chain.sp, 2 fC: second pole
+  // diffstage and shaper: mid-band gain, three integrations
+  parameter real gsh = 13.55 from (0:inf);     // chain.sp: gain, scaled last to the 20 fC peak at cmp
+  parameter real ti = 2.119e-9 from (0:inf);   // chain.sp, 2 fC: each stage's integration
+  parameter real vlim = 5.0 from (0:inf);      // chain.sp, 20 fC: the last pair's limit, V (the fit's
+                                               // grid ends at 5 V: no compression at 20 fC)
+  // pole-zero ladder: three zero/pole pairs
+  parameter real tz1 = 6.369e-9 from (0:inf);  // chain.sp, 2 fC: ladder zero 1
+  parameter real tq1 = 3.516e-9 from (0:inf);  // chain.sp, 2 fC: ladder pole 1
+  parameter real tz2 = 63.78e-9 from (0:inf);  // chain.sp, 2 fC: ladder zero 2
+  parameter real tq2 = 21.34e-9 from (0:inf);  // chain.sp, 2 fC: ladder pole 2
+  parameter real tz3 = 3e-6 from (0:inf);      // not fitted: the third pair neutral (tz3 = tq3)
+  parameter real tq3 = 3e-6 from (0:inf);      // not fitted: pole 3
+  // bridge: couplers and the steered conductance across their outputs
+  parameter real cc = 4e-12 from (0:inf);      // not fitted: the two 8 pF couplers in series
+  parameter real g0 = 0.7058e-3 from (0:inf);  // blr.sp: baseline conductance across the outputs (step)
+  parameter real rlo = 0.1282 from (0:1);      // chain.sp: least conductance over baseline, signal's polarity
+  parameter real rhi = 3.0 from (1:inf);       // not fitted: largest over baseline on reversal (the cell's
+                                               // comment: 3.1 x at tt); it sets the undershoot, not the peak
+  parameter real vsg = 41.3e-3 from (0:inf);   // chain.sp: output swing that steers the bridge, V
+  parameter real cl = 0.1255e-12 from (0:inf); // chain.sp: differential load beside the couplers (the comparator)
+  parameter real rout = 10 from (0:inf);       // not fitted: output resistance at cmp
+  // comparator: 2 ns integration, trip, hysteresis, smoothness (not fitted: rough figures)
+  parameter real tc = 2e-9 from (0:inf);       // not fitted: cells/comp.sp's 2 ns input RC integration
+  parameter real vth = 40e-3;                  // not fitted: trip at the nominal ITH (8.2 uA), V, rough
+  parameter real vhy = 5e-3 from [0:inf);      // not fitted: hysteresis, V (the cell's comment: 6 to 7 mV)
+  parameter real vw = 1e-3 from (0:inf);       // not fitted: width of the smooth decision, V
+  parameter real th = 0.5e-9 from (0:inf);     // not fitted: decision state's time constant
+  // one-shot: width and supply (not fitted)
+  parameter real tw = 7.5e-9 from (0:inf);     // not fitted: fire width
+  parameter real tr = 0.3e-9 from (0:inf);     // not fitted: charge time of the timing state
+  parameter real vdd = 3.3 from (0:inf);       // the corner's supply
+  parameter real rhit = 100 from (0:inf);      // not fitted: output resistance at hit
 
   real iin, vs, vb, g, fire, hold, x;
 
