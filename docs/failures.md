@@ -306,3 +306,15 @@ collector shot noise grows as T^2 at a constant Ic.
 - benches/core/dualpre.sp took the phase at the 0 dB crossing from a continuous phase that started a
   turn away at some corners: the signal loop read 433 deg at ff_cold (73 deg) and 434 at tt (74), and
   the row showed the dummy's larger margin. Each margin is now taken back into -180 .. 180 deg.
+
+## Channel model (locked row model_peak, model.error_pct at most 10%)
+
+- Attempt 1 at tt missed: error_pct 14.18 (model 23.02 mV/fC against the transistors' 26.83 at 20 fC;
+  `signoff sim signoff/butrel.toml model --corner tt`, uncommitted tree on b6e03cf). Cause: model/fit.py
+  fitted the preamp to the current into IN as the transistors draw it, while the model bench drives
+  the model from the tube through the bench network into the model's own input resistance; the
+  least-squares rin (81 Ohm) then filtered the model's input more than the real virtual ground does,
+  and the model's pulse rose late and low (its own equations, fed the measured current, matched the
+  block bench's peak exactly). Fix: the fit feeds its preamp from the tube current through the same
+  network (tube() and network() in model/fit.py) and fits rin with the poles (21 Ohm at tt). Then
+  0.057% at tt and under 0.07% at every corner (b041e39).
