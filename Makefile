@@ -60,3 +60,10 @@ extract: layout
 
 core-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r docs/plot_core.py
+
+# The datasheet: docs/datasheet.md from a whole signoff run's folder (no simulation; fails on a
+# missing folder or values.csv). RUN names the folder.
+.PHONY: datasheet
+RUN ?= build/signoff/butrel
+datasheet:
+	$(PYTHON) docs/datasheet.py $(RUN) "signoff run in $(RUN)"
