@@ -27,7 +27,7 @@ DECK = """* threshold step: one {q:g} fC pulse
 .include {root}/cells/butrel.sp
 .include {root}/benches/nodeset.inc
 .param q1={q:g}f t1=100n
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+{ith_line}xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 chit hitp vss 100f
 .options method=gear reltol=1e-4
 .control
@@ -41,6 +41,13 @@ wrdata {table} v(hitp)
 """
 
 
+def ith_line():
+    """The threshold current that signoff passes (--at ith=..., as SIGNOFF_ITH), else stimulus.inc's
+    nominal: an empty line, so that the deck is the one without --at."""
+    ith = os.environ.get("SIGNOFF_ITH", os.environ.get("SIGNOFF_ith", ""))
+    return f".param ith={ith}\n" if ith else ""
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -51,7 +58,7 @@ def main():
         deck = folder / f"{name}.sp"
         table = folder / f"{name}.txt"
         deck.write_text(DECK.format(q=q, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                    root=ROOT, table=table))
+                                    root=ROOT, table=table, ith_line=ith_line()))
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
         (folder / f"{name}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or not table.is_file():
