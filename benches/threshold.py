@@ -42,9 +42,11 @@ wrdata {table} v(hitp)
 
 
 def ith_line():
-    """The threshold current that signoff passes (--at ith=..., as SIGNOFF_ITH), else stimulus.inc's
-    nominal: an empty line, so that the deck is the one without --at."""
-    ith = os.environ.get("SIGNOFF_ITH", os.environ.get("SIGNOFF_ith", ""))
+    """The threshold current that signoff passes (--at ith=..., as SIGNOFF_ITH: signoff names each
+    parameter's variable in capitals), else stimulus.inc's nominal: an empty line, so that the deck
+    is the one without --at. The line comes after stimulus.inc's .param ith, and ngspice keeps the
+    later one."""
+    ith = os.environ.get("SIGNOFF_ITH", "")
     return f".param ith={ith}\n" if ith else ""
 
 
