@@ -16,6 +16,8 @@
 * whole run). Found by three bisections at tt: 9.4 uA gave 2.185 fC, 8.4 uA 2.038 fC.
 .param ith_nom=8.2u
 .param ith={ith_nom}
+* Input capacitor from IN to VSS: with the tube's 10 pF, 22 pF in all (the datasheet's ENC curve sweeps it).
+.param cinp=12p
 * Supply ramp (startup bench): 0 for a supply that is up from the start.
 .param tramp=0
 * Square wave on the supply pin and on the ground pin (ripple and stress benches): peak-to-peak
@@ -49,7 +51,7 @@ cithn ithnp 0 1p
 
 * ---- the tube on IN ---------------------------------------------------------------------------
 * A current rising linearly over 0.2 ns, then A/(t - t0 + 1 ns) to t0 + 200 us, leaving IN through
-* 24 Ohm with 10 pF across the tube; 12 pF from IN to VSS makes 22 pF in all. A is scaled so that the
+* 24 Ohm with 10 pF across the tube; cinp (12 pF) from IN to VSS makes 22 pF in all. A is scaled so that the
 * first 8 ns, the rise included, carry exactly Q (review of the first cut, C5): the ramp carries
 * A (1 - 5 ln 1.2) and the rest A ln(9 ns / 1.2 ns), so A = Q / (ln 7.5 + 1 - 5 ln 1.2) = Q / 2.10329.
 * With A = Q / ln 9 the first 8 ns carried 0.957 Q. tests/test_stimulus.py integrates it.
@@ -67,6 +69,6 @@ rbrk brk 0 1meg
 itube tube vss dc 0 ac 0
 ctube tube vss 10p
 rtube tube inp 24
-cin inp vss 12p
+cin inp vss {cinp}
 * ---- the dummy input --------------------------------------------------------------------------
 cind indp vss 7p
