@@ -67,3 +67,18 @@ core-plot: layout
 RUN ?= build/signoff/butrel
 datasheet:
 	$(PYTHON) docs/datasheet.py $(RUN) "signoff run in $(RUN)"
+
+# The datasheet's curves at tt on the drawn core's extraction (build/extracted/, make extract): three
+# swept benches, at most 2 simulations at once, each in its own run folder with the commit it ran
+# at ('-dirty' with uncommitted changes); docs/curves.py then draws docs/plots/pulse_q.png,
+# threshold_ith.png and enc_cdet.png and writes their numbers and runs in docs/curves.md.
+.PHONY: curves
+COMMIT = $(shell git describe --always --dirty --abbrev=7)
+curves:
+	$(SIGNOFF) sim signoff/butrel.toml pulse20 --corner tt --at q1=2f,4f,20f,120f -j 2 --out build/signoff/curves.pulse20
+	echo $(COMMIT) > build/signoff/curves.pulse20/commit
+	$(SIGNOFF) sim signoff/butrel.toml threshold --corner tt --at ith=6u,8.2u,11u -j 2 --out build/signoff/curves.threshold
+	echo $(COMMIT) > build/signoff/curves.threshold/commit
+	$(SIGNOFF) sim signoff/butrel.toml noise --corner tt --at cinp=2p,12p,22p,37p -j 2 --out build/signoff/curves.noise
+	echo $(COMMIT) > build/signoff/curves.noise/commit
+	$(PYTHON) docs/curves.py

@@ -148,6 +148,9 @@ def main(run, which):
         md.append("" )
         md.append(f"![{what}](plots/{png})" if (ROOT / "docs/plots" / png).exists()
                   else f"{what}: docs/plots/{png} does not exist yet.")
+    md.append("")
+    md.append("The numbers plotted and the runs that made them: [curves.md](curves.md)."
+              if (ROOT / "docs/curves.md").exists() else "docs/curves.md does not exist yet (make curves).")
     md += ["", "Noise table: see docs/noise_table.md.", ""]
     (ROOT / "docs/datasheet.md").write_text("\n".join(md))
 
