@@ -66,3 +66,17 @@ core-plot: layout
 model:
 	mkdir -p build/model
 	openvaf model/butrel.va -o build/model/butrel.osdi
+
+# The whole channel as transistors (the extracted core) on the seeded 5 MHz train of 20 pulses
+# that the channel model is compared on (benches/rate_train.py): the kit header, netlist and
+# .spiceinit of a pulse20 run at tt, whose 20 fC pulse also gives the gain; writes build/rate_train/.
+.PHONY: rate-train rate-sweep
+rate-train:
+	$(SIGNOFF) sim signoff/butrel.toml pulse20 --corner tt
+	$(PYTHON) benches/rate_train.py build/signoff/butrel.sim.pulse20
+
+# The channel model at tt on seeded Poisson trains from 0.1 to 20 MHz (benches/rate_sweep.py):
+# docs/rate_sweep.md and docs/plots/rate_sweep.png, with the model-against-transistors comparison
+# on rate-train's train when build/rate_train/result.json is there.
+rate-sweep: model
+	$(PYTHON) benches/rate_sweep.py
