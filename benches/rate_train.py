@@ -114,7 +114,7 @@ def main(argv):
                   "gain_mv_fc": gain20 * 1e3, "baseline_v": base, "pulses": sent, "counted": counted,
                   "efficiency": eff, "shift_fc": shift, "shift_sign": sign, "fires": len(fires),
                   "mean_fire_ns": sum(widths) / len(widths) * 1e9 if widths else None,
-                  "pulse20_run": str(run)}
+                  "pulse20_run": str(run), "commit": commit()}
     except (MeasureError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: rate_train: {error}", file=sys.stderr)
         return 1
@@ -122,6 +122,16 @@ def main(argv):
     for key in ("gain_mv_fc", "pulses", "counted", "efficiency", "shift_fc", "shift_sign", "mean_fire_ns"):
         print(f"{key} = {result[key]}")
     return 0
+
+
+def commit():
+    """The project's commit, marked when the tree has uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        raise MeasureError("git rev-parse failed: the run's commit is unknown")
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def gain_of(table, t0=100e-9, charge_fc=20.0):
