@@ -14,7 +14,7 @@ sim:
 	$(PYTHON) docs/plot_pulse20.py build/signoff/butrel.sim.pulse20/spec/pulse20/tt/pulse20.txt docs/plots/pulse20.png
 
 # pytest on the measurements, then signoff on every configuration in signoff/, then the open list.
-test: pytest signoff pending
+test: pytest signoff datasheet pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -124,3 +124,18 @@ railfilt 18.8 to 21.9 dB, diffstage gain 5.40 to 5.50, dualpre phase margin 87.4
   C8, with what answers each), review_tables.md and noise_table.md (generated, each by the script of
   the same name), failures.md (design failures and attempts), interfaces.md, plots/ (pulse20.png from
   docs/plot_pulse20.py, core.png from docs/plot_core.py, bridge120.png from docs/review_tables.py).
+
+## Model, rate sweep, datasheet (the specification, sections 6 and 7)
+
+- model/butrel.va (OpenVAF, no events; `make model`), fitted at each corner by model/fit.py from
+  the block benches in benches/model/; the `model` bench prints error_pct against the whole
+  channel's 20 fC run. Its last fitting step scales the gain to the chain bench's 20 fC peak
+  (benches/model/chain.sp: the whole chain but the one-shot), so error_pct mostly measures how far
+  that bench is from the whole channel; the model's 2 fC gain is the more independent check.
+  The comparator and one-shot are not fitted yet (signoff/pending, rate-sweep).
+- `make rate-sweep` (docs/rate_sweep.md, docs/plots/rate_sweep.png), `make rate-train` (the
+  transistors on a seeded 20-pulse 5 MHz train), `make curves` (docs/curves.md and its plots),
+  `make datasheet` (docs/datasheet.md from a whole run's folder; `make test` builds it after the
+  signoff runs).
+- Planted circuit faults: tests/faults/pole-zero-slip.patch (fails undershoot) and
+  tests/faults/blr-mirror.patch (fails model_small_gain, the model's 2 fC over 20 fC gain).
