@@ -1,22 +1,22 @@
 #!/usr/bin/env python3
-"""model: the channel model (model/butrel.va) fitted at this corner and judged against the transistors.
+"""model: the channel model (model/butrel.va) from its block benches, judged against the transistors.
 
-A command bench. model/fit.py runs the block benches of benches/model/ (the preamp through the blr,
-loaded by the comparator, for 20 fC and 2 fC; the blr alone on a step) under $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, and fits the parameters, written to $SIGNOFF_DIR/params.json. Then the compiled
-model (build/model/butrel.osdi, `make model`) runs for a 20 fC and a 2 fC pulse through the same
-tube network, and the whole channel as transistors for 20 fC as benches/pulse20.sp does.
-Prints, at the comparator input (cmp_p - cmp_n):
-  error_pct          |model peak - transistors' peak| / transistors' peak x 100, 20 fC
-  model_gain20       the model's 20 fC peak over 20 fC, mV/fC
-  channel_gain20     the transistors' (whole channel), mV/fC
-  model_gain2        the model's 2 fC peak over 2 fC, mV/fC
-  chain_gain2        the transistors' 2 fC gain from the block bench (chain.sp: no one-shot), mV/fC
-  model_small_gain   model_gain2 / model_gain20
-  model_peaking_ns   the model's 20 fC peaking time from the pulse's start, ns
+A command bench. model/fit.py runs the block benches of benches/model/ (preamp, shaper, blr, comp,
+oneshot, each driven as the channel drives it and loaded by its next stage) under $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST and takes each block's parameters from its own bench, written to
+$SIGNOFF_DIR/params.json; nothing is fitted or scaled to the channel's output. Then the compiled
+model (build/model/butrel.osdi, `make model`) runs for a 20 fC and a 2 fC pulse through the tube
+network, and the whole channel as transistors for the same two pulses as benches/pulse20.sp does.
+Prints, at the comparator input (cmp_p - cmp_n), peaks over the baseline before the pulse:
+  error_pct          |model - transistors| / transistors x 100, 20 fC peak (locked row model_peak)
+  peaking_err_pct    the same for the 20 fC peaking time from the pulse's start
+  gain2_err_pct      the same for the 2 fC peak
+  model_gain20, channel_gain20, model_gain2, channel_gain2 (mV/fC), model_peaking_ns,
+  channel_peaking_ns, model_small_gain (model_gain2 / model_gain20)
 Exits non-zero when any simulation fails.
 """
 import json
+from concurrent.futures import ThreadPoolExecutor
 import os
 import subprocess
 import sys
@@ -32,13 +32,13 @@ from model.fit import FitError, fit_corner, read_table  # noqa: E402
 
 T1 = 100e-9
 
-CHANNEL = """* model bench: the whole channel as transistors for one 20 fC pulse (as benches/pulse20.sp)
+CHANNEL = """* model bench: the whole channel as transistors for one {q:g} fC pulse (as benches/pulse20.sp)
 .include {header}
 .include {netlist}
 .include {root}/benches/stimulus.inc
 .include {root}/cells/butrel.sp
 .include {root}/benches/nodeset.inc
-.param q1=20f t1=100n
+.param q1={q:g}f t1=100n
 xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 chit hitp vss 100f
 .options method=gear reltol=1e-4
@@ -107,34 +107,35 @@ def main():
         params = fit_corner(folder / "fit")
         (folder / "params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
         lines = model_lines(params, node_in="inp", node_cmp="cmpm", node_hit="hitp")
-        model = {}
-        for q in (20, 2):
-            model[q] = run(folder, f"model{q}", MODEL.format(q=q, vdd=params["vdd"], lines=lines, osdi=OSDI,
-                                                             table="{table}"))
-        channel = run(folder, "channel20", CHANNEL.format(header=os.environ["SIGNOFF_HEADER"],
-                                                         netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                                                         table="{table}"))
-        chain2 = read_table(folder / "fit" / "chain2.txt")
-        m20, tpk = peak(model[20], "v(cmpm)")
-        m2, _ = peak(model[2], "v(cmpm)")
-        c20, _ = peak(channel, "d")
-        c2, _ = peak(chain2, "cmpd")
+        decks = {f"channel{q}": CHANNEL.format(q=q, header=os.environ["SIGNOFF_HEADER"], root=ROOT, table="{table}",
+                                               netlist=os.environ["SIGNOFF_NETLIST"]) for q in (20, 2)}
+        decks.update({f"model{q}": MODEL.format(q=q, vdd=params["vdd"], lines=lines, osdi=OSDI, table="{table}")
+                      for q in (20, 2)})
+        with ThreadPoolExecutor(2) as pool:   # two ngspice runs at once, the channel's first
+            tables = dict(zip(decks, pool.map(lambda name: run(folder, name, decks[name]), decks)))
+        model = {q: peak(tables[f"model{q}"], "v(cmpm)") for q in (20, 2)}
+        channel = {q: peak(tables[f"channel{q}"], "d") for q in (20, 2)}
     except (FitError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
-    if not (c20 > 0 and m20 > 0 and m2 > 0):
-        print(f"error: model: a peak that is not positive (model {m20:.4g} V, transistors {c20:.4g} V)",
-              file=sys.stderr)
+    (m20, tm), (m2, _) = model[20], model[2]
+    (c20, tc), (c2, _) = channel[20], channel[2]
+    if not min(m20, m2, c20, c2) > 0:
+        print(f"error: model: a peak that is not positive (model {m20:.4g}, {m2:.4g} V; transistors "
+              f"{c20:.4g}, {c2:.4g} V)", file=sys.stderr)
         return 1
     for name, value in sorted(params.items()):
         print(f"* {name} = {value:.5g}")
     print(f"error_pct = {abs(m20 - c20) / c20 * 100:.4g}")
+    print(f"peaking_err_pct = {abs(tm - tc) / tc * 100:.4g}")
+    print(f"gain2_err_pct = {abs(m2 - c2) / c2 * 100:.4g}")
     print(f"model_gain20 = {m20 / 20e-3:.4g}")
     print(f"channel_gain20 = {c20 / 20e-3:.4g}")
     print(f"model_gain2 = {m2 / 2e-3:.4g}")
-    print(f"chain_gain2 = {c2 / 2e-3:.4g}")
+    print(f"channel_gain2 = {c2 / 2e-3:.4g}")
+    print(f"model_peaking_ns = {tm * 1e9:.4g}")
+    print(f"channel_peaking_ns = {tc * 1e9:.4g}")
     print(f"model_small_gain = {(m2 / 2) / (m20 / 20):.4g}")
-    print(f"model_peaking_ns = {tpk * 1e9:.4g}")
     return 0
 
 

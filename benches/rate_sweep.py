@@ -29,7 +29,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rate as bench  # noqa: E402  benches/rate.py
 import rate_train  # noqa: E402  benches/rate_train.py
 from measure import MeasureError  # noqa: E402
-from model.fit import DEFAULTS  # noqa: E402
 
 RATES = np.geomspace(0.1e6, 20e6, 10)
 COUNT = 200
@@ -42,7 +41,8 @@ PLOT = ROOT / "docs" / "plots" / "rate_sweep.png"
 
 def step_for(rate_hz):
     """Largest time step: 1 ns from 1 MHz up, 5 ns below (at 0.1 MHz on 200 pulses of seed 1 the
-    two gave the same count, 199 of 200, and shifts 0.00774 and 0.00771 fC, with the defaults)."""
+    two gave the same count, 199 of 200, and shifts 0.00774 and 0.00771 fC, with the first cut's
+    rough model parameters)."""
     return 1e-9 if rate_hz >= 1e6 else 5e-9
 
 
@@ -64,11 +64,6 @@ def parameters():
              f"signoff's exit status {done.returncode}."]
     for line in said:
         lines.append(f"  signoff printed: `{line}`")
-    fitted = {k: v for k, v in params.items() if k != "vdd"}
-    if fitted == DEFAULTS:
-        lines.append("- **The fit is still the skeleton**: fit_corner returned model/fit.py's DEFAULTS unchanged "
-                     "(the rough budget figures of model/butrel.va), so every model figure below is that of "
-                     "the defaults, not of a fit to this circuit.")
     lines.append("- Parameters used: " + ", ".join(f"{k} = {v:g}" for k, v in sorted(params.items())) + ".")
     return params, lines
 

@@ -1,104 +1,118 @@
 // butrel_ch: the Butrel channel from IN to HIT as continuous-time equations (OpenVAF, no events).
-// Ports: in (the preamp's virtual ground; the tube current enters here and returns to gnd),
-// cmp (V(cmp,gnd) = cmp_p - cmp_n, baseline 0 V), hit (the one-shot output), gnd.
-// Parameters: model/fit.py fits them at each corner from the block benches of benches/model/
-// (benches/model.py, the `model` bench); the defaults are its tt fit. The comparator, the one-shot,
-// cc, rhi, rout and the third ladder pair are not fitted: their defaults are rough figures, kept.
 `include "disciplines.vams"
 `include "constants.vams"
 
 module butrel_ch(in, cmp, hit, gnd);
   inout in, cmp, hit, gnd;
   electrical in, cmp, hit, gnd;
-  electrical p1, p2, d1, d2, d3, z1, z2, z3, sh, bc, ci, hy, os;
+  electrical p1, p2, p3, h1, h2, h3, d1, z1, z2, a1, a2, l3, s4, bc, ci, hy, eg, vc;
 
-  // Defaults: the tt fit of model/fit.py (signoff sim signoff/butrel.toml model --corner tt,
-  // params.json of that run); the fitted ones name their block bench in benches/model/.
-  // preamp: input resistance, transimpedance, its two poles
-  parameter real rin = 21.29 from (0:inf);     // chain.sp, 2 fC: input resistance at the virtual ground
-  parameter real rt = 6598 from (0:inf);       // chain.sp, 2 fC: transimpedance to pos - pod, V/A
-  parameter real tp1 = 0.458e-9 from (0:inf);  // chain.sp, 2 fC: first pole of the preamp's output
-  parameter real tp2 = 0.490e-9 from (0:inf);  // chain.sp, 2 fC: second pole
-  // diffstage and shaper: mid-band gain, three integrations
-  parameter real gsh = 13.55 from (0:inf);     // chain.sp: gain, scaled last to the 20 fC peak at cmp
-  parameter real ti = 2.119e-9 from (0:inf);   // chain.sp, 2 fC: each stage's integration
-  parameter real vlim = 5.0 from (0:inf);      // chain.sp, 20 fC: the last pair's limit, V (the fit's
-                                               // grid ends at 5 V: no compression at 20 fC)
-  // pole-zero ladder: three zero/pole pairs
-  parameter real tz1 = 6.369e-9 from (0:inf);  // chain.sp, 2 fC: ladder zero 1
-  parameter real tq1 = 3.516e-9 from (0:inf);  // chain.sp, 2 fC: ladder pole 1
-  parameter real tz2 = 63.78e-9 from (0:inf);  // chain.sp, 2 fC: ladder zero 2
-  parameter real tq2 = 21.34e-9 from (0:inf);  // chain.sp, 2 fC: ladder pole 2
-  parameter real tz3 = 3e-6 from (0:inf);      // not fitted: the third pair neutral (tz3 = tq3)
-  parameter real tq3 = 3e-6 from (0:inf);      // not fitted: pole 3
-  // bridge: couplers and the steered conductance across their outputs
-  parameter real cc = 4e-12 from (0:inf);      // not fitted: the two 8 pF couplers in series
-  parameter real g0 = 0.7058e-3 from (0:inf);  // blr.sp: baseline conductance across the outputs (step)
-  parameter real rlo = 0.1282 from (0:1);      // chain.sp: least conductance over baseline, signal's polarity
-  parameter real rhi = 3.0 from (1:inf);       // not fitted: largest over baseline on reversal (the cell's
-                                               // comment: 3.1 x at tt); it sets the undershoot, not the peak
-  parameter real vsg = 41.3e-3 from (0:inf);   // chain.sp: output swing that steers the bridge, V
-  parameter real cl = 0.1255e-12 from (0:inf); // chain.sp: differential load beside the couplers (the comparator)
-  parameter real rout = 10 from (0:inf);       // not fitted: output resistance at cmp
-  // comparator: 2 ns integration, trip, hysteresis, smoothness (not fitted: rough figures)
-  parameter real tc = 2e-9 from (0:inf);       // not fitted: cells/comp.sp's 2 ns input RC integration
-  parameter real vth = 40e-3;                  // not fitted: trip at the nominal ITH (8.2 uA), V, rough
-  parameter real vhy = 5e-3 from [0:inf);      // not fitted: hysteresis, V (the cell's comment: 6 to 7 mV)
-  parameter real vw = 1e-3 from (0:inf);       // not fitted: width of the smooth decision, V
-  parameter real th = 0.5e-9 from (0:inf);     // not fitted: decision state's time constant
-  // one-shot: width and supply (not fitted)
-  parameter real tw = 7.5e-9 from (0:inf);     // not fitted: fire width
-  parameter real tr = 0.3e-9 from (0:inf);     // not fitted: charge time of the timing state
-  parameter real vdd = 3.3 from (0:inf);       // the corner's supply
-  parameter real rhit = 100 from (0:inf);      // not fitted: output resistance at hit
+  // Defaults: model/fit.py at tt (signoff sim signoff/butrel.toml model --corner tt on the extracted
+  // core, 2026-12-22, its params.json); each names the block bench of benches/model/ that measures it.
+  // preamp (preamp.sp, 2 fC through the tube network, loaded by diffstage)
+  parameter real rin = 20.56 from (0:inf);       // input resistance at the virtual ground
+  parameter real rt = 6414 from (0:inf);         // transimpedance to pos - pod, V/A
+  parameter real tp1 = 5.111e-10 from (0:inf);   // first pole
+  parameter real tp2 = 4.994e-10 from (0:inf);   // second pole
+  parameter real tpz = 8.457e-09 from (0:inf);   // pole-zero pair: zero
+  parameter real tpp = 7.919e-09 from (0:inf);   // and pole
+  // diffstage and shaper (shaper.sp: ac run from the preamp's output, loaded by blr and comp)
+  parameter real gsh = 20.87 from (0:inf);       // mid-band gain, from the 2 fC pulse
+  parameter real ti = 1.065e-09 from (0:inf);    // diffstage's and each pair's integration
+  parameter real tf = 1.137e-09 from (0:inf);    // the followers' pole
+  parameter real tq1 = 4.188e-09 from (0:inf);   // ladder pole 1
+  parameter real tz1 = 6.073e-09 from (0:inf);   // ladder zero 1
+  parameter real tq2 = 3.168e-08 from (0:inf);   // ladder pole 2
+  parameter real tz2 = 5.096e-08 from (0:inf);   // ladder zero 2
+  parameter real thp1 = 6.193e-07 from (0:inf);  // couplings: the ladder's DC block
+  parameter real thp2 = 2.723e-07 from (0:inf);  // and the pairs' AC couplings
+  parameter real thp3 = 1.218e-06 from (0:inf);
+  parameter real vlim = 0.7898 from (0:inf);     // last pair's limit, V (20 and 120 fC pulses)
+  parameter real nl = 31.55 from [1:inf);        // its knee's sharpness
+  // bridge (blr.sp: step and pulses of both signs, loaded by comp)
+  parameter real cc = 4e-12 from (0:inf);        // the two 8 pF couplers in series (cells/blr.sp)
+  parameter real g0 = 0.0007203 from (0:inf);    // baseline conductance across the outputs
+  parameter real cl = 3.261e-13 from (0:inf);    // load beside the couplers (comp's input)
+  parameter real rlo = 0.1885 from (0:1);        // least conductance over g0, signal's polarity
+  parameter real rhi = 1.196 from (1:inf);       // largest over g0, on reversal
+  parameter real vsg = 0.02266 from (0:inf);     // output swing that steers the bridge, V
+  parameter real rout = 10 from (0:inf);         // interface: output resistance at cmp
+  // comparator (comp.sp at the nominal ITH, loaded by the one-shot; model/fit_comp.py)
+  parameter real tc = 2.016e-09 from (0:inf);    // input RC integration
+  parameter real vth = 0.02878;                  // midpoint of the trips, V (up 31.9, down 25.7 mV at tt)
+  parameter real vhy = 0.009773 from [0:inf);    // hysteresis: the trips sit at vth +-0.30 vhy with vw = vhy/10
+  parameter real vw = 0.0009773 from (0:inf);    // width of the smooth decision: vhy/10, not measured
+  parameter real th = 3.905e-09 from (0:inf);    // decision state's time constant (delays at +5, +100 mV)
+  // one-shot (oneshot.sp, driven as the comparator drives it; model/fit_comp.py)
+  parameter real tw = 8.05e-09 from (0:inf);     // width: HIT for a 2 ns fire, through the replica
+  parameter real td = 6.113e-10 from (0:inf);    // edge memory: the cell's three-inverter delay
+  parameter real tr = 1e-10 from (0:inf);        // timing capacitor's reset: fixed (200 Ohm switch on 0.42 pF)
+  parameter real vdd = 3.3 from (0:inf);         // the corner's supply
+  parameter real rhit = 100 from (0:inf);        // interface: output resistance at hit
 
-  real iin, vs, vb, g, fire, hold, x;
+  real iin, vs, vb, g, x, fire, p, u;
 
   analog begin
-    // preamp: virtual ground at in, transimpedance rt with two poles
+    // preamp: virtual ground at in, transimpedance rt, two poles, a pole-zero pair
     iin = V(in, gnd) / rin;
     I(in, gnd) <+ iin;
     I(p1, gnd) <+ V(p1, gnd) - rt * iin;
     I(p1, gnd) <+ ddt(tp1 * V(p1, gnd));
     I(p2, gnd) <+ V(p2, gnd) - V(p1, gnd);
     I(p2, gnd) <+ ddt(tp2 * V(p2, gnd));
-    // diffstage and two shaper pairs: one integration each, gain gsh over the chain
-    I(d1, gnd) <+ V(d1, gnd) - gsh * V(p2, gnd);
+    I(p3, gnd) <+ V(p3, gnd) - (V(p2, gnd) + tpz * ddt(V(p2, gnd)));
+    I(p3, gnd) <+ ddt(tpp * V(p3, gnd));
+    // couplings: three high-passes, x less its lowpass
+    I(h1, gnd) <+ V(h1, gnd) - gsh * V(p3, gnd);
+    I(h1, gnd) <+ ddt(thp1 * V(h1, gnd));
+    I(h2, gnd) <+ V(h2, gnd) - (gsh * V(p3, gnd) - V(h1, gnd));
+    I(h2, gnd) <+ ddt(thp2 * V(h2, gnd));
+    I(h3, gnd) <+ V(h3, gnd) - (gsh * V(p3, gnd) - V(h1, gnd) - V(h2, gnd));
+    I(h3, gnd) <+ ddt(thp3 * V(h3, gnd));
+    // diffstage's integration
+    I(d1, gnd) <+ V(d1, gnd) - (gsh * V(p3, gnd) - V(h1, gnd) - V(h2, gnd) - V(h3, gnd));
     I(d1, gnd) <+ ddt(ti * V(d1, gnd));
-    // pole-zero ladder: each pair is (1 + s tz) / (1 + s tq)
+    // pole-zero ladder: poles tq1, tq2, zeros tz1, tz2
     I(z1, gnd) <+ V(z1, gnd) - V(d1, gnd);
     I(z1, gnd) <+ ddt(tq1 * V(z1, gnd));
     I(z2, gnd) <+ V(z2, gnd) - (V(z1, gnd) + tz1 * ddt(V(z1, gnd)));
     I(z2, gnd) <+ ddt(tq2 * V(z2, gnd));
-    I(z3, gnd) <+ V(z3, gnd) - (V(z2, gnd) + tz2 * ddt(V(z2, gnd)));
-    I(z3, gnd) <+ ddt(tq3 * V(z3, gnd));
-    I(d2, gnd) <+ V(d2, gnd) - (V(z3, gnd) + tz3 * ddt(V(z3, gnd)));
-    I(d2, gnd) <+ ddt(ti * V(d2, gnd));
-    // the last pair limits at vlim differential
-    I(d3, gnd) <+ V(d3, gnd) - vlim * tanh(V(d2, gnd) / vlim);
-    I(d3, gnd) <+ ddt(ti * V(d3, gnd));
-    // bridge: coupler cc from the shaper's output to bc, conductance g(V(bc)) across the outputs;
-    // g is g0 at baseline, falls to rlo*g0 in the signal's polarity and rises to rhi*g0 on reversal
-    vs = V(d3, gnd);
+    // pairs 1 and 2: integrations (zero tz2 on the first)
+    I(a1, gnd) <+ V(a1, gnd) - (V(z2, gnd) + tz2 * ddt(V(z2, gnd)));
+    I(a1, gnd) <+ ddt(ti * V(a1, gnd));
+    I(a2, gnd) <+ V(a2, gnd) - V(a1, gnd);
+    I(a2, gnd) <+ ddt(ti * V(a2, gnd));
+    // pair 3: the limit, then its integration; the followers' pole
+    u = V(a2, gnd);
+    I(l3, gnd) <+ V(l3, gnd) - u / pow(1 + pow(abs(u / vlim), nl), 1 / nl);
+    I(l3, gnd) <+ ddt(ti * V(l3, gnd));
+    I(s4, gnd) <+ V(s4, gnd) - V(l3, gnd);
+    I(s4, gnd) <+ ddt(tf * V(s4, gnd));
+    // bridge: couplers cc from the shaper to bc, conductance g(V(bc)) across the outputs:
+    // g0 at baseline, rlo g0 in the signal's polarity, rhi g0 on reversal
+    vs = V(s4, gnd);
     vb = V(bc, gnd);
     g = g0 * (rlo + (rhi - rlo) / (1 + (rhi - 1) / (1 - rlo) * limexp(vb / vsg)));
     I(bc, gnd) <+ ddt(cc * (vb - vs));
     I(bc, gnd) <+ g * vb;
     I(bc, gnd) <+ ddt(cl * vb);
-    // comparator input: its 2 ns RC integration, seen at cmp through rout
+    I(cmp, gnd) <+ (V(cmp, gnd) - vb) / rout;
+    // comparator: input RC, a smooth decision with its own state fed back (hysteresis vhy)
     I(ci, gnd) <+ V(ci, gnd) - vb;
     I(ci, gnd) <+ ddt(tc * V(ci, gnd));
-    I(cmp, gnd) <+ (V(cmp, gnd) - vb) / rout;
-    // comparator: a smooth decision with positive feedback of its own state (hysteresis vhy)
     x = (V(ci, gnd) - vth + vhy * (V(hy, gnd) - 0.5)) / vw;
     I(hy, gnd) <+ V(hy, gnd) - 0.5 * (1 + tanh(x));
     I(hy, gnd) <+ ddt(th * V(hy, gnd));
-    fire = V(hy, gnd);
-    // one-shot: a timing state charged fast while the comparator fires, decaying with tw;
-    // the output is high while the state or the comparator is high (ORed, as the cell)
-    I(os, gnd) <+ V(os, gnd) / tw - fire * (1 - V(os, gnd)) / tr;
-    I(os, gnd) <+ ddt(V(os, gnd));
-    hold = 0.5 * (1 + tanh((V(os, gnd) * exp(1) - 1) / 0.05));
-    I(hit, gnd) <+ (V(hit, gnd) - vdd * (fire + hold - fire * hold)) / rhit;
+    // fire: the state through the output inverters' sharp edge
+    fire = 0.5 * (1 + tanh((V(hy, gnd) - 0.5) / 0.05));
+    // one-shot: the fire's rising edge (fire and not its delayed copy) empties the timing
+    // capacitor, which recharges as rppd x cap_cmim; P is high while it is under half
+    I(eg, gnd) <+ V(eg, gnd) - fire;
+    I(eg, gnd) <+ ddt(td * V(eg, gnd));
+    I(vc, gnd) <+ (V(vc, gnd) - 1) * ln(2) / tw
+                  + fire * (1 - 0.5 * (1 + tanh((V(eg, gnd) - 0.5) / 0.05))) * V(vc, gnd) / tr;
+    I(vc, gnd) <+ ddt(V(vc, gnd));
+    p = 0.5 * (1 + tanh((0.5 - V(vc, gnd)) / 0.05));
+    I(hit, gnd) <+ (V(hit, gnd) - vdd * (fire + p - fire * p)) / rhit;
   end
 endmodule

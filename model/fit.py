@@ -1,32 +1,25 @@
-"""Fit of the channel model's parameters (model/butrel.va) from block benches at the corner signoff describes.
+"""The channel model's parameters (model/butrel.va) from block benches at the corner signoff describes.
 
-Two block benches (deck templates in benches/model/, each under $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST) run in the folder given:
-  chain.sp, for a 20 fC and a 2 fC tube pulse through the bench network of benches/stimulus.inc:
-    the preamp through the blr, the blr's outputs loaded by the comparator; it writes the current
-    into IN, the voltage at IN, the preamp's output, the shaper's and the comparator input;
-  blr.sp: the blr alone, a 4 mV step from a stand-in of the shaper's followers (190 Ohm), outputs
-    loaded by 1 pF each; it writes the bridge's input and output differences.
-The fit, in the model's own equations (simulate() below, first-order sections on a uniform grid):
-  rin tp1 tp2 rt
-             preamp output (2 fC run) against the model's preamp fed by the tube current through
-             the bench network (tube() and network() below, as the model bench drives the model):
-             a coordinate search from rin = V(IN) / I(IN) by least squares, rt by least squares
-  gsh ti tz1 tq1 tz2 tq2
-             shaper output against the model's preamp output (2 fC run), gsh by least squares
-  vlim       the shaper output's compression at 20 fC (a small grid)
-  g0 cl      the blr step (the bridge's baseline conductance and the load beside the couplers)
-  rlo vsg cl comparator input against the model's shaper output (20 fC and 2 fC runs, the
-             comparator's own load), a coordinate search from five starts
-  gsh        last, scaled so that the model's 20 fC peak at the comparator input is chain.sp's
-Not fitted here (the model's defaults stay): tz3, tq3 (the third ladder pair, neutral), cc (the
-two 8 pF couplers in series), rhi (the bridge's largest conductance on reversal, which sets the
-undershoot and not the peak), the comparator (tc, vth, vhy, vw, th) and the one-shot (tw, tr,
-rhit); vdd is the corner's supply.
+Each block's parameters come from that block's own bench (deck templates in benches/model/, each
+under $SIGNOFF_HEADER and $SIGNOFF_NETLIST), driven as the channel drives it and loaded by its next
+stage; nothing is fitted to the channel's output at the comparator and nothing is scaled to it.
+  preamp.sp   dualpre with its rails and bias, the tube network of benches/stimulus.inc at IN,
+              loaded by diffstage; 2 fC: rin tp1 tp2 tpz tpp rt (the preamp's output pos - pod against
+              the tube current through the bench network, as the model bench drives the model)
+  shaper.sp   diffstage and shaper, driven from dualpre's output by a series stand-in of the
+              preamp's pulse, loaded by blr and comp; 2 fC: gsh ti and the ladder's poles and
+              zeros (shp - shn against the diffstage's own input difference); 120 fC: vlim
+  blr.sp      blr alone from a stand-in of the shaper's followers, loaded by comp and the
+              one-shot: a 4 mV step (g0, cl at baseline), then pulses of both signs (rlo rhi vsg)
+  comp.sp     comp at the nominal ITH, loaded by the one-shot (model/fit_comp.py)
+  oneshot.sp  the one-shot driven as the comparator drives it (model/fit_comp.py)
+cc is the two 8 pF couplers in series (cells/blr.sp) and rout, rhit are output resistances of the
+model's interface; vdd is the corner's supply.
 """
 import math
 import os
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -36,9 +29,9 @@ DT = 20e-12          # the fit's uniform time step
 T0 = 100e-9          # every pulse and step starts here
 WINDOW = (95e-9, 200e-9)
 
-# The defaults that the fit does not replace (model/butrel.va's).
-FIXED = {"tz3": 3e-6, "tq3": 3e-6, "cc": 4e-12, "rhi": 3.0, "rout": 10.0, "tc": 2e-9, "vth": 40e-3,
-         "vhy": 5e-3, "vw": 1e-3, "th": 0.5e-9, "tw": 7.5e-9, "tr": 0.3e-9, "rhit": 100.0}
+# Not measured by a bench: the couplers in series (cells/blr.sp, two 8 pF) and the model's
+# interface resistances at cmp and hit.
+FIXED = {"cc": 4e-12, "rout": 10.0, "rhit": 100.0}
 
 
 class FitError(RuntimeError):
@@ -70,18 +63,42 @@ def leadlag(x, tz, tq, h=DT):
 
 
 def preamp(iin, p):
-    return p["rt"] * lowpass(lowpass(iin, p["tp1"]), p["tp2"])
+    """Transimpedance, two poles, and a pole-zero pair (the level shifter's few percent of lift)."""
+    return p["rt"] * leadlag(lowpass(lowpass(iin, p["tp1"]), p["tp2"]), p["tpz"], p["tpp"])
+
+
+def highpass(x, tau, h=DT):
+    """s tau / (1 + s tau): the input less its lowpass."""
+    return x - lowpass(x, tau, h)
+
+
+def limiter(x, p):
+    """The last pair's soft limit: linear, then flat at +-vlim, the knee's sharpness nl."""
+    return x / (1 + np.abs(x / p["vlim"]) ** p["nl"]) ** (1 / p["nl"])
 
 
 def shaper(pre, p, limit=True):
-    d1 = p["gsh"] * lowpass(pre, p["ti"])
-    z = lowpass(d1, p["tq1"])
-    z = leadlag(z, p["tz1"], p["tq2"])
-    z = leadlag(z, p["tz2"], p["tq3"])
-    d2 = lowpass(z + p["tz3"] * np.gradient(z, DT), p["ti"])
+    """diffstage and shaper: gain, three couplings, four integrations, the ladder, the limit."""
+    d = p["gsh"] * pre
+    for name in ("thp1", "thp2", "thp3"):
+        d = highpass(d, p[name])
+    d = lowpass(d, p["ti"])
+    z = leadlag(lowpass(d, p["tq1"]), p["tz1"], p["tq2"])
+    z = z + p["tz2"] * np.gradient(z, DT)
+    z = lowpass(lowpass(z, p["ti"]), p["ti"])
     if limit:
-        d2 = p["vlim"] * np.tanh(d2 / p["vlim"])
-    return lowpass(d2, p["ti"])
+        z = limiter(z, p)
+    return lowpass(lowpass(z, p["ti"]), p["tf"])
+
+
+def shaper_ac(p, f):
+    """The same, small signal, at the frequencies f."""
+    s = 2j * np.pi * np.asarray(f)
+    h = p["gsh"] / (1 + s * p["ti"]) ** 4 / (1 + s * p["tf"])
+    h = h * (1 + s * p["tz1"]) / (1 + s * p["tq1"]) * (1 + s * p["tz2"]) / (1 + s * p["tq2"])
+    for name in ("thp1", "thp2", "thp3"):
+        h = h * s * p[name] / (1 + s * p[name])
+    return h
 
 
 def bridge(vs, p, h=DT):
@@ -134,7 +151,7 @@ def simulate(iin, p):
     return bridge(shaper(preamp(iin, p), p), p)
 
 
-# ---- the fits ---------------------------------------------------------------------------------
+# ---- the fits, one block at a time ---------------------------------------------------------------
 
 def gain_fit(x, y):
     """The least-squares factor k of y = k x, and the residual's rms."""
@@ -172,95 +189,127 @@ def on_grid(table, name, t0=WINDOW[0], t1=WINDOW[1]):
     return values - float(base.mean())
 
 
-def fit_tables(chain20, chain2, step):
-    """The parameters from the three tables (dicts of columns: time and the written vectors)."""
-    for table, names in ((chain20, ("iin", "v(inp)", "pre", "shd", "cmpd")),
-                         (chain2, ("iin", "v(inp)", "pre", "shd", "cmpd")), (step, ("vin", "vout"))):
-        for name in ("time",) + names:
-            if name not in table:
-                raise FitError(f"no column {name} in a block bench's table")
-            if not np.all(np.isfinite(table[name])):
-                raise FitError(f"column {name} is not finite")
-    p = dict(FIXED)
+def check(table, names):
+    for name in ("time",) + tuple(names):
+        if name not in table:
+            raise FitError(f"no column {name} in a block bench's table")
+        if not np.all(np.isfinite(table[name])):
+            raise FitError(f"column {name} is not finite")
+
+
+def fit_preamp(table):
+    """rin tp1 tp2 tpz tpp rt from the preamp bench's 2 fC run: its output against the model's
+    preamp fed by the tube current through the bench network into rin."""
+    check(table, ("iin", "v(inp)", "pre"))
     grid = np.arange(WINDOW[0], WINDOW[1], DT)
-    pre2 = on_grid(chain2, "pre")
-    shd2, shd20 = on_grid(chain2, "shd"), on_grid(chain20, "shd")
-    cmp2, cmp20 = on_grid(chain2, "cmpd"), on_grid(chain20, "cmpd")
-    if not (pre2.max() > 0 and shd2.max() > 0 and cmp20.max() > 0):
-        raise FitError("a pulse that is not positive at the preamp, shaper or comparator input")
-    # the preamp's input resistance, first guess: V(IN) on the current into IN (2 fC run)
-    rin, _ = gain_fit(on_grid(chain2, "iin"), on_grid(chain2, "v(inp)"))
-    rin = abs(rin)
+    pre = on_grid(table, "pre")
+    if not pre.max() > 0:
+        raise FitError("a preamp pulse that is not positive")
+    rin, _ = gain_fit(on_grid(table, "iin"), on_grid(table, "v(inp)"))
+    def lin(q):
+        return preamp(network(tube(grid, 2e-15), q["rin"]), dict(q, rt=1.0))
+    start = {"rin": abs(rin), "tp1": 0.5e-9, "tp2": 0.5e-9, "tpz": 10e-9, "tpp": 8e-9}
+    q, _ = descend(lambda q: gain_fit(lin(q), pre)[1], start, list(start), rounds=8)
+    q["rt"], _ = gain_fit(lin(q), pre)
+    if not q["rt"] > 0:
+        raise FitError(f"a preamp transimpedance of {q['rt']:.3g}")
+    return q
 
-    # preamp: input resistance and two poles from the tube current through the bench network
-    # (as the model bench drives the model), rt by least squares
-    def pre_lin(q, charge=2e-15):
-        return lowpass(lowpass(network(tube(grid, charge), q["rin"]), q["tp1"]), q["tp2"])
-    def pre_cost(q):
-        return gain_fit(pre_lin(q), pre2)[1]
-    q, _ = descend(pre_cost, {"rin": rin, "tp1": 1.0e-9, "tp2": 0.5e-9}, ["rin", "tp1", "tp2"])
-    p.update(q)
-    p["rt"], _ = gain_fit(pre_lin(q), pre2)
-    if not p["rt"] > 0:
-        raise FitError(f"a preamp transimpedance of {p['rt']:.3g}")
-    i2 = network(tube(grid, 2e-15), p["rin"])
-    i20 = network(tube(grid, 20e-15), p["rin"])
-    model_pre2 = preamp(i2, p)
 
-    # shaper: integrations and the ladder, gsh by least squares, linear at 2 fC
-    def shaper_lin(q):
-        trial = dict(p, **q, gsh=1.0)
-        return shaper(model_pre2, trial, limit=False)
-    def shaper_cost(q):
-        return gain_fit(shaper_lin(q), shd2)[1]
-    start = {"ti": 1.5e-9, "tq1": 2e-9, "tz1": 6.5e-9, "tq2": 15e-9, "tz2": 62e-9}
-    q, _ = descend(shaper_cost, start, list(start))
-    p.update(q)
-    p["gsh"], _ = gain_fit(shaper_lin(q), shd2)
-    if not p["gsh"] > 0:
-        raise FitError(f"a shaper gain of {p['gsh']:.3g}")
+SHAPER_PULSES = ((95e-9, 390e-9), (395e-9, 690e-9), (695e-9, 1000e-9))   # 2, 20, 120 fC
 
-    # the last pair's limit from the 20 fC run's compression
-    model_pre20 = preamp(i20, p)
-    costs = []
-    for vlim in np.geomspace(0.2, 5.0, 41):
-        trial = dict(p, vlim=float(vlim))
-        costs.append((float(np.sqrt(np.mean((shaper(model_pre20, trial) - shd20) ** 2))), float(vlim)))
-    p["vlim"] = min(costs)[1]
 
-    # bridge at baseline from the step: cl and g0
-    vs = on_grid(step, "vin", 95e-9, 180e-9)
-    vo = on_grid(step, "vout", 95e-9, 180e-9)
+def fit_shaper(ac, table):
+    """The shaper's poles, zeros and couplings from its ac run (output over its own input
+    difference, where |H| is over 5% of its largest); gsh from its 2 fC pulse (the threshold-size
+    signal: the pairs' gain at 2 fC is a few percent over the ac gain); vlim, nl from the peaks of
+    its 20 and 120 fC pulses (the last pair's large-signal transfer)."""
+    f, hb = ac
+    check(table, ("din", "shd"))
+    use = np.abs(hb) > 0.05 * np.abs(hb).max()
+    if use.sum() < 10:
+        raise FitError("a shaper ac run with too few points in its band")
+    def ac_cost(q):
+        r = np.log(shaper_ac(dict(q, gsh=1.0), f[use]) / hb[use])
+        return float(np.sqrt(np.mean((r.real - np.mean(r.real)) ** 2 + np.angle(np.exp(1j * r.imag)) ** 2)))
+    start = {"ti": 1.2e-9, "tf": 0.3e-9, "tq1": 3e-9, "tz1": 6e-9, "tq2": 20e-9, "tz2": 60e-9,
+             "thp1": 300e-9, "thp2": 300e-9, "thp3": 1e-6}
+    q, _ = descend(ac_cost, start, list(start), rounds=10)
+    t = table["time"]
+    if t[-1] < SHAPER_PULSES[-1][1]:
+        raise FitError(f"the shaper bench stops at {t[-1]:.3g} s")
+    grid = np.arange(SHAPER_PULSES[0][0], SHAPER_PULSES[-1][1], DT)
+    x = np.interp(grid, t, table["din"])
+    y = np.interp(grid, t, table["shd"])
+    x, y = x - x[0], y - y[0]
+    first = grid < SHAPER_PULSES[0][1]
+    if not (x[first].max() > 0 and y[first].max() > 0):
+        raise FitError("a shaper pulse that is not positive")
+    q["gsh"], _ = gain_fit(shaper(x, dict(q, gsh=1.0), limit=False)[first], y[first])
+    if not q["gsh"] > 0:
+        raise FitError(f"a shaper gain of {q['gsh']:.3g}")
+    windows = [(grid >= a) & (grid < b) for a, b in SHAPER_PULSES[1:]]
+    def lim_cost(r):
+        out = shaper(x, dict(q, **r))
+        return float(sum((out[w].max() / y[w].max() - 1) ** 2 for w in windows))
+    r, _ = descend(lim_cost, {"vlim": 1.0, "nl": 3.0}, ["vlim", "nl"], rounds=6)
+    q.update(r)
+    return q
+
+
+def read_ac(path):
+    """An ac table of wrdata (frequency, then the real and imaginary part of one vector)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such table")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise FitError(f"{path}: a row that is not numbers ({error})") from None
+    if data.shape[1] != 3 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: not a table of frequency, real and imaginary part")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+BLR_STEP = (95e-9, 280e-9)      # the 4 mV step
+BLR_PULSES = (280e-9, 1300e-9)  # the pulses of both signs
+BLR_STARTS = (280e-9, 530e-9, 780e-9, 1030e-9)   # +60 mV, +550 mV, -300 mV, +1 V
+
+
+def fit_bridge(table, cc):
+    """g0 cl at baseline from the blr bench's step, then rlo rhi vsg from its pulses."""
+    check(table, ("vin", "vout"))
+    vs, vo = on_grid(table, "vin", *BLR_STEP), on_grid(table, "vout", *BLR_STEP)
+    if not vo.max() > 0:
+        raise FitError("a restorer step that is not positive")
+    flat = {"cc": cc, "rlo": 0.999, "rhi": 1.001, "vsg": 1.0}
     def step_cost(q):
-        trial = dict(p, **q, rlo=0.999, rhi=1.001, vsg=1.0)
-        return float(np.sqrt(np.mean((bridge(vs, trial) - vo) ** 2)))
+        return float(np.sqrt(np.mean((bridge(vs, dict(flat, **q)) - vo) ** 2)))
     q, _ = descend(step_cost, {"cl": 1e-12, "g0": 0.5e-3}, ["cl", "g0"])
-    p.update(q)
-
-    # bridge steering: rlo and vsg against the comparator input (the comparator's load adds to
-    # cl, fitted with them), from the model's own shaper output at 20 fC and at 2 fC
-    model_shd20 = shaper(model_pre20, p)
-    model_shd2 = shaper(model_pre2, p)
-    def steer_cost(q):
-        trial = dict(p, **q)
-        e20 = (bridge(model_shd20, trial) - cmp20) / cmp20.max()
-        e2 = (bridge(model_shd2, trial) - cmp2) / cmp2.max()
-        return float(np.sqrt(np.mean(e20 ** 2) + np.mean(e2 ** 2)))
-    start = {"rlo": 0.2, "vsg": 0.05, "cl": p["cl"]}
+    t = table["time"]
+    grid = np.arange(BLR_PULSES[0], min(BLR_PULSES[1], t[-1]), DT)
+    if len(grid) < 1000:
+        raise FitError("the restorer bench stops before its pulses")
+    ps = np.interp(grid, t, table["vin"])
+    po = np.interp(grid, t, table["vout"])
+    ps, po = ps - ps[0], po - po[0]
+    # each pulse weighed by its own size, so that the 2 fC one counts as much as the limit's
+    windows = [(grid >= a) & (grid < a + 250e-9) for a in BLR_STARTS]
+    if any(not np.any(w) or not np.max(np.abs(po[w])) > 0 for w in windows):
+        raise FitError("a restorer bench pulse with no output")
+    def pulse_cost(r):
+        out = bridge(ps, dict(q, cc=cc, **r))
+        return float(np.sqrt(sum(np.mean((out[w] - po[w]) ** 2) / np.max(np.abs(po[w])) ** 2 for w in windows)))
     best = None
-    for rlo in (0.05, 0.1, 0.2, 0.4, 0.7):
-        q, c = descend(steer_cost, dict(start, rlo=rlo), ["vsg", "cl", "rlo"], rounds=3)
+    for rlo in (0.05, 0.15, 0.4):
+        r, c = descend(pulse_cost, {"rlo": rlo, "rhi": 3.0, "vsg": 0.05}, ["vsg", "rlo", "rhi"], rounds=3)
         if best is None or c < best[1]:
-            best = (q, c)
-    q = best[0]
-    q["rlo"] = min(q["rlo"], 0.999)
-    p.update(q)
-
-    # the 20 fC peak: gsh scaled so that the model's peak at the comparator input is the block
-    # bench's (the least-squares fits above weigh the whole pulse, the peak only in part)
-    for _ in range(4):
-        p["gsh"] *= float(cmp20.max()) / float(simulate(i20, p).max())
-    return p
+            best = (r, c)
+    r = best[0]
+    r["rlo"] = min(r["rlo"], 0.999)
+    r["rhi"] = max(r["rhi"], 1.001)
+    q.update(r)
+    return q
 
 
 # ---- the block benches ------------------------------------------------------------------------
@@ -283,13 +332,23 @@ def read_table(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
+def nominal_ith():
+    """benches/stimulus.inc's nominal threshold current, as it writes it (8.2u)."""
+    for line in (ROOT / "benches" / "stimulus.inc").read_text().splitlines():
+        if line.startswith(".param ith_nom="):
+            return line.split("=", 1)[1].strip()
+    raise FitError("benches/stimulus.inc has no .param ith_nom")
+
+
 def run_bench(folder, template, name, q=0):
-    """One block bench deck from its template, run by ngspice in folder; its table."""
+    """One block bench deck from its template, run by ngspice in folder; the process and its
+    table (an ac run, where the deck has one, writes NAME.ac.txt beside it)."""
     folder = Path(folder)
     text = (ROOT / "benches" / "model" / template).read_text()
     table = folder / f"{name}.txt"
     for key, value in (("@HEADER@", os.environ["SIGNOFF_HEADER"]), ("@NETLIST@", os.environ["SIGNOFF_NETLIST"]),
-                       ("@ROOT@", str(ROOT)), ("@Q@", f"{q:g}"), ("@TABLE@", str(table))):
+                       ("@ROOT@", str(ROOT)), ("@Q@", f"{q:g}"), ("@TABLE@", str(table)),
+                       ("@ACTABLE@", str(folder / f"{name}.ac.txt")), ("@ITH@", nominal_ith())):
         text = text.replace(key, value)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -297,28 +356,52 @@ def run_bench(folder, template, name, q=0):
                             stderr=subprocess.STDOUT), table
 
 
-def wait(job, table):
-    process, path = job, table
+def wait(job):
+    process, path = job
     if process.wait(timeout=900) != 0 or not Path(path).is_file():
         raise FitError(f"ngspice failed on {Path(path).stem} (see {Path(path).stem}.log)")
     return read_table(path)
 
 
-def fit_corner(folder: Path) -> dict:
-    """Runs the block benches in folder for the corner in the environment (two at once) and
-    returns the parameters; raises FitError on any failed simulation."""
+# (template, run name, charge): the block benches, longest first
+BENCHES = (("shaper.sp", "shaper", 0), ("blr.sp", "blr", 0), ("comp.sp", "comp", 0),
+           ("oneshot.sp", "oneshot", 0), ("preamp.sp", "preamp2", 2))
+
+
+def run_all(folder, benches=BENCHES, at_once=2):
+    """Runs the block benches in folder, at most at_once together; their tables by run name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = [run_bench(folder, "chain.sp", "chain20", 20), run_bench(folder, "chain.sp", "chain2", 2)]
+    todo, running, tables = list(benches), {}, {}
     try:
-        chain20 = wait(*jobs[0])
-        jobs.append(run_bench(folder, "blr.sp", "blrstep"))
-        chain2 = wait(*jobs[1])
-        step = wait(*jobs[2])
+        while todo or running:
+            while todo and len(running) < at_once:
+                template, name, q = todo.pop(0)
+                running[name] = run_bench(folder, template, name, q)
+            name = next(n for n, (proc, _) in running.items() if proc.poll() is not None) \
+                if any(proc.poll() is not None for proc, _ in running.values()) else None
+            if name is None:
+                time.sleep(0.2)
+                continue
+            tables[name] = wait(running.pop(name))
     finally:
-        for process, _ in jobs:
+        for process, _ in running.values():
             if process.poll() is None:
                 process.kill()
-    p = fit_tables(chain20, chain2, step)
+    return tables
+
+
+def fit_corner(folder: Path) -> dict:
+    """Runs the block benches in folder for the corner in the environment and returns the
+    parameters, each block's from its own bench; raises FitError on any failed simulation."""
+    from model import fit_comp   # it builds on this module's tables and errors
+    folder = Path(folder)
+    tables = run_all(folder)
+    p = dict(FIXED)
+    p.update(fit_preamp(tables["preamp2"]))
+    p.update(fit_shaper(read_ac(folder / "shaper.ac.txt"), tables["shaper"]))
+    p.update(fit_bridge(tables["blr"], p["cc"]))
     p["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    p.update(fit_comp.comp_params(tables["comp"]))
+    p.update(fit_comp.oneshot_params(tables["oneshot"], p["vdd"]))
     return p

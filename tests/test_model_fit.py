@@ -42,35 +42,73 @@ def test_network_passes_the_charge_into_in():
     assert i.max() < source.max() and np.argmax(i) > np.argmax(source)
 
 
-def test_fit_recovers_known_preamp_and_bridge():
-    """Tables made by the fit's own equations from known parameters: the fit finds the 20 fC peak
-    and the preamp's transimpedance (not a factor of 2 off, not the wrong sign)."""
-    true = dict(fit.FIXED, rin=40.0, rt=5000.0, tp1=0.5e-9, tp2=0.3e-9, gsh=15.0, ti=2e-9, tq1=3e-9,
-                tz1=6e-9, tq2=20e-9, tz2=60e-9, vlim=5.0, cl=0.2e-12, g0=0.6e-3, rlo=0.2, vsg=0.04)
-    t = np.arange(0, 210e-9, DT)
-    tables = []
-    for q in (20e-15, 2e-15):
-        i = network(tube(t, q), true["rin"])
-        pre = fit.preamp(i, true)
-        shd = fit.shaper(pre, true)
-        tables.append({"time": t, "iin": -i, "v(inp)": -i * true["rin"], "pre": pre, "shd": shd,
-                       "cmpd": fit.bridge(shd, true)})
-    vs = np.where(t > 100.2e-9, 4e-3, 0.0)
-    step = {"time": t, "vin": vs, "vout": fit.bridge(vs, dict(true, rlo=0.999, rhi=1.001, vsg=1.0))}
-    p = fit.fit_tables(tables[0], tables[1], step)
-    assert p["rt"] == pytest.approx(5000, rel=0.15)
-    assert p["g0"] == pytest.approx(0.6e-3, rel=0.1)
+TRUE = dict(fit.FIXED, rin=20.0, rt=6000.0, tp1=0.5e-9, tp2=0.4e-9, tpz=8.5e-9, tpp=8e-9, gsh=20.0, ti=1.2e-9, tf=0.6e-9,
+            tq1=4e-9, tz1=6e-9, tq2=30e-9, tz2=50e-9, thp1=600e-9, thp2=300e-9, thp3=1.2e-6, vlim=0.8,
+            nl=8.0, g0=0.7e-3, cl=0.3e-12, rlo=0.05, rhi=1.6, vsg=0.045)
+
+
+def test_fit_preamp_recovers_known_transimpedance():
+    t = np.arange(0, 220e-9, DT)
+    i = network(tube(t, 2e-15), TRUE["rin"])
+    table = {"time": t, "iin": -i, "v(inp)": -i * TRUE["rin"], "pre": fit.preamp(i, TRUE)}
+    q = fit.fit_preamp(table)
+    # not a factor of 2 off, not the wrong sign; the pulse's peak within 3% (the search stops 2% off)
+    assert q["rt"] == pytest.approx(6000, rel=0.1)
     grid = np.arange(fit.WINDOW[0], fit.WINDOW[1], DT)
-    for q, table in zip((20e-15, 2e-15), tables):
-        peak = fit.simulate(network(tube(grid, q), p["rin"]), p).max()
-        assert peak == pytest.approx(table["cmpd"].max(), rel=0.03)
+    want = fit.preamp(network(tube(grid, 2e-15), TRUE["rin"]), TRUE).max()
+    assert fit.preamp(network(tube(grid, 2e-15), q["rin"]), q).max() == pytest.approx(want, rel=0.03)
+
+
+def shaper_tables():
+    f = np.geomspace(1e5, 5e9, 95)
+    t = np.arange(0, 1010e-9, DT)
+    x = 6000 * sum(fit.lowpass(fit.lowpass(tube(t, q, t0), 0.5e-9), 0.5e-9)
+                   for q, t0 in ((2e-15, 100e-9), (20e-15, 400e-9), (120e-15, 700e-9)))
+    return (f, fit.shaper_ac(TRUE, f)), {"time": t, "din": x, "shd": fit.shaper(x, TRUE)}
+
+
+def test_fit_shaper_recovers_gain_shape_and_limit():
+    ac, table = shaper_tables()
+    q = fit.fit_shaper(ac, table)
+    assert q["gsh"] == pytest.approx(20.0, rel=0.05)
+    assert q["vlim"] == pytest.approx(0.8, rel=0.1)
+    f = np.geomspace(1e6, 1e8, 20)
+    assert np.abs(fit.shaper_ac(q, f) / fit.shaper_ac(TRUE, f)) == pytest.approx(np.ones(20), rel=0.05)
+
+
+def test_fit_shaper_refuses_a_short_bench_or_a_negative_pulse():
+    ac, table = shaper_tables()
+    short = {k: v[: len(v) // 2] for k, v in table.items()}
+    with pytest.raises(FitError):
+        fit.fit_shaper(ac, short)
+    with pytest.raises(FitError):
+        fit.fit_shaper(ac, dict(table, din=-table["din"], shd=-table["shd"]))
+
+
+def test_fit_bridge_recovers_baseline_and_steering():
+    t = np.arange(0, 1300e-9, DT)
+    sg = lambda t0: np.where(t > t0, ((t - t0) / 7e-9) ** 4 * np.exp(4 - 4 * (t - t0) / 7e-9), 0.0)
+    vs = np.where(t > 100.2e-9, 4e-3, 0.0) + 60e-3 * sg(300e-9) + 0.55 * sg(550e-9) - 0.3 * sg(800e-9) + sg(1050e-9)
+    q = fit.fit_bridge({"time": t, "vin": vs, "vout": fit.bridge(vs, TRUE)}, TRUE["cc"])
+    assert q["g0"] == pytest.approx(0.7e-3, rel=0.1)
+    assert q["rlo"] < 0.2 and q["rhi"] > 1.2
 
 
 def test_missing_column_fails():
-    t = np.arange(0, 200e-9, DT)
-    table = {"time": t, "iin": t, "v(inp)": t, "pre": t, "shd": t}
+    t = np.arange(0, 220e-9, DT)
     with pytest.raises(FitError):
-        fit.fit_tables(table, table, {"time": t, "vin": t, "vout": t})
+        fit.fit_preamp({"time": t, "iin": t, "v(inp)": t})
+    with pytest.raises(FitError):
+        fit.fit_bridge({"time": t, "vin": t}, 4e-12)
+
+
+def test_garbled_ac_table_fails(tmp_path):
+    with pytest.raises(FitError):
+        fit.read_ac(tmp_path / "none.ac.txt")
+    bad = tmp_path / "bad.ac.txt"
+    bad.write_text("frequency h h\n" + "1e5 1 x\n" * 12)
+    with pytest.raises(FitError):
+        fit.read_ac(bad)
 
 
 def test_garbled_or_missing_table_fails(tmp_path):

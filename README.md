@@ -127,15 +127,24 @@ railfilt 18.8 to 21.9 dB, diffstage gain 5.40 to 5.50, dualpre phase margin 87.4
 
 ## Model, rate sweep, datasheet (the specification, sections 6 and 7)
 
-- model/butrel.va (OpenVAF, no events; `make model`), fitted at each corner by model/fit.py from
-  the block benches in benches/model/; the `model` bench prints error_pct against the whole
-  channel's 20 fC run. Its last fitting step scales the gain to the chain bench's 20 fC peak
-  (benches/model/chain.sp: the whole chain but the one-shot), so error_pct mostly measures how far
-  that bench is from the whole channel; the model's 2 fC gain is the more independent check.
-  The comparator and one-shot are not fitted yet (signoff/pending, rate-sweep).
+- model/butrel.va (OpenVAF, no events; `make model`): the channel as equations, each block's
+  parameters taken at the run's corner from that block's own bench in benches/model/ (preamp with
+  the tube network and loaded by diffstage; diffstage and shaper from an ac run off the preamp's
+  output and their 2, 20 and 120 fC pulses, loaded by the restorer; the restorer on a step and
+  pulses of both signs, loaded by the comparator; the comparator's trips and delays at the nominal
+  ITH, loaded by the one-shot; the one-shot's width) by model/fit.py and model/fit_comp.py. Nothing
+  is fitted or scaled to the channel's output. The `model` bench prints error_pct (locked row
+  model_peak), peaking_err_pct and gain2_err_pct (rows model_peaking and model_gain2, at most 10%)
+  against the whole channel's own 20 and 2 fC runs. Five runs of `signoff sim signoff/butrel.toml
+  model --corner C` on the extracted core (2026-12-22, tree of the commit that brought the block
+  fits): error_pct 4.65 to 6.89% (ff_cold worst), peaking within 2.8%, 2 fC gain within 8.8%;
+  model_small_gain 0.773 at ss_hot against 0.79, where the transistors' own ratio is 0.770
+  (signoff/pending; docs/failures.md, "The model from its own blocks").
 - `make rate-sweep` (docs/rate_sweep.md, docs/plots/rate_sweep.png), `make rate-train` (the
   transistors on a seeded 20-pulse 5 MHz train), `make curves` (docs/curves.md and its plots),
   `make datasheet` (docs/datasheet.md from a whole run's folder; `make test` builds it after the
   signoff runs).
 - Planted circuit faults: tests/faults/pole-zero-slip.patch (fails undershoot) and
-  tests/faults/blr-mirror.patch (fails model_small_gain, the model's 2 fC over 20 fC gain).
+  tests/faults/blr-mirror.patch (aimed at model_small_gain, the model's 2 fC over 20 fC gain; that
+  row is unmet at ss_hot without the fault, so signoff counts no catch, and the fault stands on
+  signoff/pending until the row is met).

@@ -318,3 +318,41 @@ collector shot noise grows as T^2 at a constant Ic.
   block bench's peak exactly). Fix: the fit feeds its preamp from the tube current through the same
   network (tube() and network() in model/fit.py) and fits rin with the poles (21 Ohm at tt). Then
   0.057% at tt and under 0.07% at every corner (b041e39).
+
+### The model from its own blocks (review of the core, E3 and E7)
+
+The fit above scaled the shaper's gain so that the model's 20 fC peak equalled a chain bench's, and
+fitted the bridge to the chain's comparator input, so model_peak could not fail. model/fit.py now
+takes every parameter from the block's own bench (benches/model/: preamp, shaper, blr, comp,
+oneshot), with no rescale. Each step below is a run of `signoff sim signoff/butrel.toml model
+--corner tt` on the extracted core, uncommitted tree on c6be675, except where named.
+
+- Attempt 1 (model_peak honest): error_pct 24% low at tt (20.27 against 26.83 mV/fC, the old model
+  structure fitted by least squares on the new block benches, figures from the fit's own equations).
+  Cause: the shaper's last pair was a tanh limit at 0.75 V that took 24% off the 20 fC pulse, where
+  the cell is linear to 0.6 V and then flat; and three integrations with no couplings could not hold
+  the shaper's ac response (four 1.2 ns poles, a follower pole, three high-passes of 0.3 to 1.2 us).
+  Fix: the shaper's shape from an ac run of its own bench (output over its own input difference),
+  four integrations, a follower pole, three couplings; a limit with a sharp knee (vlim, nl) from the
+  peaks of its 20 and 120 fC pulses.
+- The ac gain is 5% under the cell's gain for a 2 fC pulse (shaper bench at tt: 21.1 V/V at 0.2 fC,
+  22.3 at 2 fC, 21.9 at 20 fC; the pairs' gain rises a little with signal before it limits): gsh is
+  taken from the bench's 2 fC pulse by least squares, the threshold-size signal (design review D10).
+- Attempt 2: error_pct 0.44% and 1.22% at tt, but model_small_gain 0.757 and 0.760 against 0.79, and
+  the 2 fC peak 7% and 5% low. Causes, by block against the same circuit's chain run: the preamp's
+  peak 3% low (its output has a few percent more gain fast than slow; fix: a pole-zero pair, tpz and
+  tpp); the bridge's steering fitted with each pulse weighed by the largest, so that the 1 V pulse
+  set it and the 2 fC pulse came out 2% low (fix: each pulse of blr.sp weighed by its own size).
+- Attempt 3, all five corners (mc_CORNER runs, same tree): error_pct 4.82 (tt), 4.65 (ss_cold),
+  5.04 (ss_hot), 6.89 (ff_cold), 5.15 (ff_hot): model_peak met. Peaking within 2.8%, 2 fC gain within
+  8.8% (ff_cold). model_small_gain 0.773 at ss_hot against 0.79 (0.82 to 0.90 elsewhere); the
+  transistors' own ratio there is 0.770 (20.04 over 26.04 mV/fC), so this is the circuit's figure:
+  at ss_hot the restorer takes 23% of the 2 fC pulse's peak. The row was set at 0.79 on the scaled
+  model (0.815 to 0.894) and stays unmet, with this figure, on signoff/pending; the restorer's
+  bridge current at ss_hot is the lever (design work, not done here).
+- The comparator's fit (model/fit_comp.py): its delays at +5 and +100 mV over the trip set th near
+  4 ns, so the decision state rises slowly; fed straight to the one-shot it kept emptying the timing
+  capacitor through the whole rise and fall, and HIT lasted 27 to 38 ns for 43 to 191 mV pulses
+  against 9 to 19 ns in the cells (one transient of comp and oneshot at tt). Fix: the fire and the
+  one-shot's edge through a sharp logic edge, as the cells' inverters. The model's release still
+  comes 2.5 to 5 ns before the cell's (the fit uses rising delays only).
