@@ -54,11 +54,11 @@ wrdata {table} d
 """
 
 # The tube of benches/stimulus.inc (its A/(t + 1 ns) with the 0.2 ns rise, 10 pF across it, 24 Ohm,
-# 12 pF at IN), pushed into the model's IN as the model's interface takes it; ground is node 0.
+# 12 pF at IN), drawing charge out of the model's IN as the tube does the channel's; ground is node 0.
 MODEL = """* model bench: the channel model for one {q:g} fC pulse
 .param vdd={vdd}
 .func tubei(q, t0) {{q / (ln(7.5) + 1 - 5 * ln(1.2)) * (time > t0 && time < t0 + 200u ? min((time - t0) / 0.2n, 1) / (time - t0 + 1n) : 0)}}
-btube 0 tube i = tubei({q:g}f, 100n)
+btube tube 0 i = tubei({q:g}f, 100n)
 vbrk brk 0 pwl(0 0 100n 0 100.2n 1m)
 rbrk brk 0 1meg
 ctube tube 0 10p

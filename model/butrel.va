@@ -53,10 +53,11 @@ module butrel_ch(in, cmp, hit, gnd);
   real iin, vs, vb, g, x, fire, p, u;
 
   analog begin
-    // preamp: virtual ground at in, transimpedance rt, two poles, a pole-zero pair
+    // preamp: virtual ground at in, transimpedance rt, two poles, a pole-zero pair;
+    // charge leaving in (the tube's electrons) raises the output
     iin = V(in, gnd) / rin;
     I(in, gnd) <+ iin;
-    I(p1, gnd) <+ V(p1, gnd) - rt * iin;
+    I(p1, gnd) <+ V(p1, gnd) + rt * iin;
     I(p1, gnd) <+ ddt(tp1 * V(p1, gnd));
     I(p2, gnd) <+ V(p2, gnd) - V(p1, gnd);
     I(p2, gnd) <+ ddt(tp2 * V(p2, gnd));
