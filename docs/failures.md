@@ -356,3 +356,11 @@ oneshot), with no rescale. Each step below is a run of `signoff sim signoff/butr
   against 9 to 19 ns in the cells (one transient of comp and oneshot at tt). Fix: the fire and the
   one-shot's edge through a sharp logic edge, as the cells' inverters. The model's release still
   comes 2.5 to 5 ns before the cell's (the fit uses rising delays only).
+- The model's polarity: the model bench pushed the tube's current into the model's IN (`btube 0
+  tube`), the opposite of benches/stimulus.inc, and the model's preamp turned that into a positive
+  output, so the model bench read the right figures while every deck that draws the current out
+  of IN as the tube does (benches/rate.py, the rate sweep) fed the model a negative pulse: 13.7
+  mV/fC at cmp and 58 ns fires at tt (`make rate-sweep` at commit 5aac516; the first rate sweep's
+  111.7 ns fires had the same cause). Fix: the model bench's tube as stimulus.inc's, and the
+  preamp's output rising for charge leaving IN (b28ff4f); the rate deck's 20 fC pulse then gives
+  26.2 mV/fC and a 13 ns HIT at tt.
