@@ -44,3 +44,10 @@ signoff/butrel.toml named in README, on the schematics.
 | C6 | loop gain returns above 1 at 2.5 to 20 GHz | the path is the feedback capacitor Cf: in copies of the loop bench at tt (first cut), removing Cf takes the loop gain's magnitude under 0.25 from 1 to 200 GHz, while taking the level shifter's gate off SO or the PMOS source's gate capacitor away changes nothing; the loop bench now prints the least magnitude of 1 + T over the whole sweep to 20 GHz, and the project's rows loop_vm_signal and loop_vm_dummy hold it at 0.5 or more. With the dummy's new feedback (Cf 0.11 pF) the dummy loop's extracted curve came within 0.17 of -1 at 20 GHz at ff_cold (0.25 on the schematic, 13 GHz); a 2 kOhm rppd in series with the dummy's Cf (XRc) takes the least magnitude of 1 + T to 0.95 or more at every corner on the extraction, with 96 deg of phase margin or more (docs/failures.md, attempt 1) | loop rows in README's whole run, on the extracted dual preamp, sweep to 20 GHz |
 | C7 | noise is read before the comparator's own filter | the enc row stays at cmp_p - cmp_n, where the specification puts it; the noise-hit rate reads the decision node behind the comparator's 2 ns filter (xcmp.bp - xcmp.bn) against the static trip at that node | noisehits bench in README's whole run |
 | C8 | stale or missing records | railfilt's and dualpre's comments give the levels of their current runs; the review tables of D1 (idle levels at ss_cold, tt, ff_hot), D2 (gain by stage) and D4 (bridge currents through 120 fC, docs/plots/bridge120.png) are written by docs/review_tables.py from one review bench run a corner, which it names | docs/review_tables.md |
+
+## Review of the drawn core and the model, E3 and E7 (the others: the open issue on noise, mismatch and the model)
+
+| # | finding | answered by | what it shows now |
+|---|---|---|---|
+| E3 | model_peak could not fail: the model was fitted to the chain and scaled to its 20 fC peak | model/fit.py and model/fit_comp.py take each block's parameters from its own bench in benches/model/ (preamp, shaper, blr, comp, oneshot), with no fit to the channel's output and no rescale; rows model_peaking and model_gain2 beside model_peak; tests/test_model_rows.py puts one parameter at a time wrong by 2 | model_peak 4.65 to 6.89% over the five corners (model bench runs named in README and docs/failures.md); tp1 or tp2 doubled, rlo halved or vsg doubled stay inside the rows (listed misses in that test); model_small_gain 0.773 at ss_hot, the circuit's own ratio there (signoff/pending) |
+| E7 | the model's comparator was not fitted | benches/model/comp.sp (static trips on a slow ramp and delays at +5 and +100 mV at the nominal ITH, loaded by the one-shot) and model/fit_comp.py; the one-shot's width from benches/model/oneshot.sp | trips 31.9 / 25.7 mV at tt (midpoint 28.8 mV); the model's release comes 2.5 to 5 ns before the cell's (its fit uses rising delays only; docs/failures.md) |
