@@ -34,7 +34,7 @@ multi-finger MOS merged into one instance by layout/merge.py), the other blocks 
 ## Results
 
 <!-- results: written by docs/readme_table.py -->
-From the whole signoff run of 2026-12-22 on commit 75d60d6 (signoff run signoff/butrel.toml: SIGNOFF OPEN, 1202 s wall on 8 cores with nothing else running). The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, oneshot, ptat, shaper as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
+From the whole signoff run of 2026-12-22 inside CI (.ci/run) on a clean clone of commit 6c0175f. The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, oneshot, ptat, shaper as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core in its run |
 |---|---|---|---|---|---|---|---|---|
@@ -56,9 +56,16 @@ From the whole signoff run of 2026-12-22 on commit 75d60d6 (signoff run signoff/
 | Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.6885 | ns | tt | 7.6885 | 7.6885 | met on the schematic | extracted |
 | Wrong fire counts for 1, 4, 20 and 120 fC pulses (none, one, one, one) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
 | Narrowest fire of the one-shot | at least 5 | 6.3902 | ns | ff_cold | 6.3902 | 10.794 | met on the schematic | extracted |
-| Model's 20 fC peak at the comparator input against the transistors | at most 10 |  | % |  |  |  | not measured | no run |
+| Model's 20 fC peak at the comparator input against the transistors | at most 10 | 6.893 | % | ff_cold | 4.65 | 6.893 | met on the schematic | extracted |
+| Failures of the charge-mode logic's self-checking bench around the channel model | at most 0 |  |  |  |  |  | not measured | no run |
+| Unknown outputs of the charge-mode logic after reset (Icarus) | at most 0 |  |  |  |  |  | not measured | no run |
+| Routing and DRC violations of the charge-mode logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | no run |
+| Worst setup slack of the charge-mode logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
+| Worst hold slack of the charge-mode logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
+| Worst setup slack of the charge-mode logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
+| Worst hold slack of the charge-mode logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
 | Time walk from 4 to 120 fC | at most 3 | 4.4771 | ns | ss_hot | 2.6377 | 4.4771 | missed on the schematic (stretch) | extracted |
-| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 |  | fC |  |  |  | not measured (stretch) | no run |
+| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 | 1.1101 | fC | ss_hot | 0.69988 | 1.1101 | missed on the schematic (stretch) | extracted |
 | Largest reverse base-emitter voltage of any npn13G2 under pulses, overload and the supply square (design review D7) | at most 1.5 | 0.32622 | V | ff_hot | 0 | 0.32622 | met on the schematic | extracted |
 | Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC with the supply square (review of the first cut, C2 and C4) | at most 0.4 | 0.34718 | V | ss_hot | 0.21679 | 0.34718 | met on the schematic | extracted |
 | Fires by a 4 fC pulse 300 ns after a 1.2 pC pulse (exactly one; review of the first cut, C4) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
@@ -69,6 +76,9 @@ From the whole signoff run of 2026-12-22 on commit 75d60d6 (signoff run signoff/
 | Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 1.8666e+05 | Hz | ff_hot | 3.8761e-08 | 1.8666e+05 | missed on the schematic (stretch) | extracted |
 | Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.87967 |  | ss_hot | 0.87967 | 1.1339 | met on the schematic | extracted |
 | Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.95463 |  | ss_cold | 0.95463 | 1.11 | met on the schematic | extracted |
+| The channel model's 20 fC peaking time at the comparator input against the transistors (review of the core, E3) | at most 10 | 2.771 | % | ss_hot | 0.8261 | 2.771 | met on the schematic | extracted |
+| The channel model's 2 fC peak at the comparator input against the transistors (review of the core, E3) | at most 10 | 8.842 | % | ff_cold | 3.214 | 8.842 | met on the schematic | extracted |
+| The channel model's 2 fC gain over its 20 fC gain at the comparator input (review of the first cut, C1) | at least 0.79 | 0.7726 |  | ss_hot | 0.7726 | 0.8962 | missed on the schematic | extracted |
 <!-- end of results -->
 
 ## Commands
@@ -83,11 +93,14 @@ simulates; `signoff run signoff/butrel.toml` needs it first, as `make test` does
 `make core-plot` (docs/plots/core.png from that GDS), `make review-tables` (docs/review_tables.md
 and docs/plots/bridge120.png, design review D1, D2 and D4) and `python3 docs/noise_table.py`
 (docs/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
-packages and runs `make test`) passed on a clean clone of commit ea73ca7 with an empty HOME on
-2026-12-22: 78 pytest cases passed; signoff/butrel.toml SIGNOFF OPEN, its spec check 1225 s, with
-the same table as the whole run above; signoff/core.toml SIGNOFF PASS (its checks 98 s in all;
-railfilt 18.8 to 21.9 dB, diffstage gain 5.40 to 5.50, dualpre phase margin 87.4 to 91.1 deg);
-`make test` 1303 s on 8 cores (about 22 minutes), nothing else running on the machine.
+packages and runs `make test`) passed on a clean clone of commit 6c0175f with an empty HOME on
+2026-12-22 (exit 0): 134 pytest cases passed and 4 listed misses failed as expected (xfail, tests/
+test_model_rows.py); signoff/butrel.toml SIGNOFF OPEN, its spec check 2906 s and its faults 444 s,
+with the table above (that run's folder); signoff/core.toml SIGNOFF PASS (its checks 133 s in
+all); `make test` 3506 s on 8 cores (58 minutes, with one model-only `make rate-sweep` beside it
+for its first 15 minutes), against the specification's aim of 30 minutes (signoff/pending,
+ci-time). The commits after 6c0175f change generated documents only (docs/rate_sweep.md and its
+plot, the review table, this table, docs/datasheet.md).
 
 ## What it needs
 
@@ -135,11 +148,10 @@ railfilt 18.8 to 21.9 dB, diffstage gain 5.40 to 5.50, dualpre phase margin 87.4
   ITH, loaded by the one-shot; the one-shot's width) by model/fit.py and model/fit_comp.py. Nothing
   is fitted or scaled to the channel's output. The `model` bench prints error_pct (locked row
   model_peak), peaking_err_pct and gain2_err_pct (rows model_peaking and model_gain2, at most 10%)
-  against the whole channel's own 20 and 2 fC runs. Five runs of `signoff sim signoff/butrel.toml
-  model --corner C` on the extracted core (2026-12-22, tree of the commit that brought the block
-  fits): error_pct 4.65 to 6.89% (ff_cold worst), peaking within 2.8%, 2 fC gain within 8.8%;
-  model_small_gain 0.773 at ss_hot against 0.79, where the transistors' own ratio is 0.770
-  (signoff/pending; docs/failures.md, "The model from its own blocks").
+  against the whole channel's own 20 and 2 fC runs. In the whole run above (CI, clean clone of
+  6c0175f, extracted core): error_pct 4.65 to 6.89% (ff_cold worst), peaking within 2.8%, 2 fC
+  gain within 8.8%; model_small_gain 0.773 at ss_hot against 0.79, where the transistors' own
+  ratio is 0.770 (signoff/pending; docs/failures.md, "The model from its own blocks").
 - `make rate-sweep` (docs/rate_sweep.md, docs/plots/rate_sweep.png), `make rate-train` (the
   transistors on a seeded 20-pulse 5 MHz train), `make curves` (docs/curves.md and its plots),
   `make datasheet` (docs/datasheet.md from a whole run's folder; `make test` builds it after the
@@ -148,3 +160,10 @@ railfilt 18.8 to 21.9 dB, diffstage gain 5.40 to 5.50, dualpre phase margin 87.4
   tests/faults/blr-mirror.patch (aimed at model_small_gain, the model's 2 fC over 20 fC gain; that
   row is unmet at ss_hot without the fault, so signoff counts no catch, and the fault stands on
   signoff/pending until the row is met).
+- Rate: the stretch row rate_shift (the model on 400 pulses at 5 MHz) is 0.70 to 1.11 fC over the
+  corners in the whole run above (0.71 fC at tt), against 0.5 fC. `make rate-sweep` at 6c0175f
+  (docs/rate_sweep.md): efficiency 0.92 and shift +0.37 fC at 6.2 MHz on 200 pulses; on the
+  20-pulse 5 MHz train the model counts 19 of 20 with a -0.10 fC shift and 14.7 ns fires, the
+  transistors (`make rate-train` at 5aac516) 18 of 20, +0.09 fC and 17.3 ns.
+- docs/datasheet.md: generated by docs/datasheet.py (`make datasheet`) from the whole run above;
+  its rows and README's table come from the same values, figure for figure.
