@@ -189,6 +189,17 @@ def on_grid(table, name, t0=WINDOW[0], t1=WINDOW[1]):
     return values - float(base.mean())
 
 
+def on_span(table, names, t0, t1):
+    """The grid over t0..t1 (cut at the table's end) and the columns resampled on it, each less
+    its first value."""
+    t = table["time"]
+    grid = np.arange(t0, min(t1, t[-1]), DT)
+    if len(grid) < 2:
+        raise FitError(f"the table stops at {t[-1]:.3g} s, before {t0:.3g} s")
+    columns = [np.interp(grid, t, table[name]) for name in names]
+    return (grid, *(c - c[0] for c in columns))
+
+
 def check(table, names):
     for name in ("time",) + tuple(names):
         if name not in table:
@@ -235,13 +246,9 @@ def fit_shaper(ac, table):
     start = {"ti": 1.2e-9, "tf": 0.3e-9, "tq1": 3e-9, "tz1": 6e-9, "tq2": 20e-9, "tz2": 60e-9,
              "thp1": 300e-9, "thp2": 300e-9, "thp3": 1e-6}
     q, _ = descend(ac_cost, start, list(start), rounds=10)
-    t = table["time"]
-    if t[-1] < SHAPER_PULSES[-1][1]:
-        raise FitError(f"the shaper bench stops at {t[-1]:.3g} s")
-    grid = np.arange(SHAPER_PULSES[0][0], SHAPER_PULSES[-1][1], DT)
-    x = np.interp(grid, t, table["din"])
-    y = np.interp(grid, t, table["shd"])
-    x, y = x - x[0], y - y[0]
+    if table["time"][-1] < SHAPER_PULSES[-1][1]:
+        raise FitError(f"the shaper bench stops at {table['time'][-1]:.3g} s")
+    grid, x, y = on_span(table, ("din", "shd"), SHAPER_PULSES[0][0], SHAPER_PULSES[-1][1])
     first = grid < SHAPER_PULSES[0][1]
     if not (x[first].max() > 0 and y[first].max() > 0):
         raise FitError("a shaper pulse that is not positive")
@@ -286,13 +293,9 @@ def fit_bridge(table, cc):
     def step_cost(q):
         return float(np.sqrt(np.mean((bridge(vs, dict(flat, **q)) - vo) ** 2)))
     q, _ = descend(step_cost, {"cl": 1e-12, "g0": 0.5e-3}, ["cl", "g0"])
-    t = table["time"]
-    grid = np.arange(BLR_PULSES[0], min(BLR_PULSES[1], t[-1]), DT)
+    grid, ps, po = on_span(table, ("vin", "vout"), *BLR_PULSES)
     if len(grid) < 1000:
         raise FitError("the restorer bench stops before its pulses")
-    ps = np.interp(grid, t, table["vin"])
-    po = np.interp(grid, t, table["vout"])
-    ps, po = ps - ps[0], po - po[0]
     # each pulse weighed by its own size, so that the 2 fC one counts as much as the limit's
     windows = [(grid >= a) & (grid < a + 250e-9) for a in BLR_STARTS]
     if any(not np.any(w) or not np.max(np.abs(po[w])) > 0 for w in windows):
@@ -378,12 +381,11 @@ def run_all(folder, benches=BENCHES, at_once=2):
             while todo and len(running) < at_once:
                 template, name, q = todo.pop(0)
                 running[name] = run_bench(folder, template, name, q)
-            name = next(n for n, (proc, _) in running.items() if proc.poll() is not None) \
-                if any(proc.poll() is not None for proc, _ in running.values()) else None
-            if name is None:
+            done = [n for n, (process, _) in running.items() if process.poll() is not None]
+            if not done:
                 time.sleep(0.2)
-                continue
-            tables[name] = wait(running.pop(name))
+            for name in done:
+                tables[name] = wait(running.pop(name))
     finally:
         for process, _ in running.values():
             if process.poll() is None:
