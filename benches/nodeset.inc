@@ -1,6 +1,6 @@
 * A defined start for the operating point of the whole channel (tool notes: a failed operating
 * point silently becomes a transient one). Plain Newton and gmin stepping missed the operating point
-* of some mismatch samples (docs/failures.md); these guesses, the preamps' levels at tt from
+* of some mismatch samples (doc/failures.md); these guesses, the preamps' levels at tt from
 * benches/blocks/dualpre.sp, put the loops near their solution. They are starting guesses only:
 * the operating point found is the circuit's own at each corner.
 .nodeset v(inp)=0.78 v(indp)=0.78 v(xdut.sos)=0.79 v(xdut.sod)=0.79 v(xdut.pos)=1.58 v(xdut.pod)=1.58

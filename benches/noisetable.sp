@@ -1,5 +1,5 @@
 * noisetable: the noise bench (benches/noise.sp) with ngspice's noise summary by device, for the table
-* of docs/noise_table.md. Not a row bench: docs/noise_table.py runs it at one corner with the kit's
+* of doc/noise_table.md. Not a row bench: doc/noise_table.py runs it at one corner with the kit's
 * corner models and the cells of cells/ in front (as the block runner does), and reads its three
 * tables: the 2 fC pulse (gain), the output noise spectrum, and every noise source integrated over
 * the band (ngspice's noise2 plot, one line a source). Same tube, pins, pulse, band and solver as

@@ -4,7 +4,7 @@
 * comparator input over that gain, each from 20 ns after its start to its end, from the baseline of
 * the 50 ns before it. One transient holds both squares, so both see one operating point and one
 * mismatch draw. Each square runs from 0 to 50 mV (benches/stimulus.inc): squares about zero moved
-* the operating point by 25 mV, and some mismatch samples then lost it (docs/failures.md).
+* the operating point by 25 mV, and some mismatch samples then lost it (doc/failures.md).
 .include benches/stimulus.inc
 .include cells/butrel.sp
 .include benches/nodeset.inc

@@ -1,4 +1,4 @@
-* bias: mirror tree with start-up (architecture "bias", docs/interfaces.md "Bias distribution").
+* bias: mirror tree with start-up (architecture "bias", doc/interfaces.md "Bias distribution").
 *
 * IREF (20 uA into the pin) goes into a diode of two hv-NMOS units; VBN is that diode's gate
 * voltage through an RC filter. Unit sink: sg13_hv_nmos w=2u l=2u, source on VSS. Unit source:

@@ -59,7 +59,7 @@ XSBD VDD OUTN SSD VSS sg13_hv_nmos w=20u l=0.5u
 XSTD SSD VBN VSS VSS sg13_hv_nmos w=2u l=2u m=4
 * ---- steering mirrors: I_A into a PMOS diode, x2 into T, x1 to an NMOS diode, x2 out of B. x2, not
 * the first cut's x4: half the bridge current at baseline, so the 2 fC pulse keeps more of its peak
-* (2 fC gain 19.2 -> 23.7 mV/fC at tt; docs/failures.md, ENC, attempts 2 and 3). Halving the sense
+* (2 fC gain 19.2 -> 23.7 mV/fC at tt; doc/failures.md, ENC, attempts 2 and 3). Halving the sense
 * tail instead gave the same gain, but one mismatch sample's operating point then failed.
 * Small devices (w=2u l=0.5u PMOS, w=1u l=0.5u NMOS): 4 gates of about 2 fF each let I_A turn the
 * mirrors off within a nanosecond or two when the signal arrives; unit-size gates took 10 ns or more.

@@ -7,7 +7,7 @@
 *
 * Pins (architecture, "Pins of butrel"): IN signal input, IND dummy input, VDD and VSS supply and
 * analog ground, IREF 20 uA reference in, ITHP/ITHN differential threshold current, HIT output.
-* Nets between blocks are named as in docs/interfaces.md; cmp_p and cmp_n are the comparator
+* Nets between blocks are named as in doc/interfaces.md; cmp_p and cmp_n are the comparator
 * inputs that every fC figure reads.
 *
 * The leaf cells (bias, ptat, railfilt, dualpre, diffstage, shaper, blr, comp, oneshot) are listed in

@@ -31,7 +31,7 @@
 * device dissipates under 1 uW (QA 1.2 uA, QB 0.6 uA at about 0.68 V), a rise of millikelvin. With
 * it on, mismatch sample 2 (ripple and offset benches at tt, ripple at ss_hot) found no operating
 * point: Newton, gmin and source stepping all ended in NaN in XQA1; with it off they converge to
-* the same VBT within 0.3 mV (1.0486 V against 1.0483 V with gmin at 1e-11, docs/failures.md).
+* the same VBT within 0.3 mV (1.0486 V against 1.0483 V with gmin at 1e-11, doc/failures.md).
 * Current from VDD: core 2 x 9.5 uA, output 38 uA, start-up sense 1 uA: about 58 uA at tt.
 * Ports: VBT the PTAT unit-sink gate (about 1.05 V at tt), VDD, VSS.
 

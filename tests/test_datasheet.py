@@ -1,4 +1,4 @@
-"""docs/datasheet.py's reading of a run's values.csv (tests/cases/datasheet/)."""
+"""doc/datasheet.py's reading of a run's values.csv (tests/cases/datasheet/)."""
 import importlib.util
 from pathlib import Path
 
@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/datasheet"
-spec = importlib.util.spec_from_file_location("datasheet", ROOT / "docs/datasheet.py")
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc/datasheet.py")
 ds = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ds)
 

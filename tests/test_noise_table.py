@@ -1,4 +1,4 @@
-"""docs/noise_table.py: a noise summary with known shares, and a garbled one that must fail."""
+"""doc/noise_table.py: a noise summary with known shares, and a garbled one that must fail."""
 import importlib.util
 import math
 from pathlib import Path
@@ -9,7 +9,7 @@ from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-_spec = importlib.util.spec_from_file_location("noise_table", ROOT / "docs/noise_table.py")
+_spec = importlib.util.spec_from_file_location("noise_table", ROOT / "doc/noise_table.py")
 noise_table = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(noise_table)
 

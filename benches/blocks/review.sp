@@ -1,5 +1,5 @@
 Butrel review bench: idle levels, gain by stage and the bridge's currents of the whole channel
-* Run by docs/review_tables.py (python3 benches/blocks/run.py review --corner C); writes review.txt
+* Run by doc/review_tables.py (python3 benches/blocks/run.py review --corner C); writes review.txt
 * in its run folder. The whole channel with the bench conventions of benches/stimulus.inc: a 2 fC
 * pulse at 100 ns (gain by stage: the charge at the threshold, design review D2 and D10) and a
 * 120 fC pulse at 600 ns (the bridge's currents, D4). Idle levels (D1) are read from this transient

@@ -1,15 +1,15 @@
-"""Generates docs/plots/core.png: the drawn core (railfilt, diffstage, dualpre) from the GDS files that
+"""Generates doc/plots/core.png: the drawn core (railfilt, diffstage, dualpre) from the GDS files that
 layout/core.py writes into build/layout/, side by side at one scale, coloured by the kit's layer table.
 
 Run from the project's root after make layout (make core-plot does both):
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r docs/plot_core.py
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r doc/plot_core.py
 """
 import os
 
 import pya
 
 CELLS = ["dualpre", "diffstage", "railfilt"]
-OUT = os.path.join("docs", "plots", "core.png")
+OUT = os.path.join("doc", "plots", "core.png")
 LYP = os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp")
 
 core = pya.Layout()

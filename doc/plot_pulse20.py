@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Draws docs/plots/pulse20.png from the table that the pulse20 bench wrote (make sim).
+"""Draws doc/plots/pulse20.png from the table that the pulse20 bench wrote (make sim).
 
-    python3 docs/plot_pulse20.py RUN_FOLDER/pulse20.txt docs/plots/pulse20.png
+    python3 doc/plot_pulse20.py RUN_FOLDER/pulse20.txt doc/plots/pulse20.png
 
 The plot is a generated file; this script is its generator, and its title names the run.
 """

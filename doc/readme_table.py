@@ -2,7 +2,7 @@
 """Writes README's table of results from the table that `signoff run signoff/butrel.toml` leaves
 in build/signoff/butrel/spec/table.md, between the README's results markers.
 
-    python3 docs/readme_table.py "signoff run of 2026-12-21, commit abc1234"
+    python3 doc/readme_table.py "signoff run of 2026-12-21, commit abc1234"
 
 The table is a generated part of README; this script is its generator.
 """
@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BEGIN, END = "<!-- results: written by docs/readme_table.py -->", "<!-- end of results -->"
+BEGIN, END = "<!-- results: written by doc/readme_table.py -->", "<!-- end of results -->"
 
 
 def main(run):

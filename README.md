@@ -29,11 +29,11 @@ and one row a block on its extraction). Every row of the channel in signoff/butr
 those three blocks' extraction (`make extract`: Magic's netlists, capacitance only, with each
 multi-finger MOS merged into one instance by layout/merge.py), the other blocks as schematics.
 
-![the drawn core](docs/plots/core.png)
+![the drawn core](doc/plots/core.png)
 
 ## Results
 
-<!-- results: written by docs/readme_table.py -->
+<!-- results: written by doc/readme_table.py -->
 From the whole signoff run of 2026-12-22 inside CI (.ci/run) on a clean clone of commit 6c0175f. The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, oneshot, ptat, shaper as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core in its run |
@@ -83,24 +83,24 @@ From the whole signoff run of 2026-12-22 inside CI (.ci/run) on a clean clone of
 
 ## Commands
 
-    make sim     # the channel at typical for a 20 fC pulse: gain, peaking, fire time; docs/plots/pulse20.png
+    make sim     # the channel at typical for a 20 fC pulse: gain, peaking, fire time; doc/plots/pulse20.png
     make test    # pytest, the layout, signoff run on every configuration in signoff/, the open list
 
 Also `make bench B=noise C=ss_hot` (one row bench at one corner), `make block B=dualpre C=tt`
 (one block bench of benches/blocks/), `make layout` (build/layout/*.gds from layout/core.py),
 `make extract` (build/extracted/: the three drawn blocks' netlists that signoff/butrel.toml
 simulates; `signoff run signoff/butrel.toml` needs it first, as `make test` does),
-`make core-plot` (docs/plots/core.png from that GDS), `make review-tables` (docs/review_tables.md
-and docs/plots/bridge120.png, design review D1, D2 and D4) and `python3 docs/noise_table.py`
-(docs/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
+`make core-plot` (doc/plots/core.png from that GDS), `make review-tables` (doc/review_tables.md
+and doc/plots/bridge120.png, design review D1, D2 and D4) and `python3 doc/noise_table.py`
+(doc/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
 packages and runs `make test`) passed on a clean clone of commit 6c0175f with an empty HOME on
 2026-12-22 (exit 0): 134 pytest cases passed and 4 listed misses failed as expected (xfail, tests/
 test_model_rows.py); signoff/butrel.toml SIGNOFF OPEN, its spec check 2906 s and its faults 444 s,
 with the table above (that run's folder); signoff/core.toml SIGNOFF PASS (its checks 133 s in
 all); `make test` 3506 s on 8 cores (58 minutes, with one model-only `make rate-sweep` beside it
 for its first 15 minutes), against the specification's aim of 30 minutes (signoff/pending,
-ci-time). The commits after 6c0175f change generated documents only (docs/rate_sweep.md and its
-plot, the review table, this table, docs/datasheet.md).
+ci-time). The commits after 6c0175f change generated documents only (doc/rate_sweep.md and its
+plot, the review table, this table, doc/datasheet.md).
 
 ## What it needs
 
@@ -116,7 +116,7 @@ plot, the review table, this table, docs/datasheet.md).
 ## Layout of the repository
 
 - cells/: one subcircuit a file (bias, ptat, railfilt, dualpre, diffstage, shaper, blr, comp,
-  oneshot) and cells/butrel.sp, the level above. docs/interfaces.md gives the ports, levels and
+  oneshot) and cells/butrel.sp, the level above. doc/interfaces.md gives the ports, levels and
   polarities.
 - layout/core.py: the drawn core (railfilt, diffstage, dualpre), one klayout.db script with the
   kit's PCells; GDS only under build/. layout/merge.py: parallel MOS fingers of an extracted
@@ -133,10 +133,10 @@ plot, the review table, this table, docs/datasheet.md).
   built yet).
 - tests/: pytest cases; tests/cases/ (inputs written here), tests/faults/ (planted faults, patches
   applied to a copy by signoff).
-- docs/: review.md (the review tables: the plan's D1 to D10, R1 to R3, and the first cut's C1 to
+- doc/: review.md (the review tables: the plan's D1 to D10, R1 to R3, and the first cut's C1 to
   C8, with what answers each), review_tables.md and noise_table.md (generated, each by the script of
   the same name), failures.md (design failures and attempts), interfaces.md, plots/ (pulse20.png from
-  docs/plot_pulse20.py, core.png from docs/plot_core.py, bridge120.png from docs/review_tables.py).
+  doc/plot_pulse20.py, core.png from doc/plot_core.py, bridge120.png from doc/review_tables.py).
 
 ## Model, rate sweep, datasheet (the specification, sections 6 and 7)
 
@@ -151,10 +151,10 @@ plot, the review table, this table, docs/datasheet.md).
   against the whole channel's own 20 and 2 fC runs. In the whole run above (CI, clean clone of
   6c0175f, extracted core): error_pct 4.65 to 6.89% (ff_cold worst), peaking within 2.8%, 2 fC
   gain within 8.8%; model_small_gain 0.773 at ss_hot against 0.79, where the transistors' own
-  ratio is 0.770 (signoff/pending; docs/failures.md, "The model from its own blocks").
-- `make rate-sweep` (docs/rate_sweep.md, docs/plots/rate_sweep.png), `make rate-train` (the
-  transistors on a seeded 20-pulse 5 MHz train), `make curves` (docs/curves.md and its plots),
-  `make datasheet` (docs/datasheet.md from a whole run's folder; `make test` builds it after the
+  ratio is 0.770 (signoff/pending; doc/failures.md, "The model from its own blocks").
+- `make rate-sweep` (doc/rate_sweep.md, doc/plots/rate_sweep.png), `make rate-train` (the
+  transistors on a seeded 20-pulse 5 MHz train), `make curves` (doc/curves.md and its plots),
+  `make datasheet` (doc/datasheet.md from a whole run's folder; `make test` builds it after the
   signoff runs).
 - Planted circuit faults: tests/faults/pole-zero-slip.patch (fails undershoot) and
   tests/faults/blr-mirror.patch (aimed at model_small_gain, the model's 2 fC over 20 fC gain; that
@@ -162,8 +162,8 @@ plot, the review table, this table, docs/datasheet.md).
   signoff/pending until the row is met).
 - Rate: the stretch row rate_shift (the model on 400 pulses at 5 MHz) is 0.70 to 1.11 fC over the
   corners in the whole run above (0.71 fC at tt), against 0.5 fC. `make rate-sweep` at 6c0175f
-  (docs/rate_sweep.md): efficiency 0.92 and shift +0.37 fC at 6.2 MHz on 200 pulses; on the
+  (doc/rate_sweep.md): efficiency 0.92 and shift +0.37 fC at 6.2 MHz on 200 pulses; on the
   20-pulse 5 MHz train the model counts 19 of 20 with a -0.10 fC shift and 14.7 ns fires, the
   transistors (`make rate-train` at 5aac516) 18 of 20, +0.09 fC and 17.3 ns.
-- docs/datasheet.md: generated by docs/datasheet.py (`make datasheet`) from the whole run above;
+- doc/datasheet.md: generated by doc/datasheet.py (`make datasheet`) from the whole run above;
   its rows and README's table come from the same values, figure for figure.

@@ -38,4 +38,4 @@ Train: benches/rate_train.py, 20 pulses at 5 MHz, seed 1, first arrival 1.215 us
 
 Transistor run: `make rate-train` (`signoff sim signoff/butrel.toml pulse20 --corner tt`, then `python3 benches/rate_train.py`) at commit 5aac516; the gain is that pulse20 run's 20 fC pulse. Model run: this generator, max step 0.2 ns.
 
-Plot: docs/plots/rate_sweep.png, from these runs (`make rate-sweep`, tt, commit 6c0175f).
+Plot: doc/plots/rate_sweep.png, from these runs (`make rate-sweep`, tt, commit 6c0175f).

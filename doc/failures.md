@@ -259,7 +259,7 @@ gain is 0.65 of the 20 fC gain), and the input device's current density.
 
 Each attempt is one design change measured with `signoff sim signoff/butrel.toml noise` at tt,
 ss_hot and ff_hot on the schematic (run folder under build/signoff/ named in the row). Where the
-noise comes from: docs/noise_table.md (docs/noise_table.py, one .noise run a corner). Row 0 is the
+noise comes from: doc/noise_table.md (doc/noise_table.py, one .noise run a corner). Row 0 is the
 first measurement, on the first cut's preamps with the tube stimulus corrected to carry its full
 labelled charge (review of the first cut, C5).
 
