@@ -13,11 +13,13 @@ xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4
+* steps of 0.25 ns at most (the bench waits 500 ns between pulses): width_min_ns 8.183 against
+* 8.163 ns with 0.1 ns steps, 188 s against 329 s (signoff sim chain, tt, on db3ccd1)
 .control
 set wr_vecnames
 set wr_singlescale
 save xdut.cmp_p xdut.cmp_n hitp
-tran 50p 5100n 0 100p
+tran 0.1n 5100n 0 0.25n
 let d = v(xdut.cmp_p) - v(xdut.cmp_n)
 wrdata chain.txt d v(hitp)
 .endc

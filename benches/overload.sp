@@ -11,11 +11,13 @@ xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4
+* steps of 0.5 ns at most: the same fire counts and shift_mv 5.313 against 5.314 with 0.1 ns
+* steps (signoff sim overload, tt, on db3ccd1), 75 s against 187 s in the last whole run
 .control
 set wr_vecnames
 set wr_singlescale
 save xdut.cmp_p xdut.cmp_n hitp
-tran 50p 2400n 0 100p
+tran 0.1n 2400n 0 0.5n
 let d = v(xdut.cmp_p) - v(xdut.cmp_n)
 wrdata overload.txt d v(hitp)
 .endc

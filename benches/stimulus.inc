@@ -29,8 +29,10 @@ vsup vsup0 0 dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {tramp > 0 ? tramp : 1n} {vdd}
 * Each square runs from 0 to its amplitude, so before it starts the pins sit where every other
 * bench has them and the operating point is theirs (a square about zero moved the start by 25 mV,
 * and some mismatch samples then lost their operating point: doc/failures.md).
-vripd vddb vsup0 dc 0 pulse(0 {ripvdd} {tripple} 1n 1n 19n 40n {nripvdd})
-vrips vssb 0 dc 0 pulse(0 {ripvss} {trippless} 1n 1n 19n 40n {nripvss})
+* A square of zero amplitude starts at 1 s, after every bench: its edges would still set a time
+* step breakpoint every 20 ns (the startup bench took 65294 steps for 110 us, 7 times as long).
+vripd vddb vsup0 dc 0 pulse(0 {ripvdd} {ripvdd == 0 ? 1 : tripple} 1n 1n 19n 40n {nripvdd})
+vrips vssb 0 dc 0 pulse(0 {ripvss} {ripvss == 0 ? 1 : trippless} 1n 1n 19n 40n {nripvss})
 rvddpin vddb vdd 1
 rvsspin vssb vss 1
 

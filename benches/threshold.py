@@ -3,8 +3,10 @@
 
 A command bench: each step is one ngspice run of the whole channel (the cells that signoff hands
 over in $SIGNOFF_NETLIST, under the corner's $SIGNOFF_HEADER) with one tube pulse of charge q;
-it fires when HIT rises within 100 ns of the pulse's start. The bracket is 0.5 to 8 fC and the
-resolution 0.05 fC. Prints threshold_fc; exits non-zero when any run fails.
+it fires when HIT rises within 120 ns of the pulse's start. The bracket is 1 to 4 fC (the chain
+bench holds 1 fC silent and 4 fC firing at every corner; a threshold outside it fails the bench) and
+the resolution 0.05 fC: eight runs, two fewer than from 0.5 to 8 fC. Prints threshold_fc; exits
+non-zero when any run fails.
 """
 import os
 import subprocess
@@ -72,7 +74,7 @@ def main():
         return fired
 
     try:
-        threshold = bisect(fires, 0.5, 8.0, 0.05)
+        threshold = bisect(fires, 1.0, 4.0, 0.05)
     except (MeasureError, subprocess.TimeoutExpired) as error:
         print(f"error: threshold: {error}", file=sys.stderr)
         return 1
