@@ -62,6 +62,13 @@ extract: layout
 core-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r doc/plot_core.py
 
+# The loop benches' cells (benches/loop_cells.inc, written by benches/loop_cells.py): the restorer,
+# the PTAT cell and the channel, each with one gate moved for Tian's break (review of the core, E4);
+# tests/test_loops.py fails while the file differs from cells/.
+.PHONY: loop-cells
+loop-cells:
+	$(PYTHON) benches/loop_cells.py
+
 # The channel model (model/butrel.va, OpenVAF, no events) compiled for ngspice's pre_osdi.
 .PHONY: model
 model:

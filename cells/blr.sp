@@ -6,15 +6,16 @@
 * mismatch per instance, D9). T is fed by hv-PMOS sources on VDD, B drained by hv-NMOS sinks on
 * VSS: the outputs have no other DC path to either rail, so ground bounce reaches them only as
 * common mode.
-* Bridge current (into T, out of B):  I = I_CM + 2 x I_A (4 x I_A in the first cut)
+* Bridge current (into T, out of B):  I = I_CM + 3 x I_A (4 x I_A in the first cut)
 *   I_A: the OUTN-side current of a 1:2 hv-NMOS sense pair on the outputs (40 uA tail):
-*   baseline  I_A = 11 uA -> 27 uA, 13.6 uA per diode: 1.9 kOhm across the outputs, 7.6 ns with
-*             the couplers (the first cut's x4 mirrors gave 49 uA, 1 kOhm and 4 ns, and passed the
-*             2 fC pulse at 0.66 of the 20 fC pulse's gain: review of the first cut, C1)
+*   baseline  I_A = 10.3 uA -> 36 uA, 18 uA per diode: 1.4 kOhm across the outputs, 5.8 ns with
+*             the couplers by hand (blr_cmloop's operating point, tt: I_A 10.3 uA, 5.2 uA of I_CM
+*             into T, 36.2 uA; the first cut's x4 mirrors gave 49 uA, 1 kOhm and 4 ns, and passed
+*             the 2 fC pulse at 0.66 of the 20 fC pulse's gain: review of the first cut, C1)
 *   own polarity (OUTP > OUTN)  I_A -> 0 -> 4 to 5 uA, all in D2 and D3: couplers barely discharged
-*   reversed (OUTN > OUTP)      I_A -> 40 uA -> 85 uA, 3.1 x baseline: the overshoot is cut short
-*   (benches/blocks/blr.sp, tt: 27.2 uA at baseline, 3.4 uA least during a 120 fC pulse; its
-*   undershoot steers the pair only part way, 33 uA at most)
+*   reversed (OUTN > OUTP)      I_A -> 40 uA -> 125 uA by hand, 3.5 x baseline: the overshoot is
+*   cut short (benches/blocks/blr.sp, tt: 38.2 uA at baseline, 3.7 uA least during a 120 fC pulse;
+*   its undershoot steers the pair only part way, 45.4 uA at most)
 * Common mode: a slow loop, an hv-NMOS pair comparing the outputs (gates in parallel) with a 1.6 V
 * reference (a VBP-mirrored 20 uA in 80 kOhm rppd), sets I_CM: its output side's current
 * (5 uA at balance) is mirrored out of B, its reference side's into T, each through a 200 ns RC,
@@ -23,8 +24,8 @@
 * A dummy sense pair mirrors the sense pair's gate loads, so OUTP and OUTN carry equal capacitance.
 * Ports: INP/INN from the shaper (any DC level, low impedance), OUTP/OUTN the comparator inputs
 * (cmp_p, cmp_n) at 1.6 V, baseline OUTP - OUTN = 0; VBN, VBP bias gates (unit 10 uA each).
-* Current from VDD: bridge 27 uA, sense and dummy tails 80 uA, mirrors about 11 uA,
-* CM loop 10 + 5 uA, reference 20 uA: about 0.15 mA.
+* Current from VDD: bridge 36 uA, sense and dummy tails 80 uA, mirrors about 10 uA,
+* CM loop 10 + 5 uA, reference 20 uA: about 0.16 mA.
 .subckt blr INP INN OUTP OUTN VBN VBP VDD VSS
 * ---- couplers: 8.0 pF each, bottom plate (MINUS) on the shaper's low-impedance side
 XCCP OUTP INP cap_cmim w=72.98u l=72.98u
@@ -46,9 +47,9 @@ XD4A OUTN OUTN B VSS npn13G2 Nx=1
 XD4B OUTN OUTN B VSS npn13G2 Nx=1
 XD4C OUTN OUTN B VSS npn13G2 Nx=1
 XD4D OUTN OUTN B VSS npn13G2 Nx=1
-* ---- sense pair: SA (gate OUTN) 1 part, SB (gate OUTP) 2 parts of w=10u l=0.5u: I_A about 0.28 of
+* ---- sense pair: SA (gate OUTN) 1 part, SB (gate OUTP) 2 parts of w=10u l=0.5u: I_A about 0.26 of
 * 40 uA at baseline (1/3 by area, less by the pair's moderate inversion); wide and short, so that
-* 50 mV of signal steers it; 40 uA and a x2 mirror turn the bridge down within about 2 ns
+* 50 mV of signal steers it; 40 uA and a x3 mirror turn the bridge down within about 2 ns
 XSA DA OUTN SS VSS sg13_hv_nmos w=10u l=0.5u
 XSB VDD OUTP SS VSS sg13_hv_nmos w=20u l=0.5u
 * tail: 4 VBN units
@@ -57,10 +58,13 @@ XST SS VBN VSS VSS sg13_hv_nmos w=2u l=2u m=4
 XSAD VDD OUTP SSD VSS sg13_hv_nmos w=10u l=0.5u
 XSBD VDD OUTN SSD VSS sg13_hv_nmos w=20u l=0.5u
 XSTD SSD VBN VSS VSS sg13_hv_nmos w=2u l=2u m=4
-* ---- steering mirrors: I_A into a PMOS diode, x2 into T, x1 to an NMOS diode, x2 out of B. x2, not
-* the first cut's x4: half the bridge current at baseline, so the 2 fC pulse keeps more of its peak
-* (2 fC gain 19.2 -> 23.7 mV/fC at tt; doc/failures.md, ENC, attempts 2 and 3). Halving the sense
-* tail instead gave the same gain, but one mismatch sample's operating point then failed.
+* ---- steering mirrors: I_A into a PMOS diode, x3 into T, x1 to an NMOS diode, x3 out of B (XPS and
+* XNS m=3 on the m=1 diodes XPD and XND). x3, not the first cut's x4: less bridge current at
+* baseline, so the 2 fC pulse keeps more of its peak. The failures record (ENC, after the review of
+* the first cut, attempt 2) calls this step x4 to x2 (2 fC gain 19.2 -> 23.7 mV/fC at tt, taken from
+* these comments) and names no run with m=3: the cell landed at m=3 under comments that said x2
+* (commit 3976336; review of the core, E8). Halving the sense tail instead gave the same gain, but
+* one mismatch sample's operating point then failed.
 * Small devices (w=2u l=0.5u PMOS, w=1u l=0.5u NMOS): 4 gates of about 2 fF each let I_A turn the
 * mirrors off within a nanosecond or two when the signal arrives; unit-size gates took 10 ns or more.
 XPD DA DA VDD VDD sg13_hv_pmos w=2u l=0.5u m=1

@@ -188,15 +188,20 @@ def bench_npn(raw_path, vbc_stop=None):
         say("vbc_fwd_max", vbc)
 
 
+def tian(name):
+    """(frequency, loop gain T) from a table of Tian's two injections (v_o, v_f and i_x, real and
+    imaginary parts) that a loop deck wrote."""
+    table = read_table(folder() / name)
+    v_o = column(table, "vo_re") + 1j * column(table, "vo_im")
+    v_f = column(table, "vf_re") + 1j * column(table, "vf_im")
+    i_x = column(table, "ix_re") + 1j * column(table, "ix_im")
+    return column(table, "frequency"), loop.loop_gain(v_o, v_f, i_x)
+
+
 def loop_bench():
     margins = []
     for side in ("signal", "dummy"):
-        table = read_table(folder() / f"loop_{side}.txt")
-        freq = column(table, "frequency")
-        v_o = column(table, "vo_re") + 1j * column(table, "vo_im")
-        v_f = column(table, "vf_re") + 1j * column(table, "vf_im")
-        i_x = column(table, "ix_re") + 1j * column(table, "ix_im")
-        gain = loop.loop_gain(v_o, v_f, i_x)
+        freq, gain = tian(f"loop_{side}.txt")
         margin, crossover = loop.phase_margin(freq, gain)
         margins.append(margin)
         say(f"pm_{side}_deg", margin)
@@ -205,6 +210,34 @@ def loop_bench():
         say(f"vm_{side}", nearest)
         say(f"vm_{side}_ghz", where / 1e9)
     say("pm_min_deg", min(margins))
+
+
+def blr_cmloop():
+    """The restorer's common-mode loop (benches/blr_cmloop.sp): phase margin, its crossover, the
+    loop gain at the sweep's low end (1 Hz, DC for this loop), and the least |1 + T| over the sweep."""
+    freq, gain = tian("blr_cmloop.txt")
+    margin, crossover = loop.phase_margin(freq, gain)
+    say("pm_deg", margin)
+    say("fc_mhz", crossover / 1e6)
+    say("gain_dc", abs(gain[0]))
+    nearest, where = loop.vector_margin(freq, gain)
+    say("vm", nearest)
+    say("vm_mhz", where / 1e6)
+
+
+def ptat_loop():
+    """The PTAT cell's positive-feedback loop (benches/ptat_loop.sp): its gain at the sweep's low end
+    (1 Hz, where it is the operating point's: the cell's first pole is near 1 MHz), the largest |T|
+    over the sweep, and the least |1 + T|."""
+    freq, gain = tian("ptat_loop.txt")
+    returned, _ = loop.positive_feedback_gain(freq, gain)
+    say("gain_dc", returned)
+    largest, where = loop.largest_gain(freq, gain)
+    say("gain_max", largest)
+    say("gain_max_mhz", where / 1e6)
+    nearest, where = loop.vector_margin(freq, gain)
+    say("vm", nearest)
+    say("vm_mhz", where / 1e6)
 
 
 def chain():
@@ -270,6 +303,7 @@ def walk():
 
 BENCHES = {"pulse20": pulse20, "noise": noise, "noisehits": noisehits, "recovery": recovery_bench, "double": double,
            "ripple": ripple, "offset": offset, "stress": stress, "startup": startup, "loop": loop_bench, "chain": chain,
+           "blr_cmloop": blr_cmloop, "ptat_loop": ptat_loop,
            "walk": walk, "overload": overload}
 
 

@@ -60,3 +60,34 @@ def vector_margin(freq, gain):
     distance = np.abs(1 + gain)
     k = int(np.argmin(distance))
     return float(distance[k]), float(freq[k])
+
+
+def positive_feedback_gain(freq, gain, within_deg=10.0):
+    """(loop gain at the lowest frequency, that frequency in Hz) of a positive-feedback loop: the
+    share of a signal that returns in phase, -T (T is the return ratio as loop_gain gives it, positive
+    for negative feedback). The phase of -T at the lowest frequency must lie within within_deg of 0;
+    a loop that returns the signal inverted there is negative feedback and takes phase_margin. A
+    positive-feedback loop holds its operating point while this gain is under 1."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    if freq.size < 3 or freq.shape != gain.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("a loop gain needs three or more points on a rising frequency grid")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("a loop gain that is not finite")
+    returned = -gain[0]
+    angle = float(np.degrees(np.angle(returned)))
+    if abs(angle) > within_deg:
+        raise MeasureError(f"the loop returns the signal at {angle:.0f} degrees at {freq[0]:g} Hz, not in phase: "
+                           "not positive feedback there (use phase_margin)")
+    return float(abs(returned)), float(freq[0])
+
+
+def largest_gain(freq, gain):
+    """(largest |T| over the sweep, its frequency in Hz): under 1 everywhere, the Nyquist curve stays
+    inside the unit circle and can't reach -1, whatever its phase."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    if freq.size < 3 or freq.shape != gain.shape or np.any(np.diff(freq) <= 0):
+        raise MeasureError("a loop gain needs three or more points on a rising frequency grid")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("a loop gain that is not finite")
+    k = int(np.argmax(np.abs(gain)))
+    return float(abs(gain[k])), float(freq[k])
