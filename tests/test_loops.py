@@ -1,6 +1,7 @@
 """The loop benches' measurements (the restorer's common-mode loop, the PTAT cell's positive-feedback
 loop) on the tables of tests/cases/loops/ (written by its make_cases.py), and the loop cells that
 benches/loop_cells.py writes from cells/."""
+import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -13,9 +14,17 @@ from measure import MeasureError, benches, loop
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "loops"
 
-import sys  # noqa: E402
-sys.path.insert(0, str(ROOT / "benches"))
-import loop_cells  # noqa: E402
+
+
+def load_loop_cells():
+    # by its path: benches/ on sys.path would hide the model package behind benches/model.py
+    spec = importlib.util.spec_from_file_location("loop_cells", ROOT / "benches/loop_cells.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop_cells = load_loop_cells()
 
 
 @pytest.fixture

@@ -63,6 +63,15 @@ at one corner while designing, or the whole `signoff run` of signoff/butrel.toml
   pair from gain 1.55 to 1.72 (its degeneration 12.4 to 11.1 kOhm): 16.24 mV/fC at ff_hot, 22.24 at
   tt (signoff sim pulse20, out build/signoff/g172). A pair current that tracks temperature would
   answer D5 at its cause; that is open.
+- **The restorer's outputs sit under their common-mode reference** (review of the core, E4; signoff
+  sim blr_cmloop at every corner, c001590): 1.519 V against 1.554 V at tt, 91 mV under at ss_hot.
+  The common-mode loop's gain is only 2.7 to 3.3 at DC, where the cell's comments assumed an
+  integrator on the outputs' 18 pF. Cause: the steering mirrors' short devices (l=0.5u) load T and
+  B, which follow the outputs' common mode through the bridge: 7.9 uS in all at ff_hot (XNS 5.9 uS,
+  XPS 0.85, XNCS 0.95, XPRS 0.16; op of a copy of that run's deck) against about 25 uS that the CM
+  pair turns into current. Not fixed: no row judges the level and the loop's row is met (88 deg or
+  more); longer steering devices would add gate capacitance that slows the bridge's turn-off (the
+  cell's note on its small mirrors). Not tried.
 
 ## Gain over temperature and headroom
 
@@ -277,6 +286,13 @@ place of the balance capacitor, railfilt's resistor 1 kOhm: ENC 0.377 to 0.359 f
 0.488 fC at ff_hot. With the PTAT tails merged, the whole signoff run on a11b44d gives 0.357 fC at
 tt and 0.468 fC at ff_hot (schematic): the row is met. The noise branch went on after this point;
 what it did later is not in this landing.
+
+Correction (review of the core, E8): attempt 2 landed with the restorer's steering mirrors at m=3 on
+m=1 diodes, x3, not the x2 that the cell's comments and this record said; no run with m=3 is
+recorded, and attempt 2's 19.2 to 23.7 mV/fC was taken from those comments. With x3 the whole
+channel's operating point at tt gives I_A 10.3 uA and 36.2 uA of bridge current (signoff sim
+blr_cmloop --corner tt, c001590), and the block bench 38.2 uA at baseline (benches/blocks/blr.sp at
+tt, the devices of c001590). The cell's comments now say x3.
 
 Attempt 1, how it was found: an ac run from the supply pin (a copy of the channel in build/) showed
 that the rail's ripple reaches each input through the load node, 0.37 mS from the rail into it (the

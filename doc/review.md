@@ -12,7 +12,7 @@ yet); its figures are in README's table, from the run named there.
 | D1 | preamp output at VBE leaves the diffstage no headroom; headroom sets the preamp current | dualpre: hv-PMOS current source mirrored from bias carries all of Ic, separate level-shifted output POS; the gain row at every corner | doc/review_tables.md (D1): idle levels of dualpre and diffstage at ss_cold, tt and ff_hot from a transient; gain row in README |
 | D2 | gain budgeted by peak gains | gain by area: diffstage 6 x shaper 7 x 1.55 x 3.8, pole-zero loss included; pulse20 at every corner | gain row in README (every corner); doc/review_tables.md (D2), the gain by stage at ss_cold, tt and ff_hot |
 | D3 | 22 pF against 7 pF turns ripple differential | 15 pF of cap_cmim on IND inside dualpre; ripple bench (both squares) at every corner; loop bench with each loop's own load; the mismatch ripple rows (R1) | ripple rows in README; phase margins of both loops in README |
-| D4 | a fixed-current bridge cannot meet undershoot | blr: output-sensing bridge (10 uA + 4 x I_A of a sense pair), as in the ASDBLR paper, section II; recovery bench at every corner | recovery and undershoot rows in README; doc/review_tables.md (D4) and doc/plots/bridge120.png, the bridge's diode currents through a 120 fC pulse |
+| D4 | a fixed-current bridge cannot meet undershoot | blr: output-sensing bridge (I_CM + 3 x I_A of a sense pair; 10 uA + 4 x I_A in the first cut), as in the ASDBLR paper, section II; recovery bench at every corner | recovery and undershoot rows in README; doc/review_tables.md (D4) and doc/plots/bridge120.png, the bridge's diode currents through a 120 fC pulse |
 | D5 | gain and threshold drift as R^4/T^3 | degenerated pairs (gain RL/RE) in diffstage, shaper and comp; threshold 2 x ITH x 1.75 kOhm rppd in the comparator's degeneration; the project's row threshold_range (1 to 4 fC at every corner); chain and double at every corner | threshold_range, function and double_pulse in README |
 | D6 | a cut-off cascode creeps up | every npn13G2 collector under an hv-NMOS cascode with a keep-alive bleed (dualpre, diffstage, shaper, comp); VCP and VCD fixed from VSS; stress and startup print vce_max and the worst instance | vce_signal and vce_startup in README (worst instance in each run's log) |
 | D7 | overload reverse-biases bridge diodes and comparator inputs | the shaper's last pair limits at 1.0 V differential; stress prints vbe_rev_max, the project's row vbe_rev at most 1.5 V | vbe_rev in README |
@@ -45,9 +45,11 @@ signoff/butrel.toml named in README, on the schematics.
 | C7 | noise is read before the comparator's own filter | the enc row stays at cmp_p - cmp_n, where the specification puts it; the noise-hit rate reads the decision node behind the comparator's 2 ns filter (xcmp.bp - xcmp.bn) against the static trip at that node | noisehits bench in README's whole run |
 | C8 | stale or missing records | railfilt's and dualpre's comments give the levels of their current runs; the review tables of D1 (idle levels at ss_cold, tt, ff_hot), D2 (gain by stage) and D4 (bridge currents through 120 fC, doc/plots/bridge120.png) are written by doc/review_tables.py from one review bench run a corner, which it names | doc/review_tables.md |
 
-## Review of the drawn core and the model, E3 and E7 (the others: the open issue on noise, mismatch and the model)
+## Review of the drawn core and the model, E3, E4, E7 and E8 (the others: the open issue on noise, mismatch and the model)
 
 | # | finding | answered by | what it shows now |
 |---|---|---|---|
 | E3 | model_peak could not fail: the model was fitted to the chain and scaled to its 20 fC peak | model/fit.py and model/fit_comp.py take each block's parameters from its own bench in benches/model/ (preamp, shaper, blr, comp, oneshot), with no fit to the channel's output and no rescale; rows model_peaking and model_gain2 beside model_peak; tests/test_model_rows.py puts one parameter at a time wrong by 2 | model_peak 4.65 to 6.89% over the five corners (model bench runs named in README and doc/failures.md); tp1 or tp2 doubled, rlo halved or vsg doubled stay inside the rows (listed misses in that test); model_small_gain 0.773 at ss_hot, the circuit's own ratio there (signoff/pending) |
+| E4 | the stability of the restorer's common-mode loop and of the PTAT cell's loop was not shown | benches/blr_cmloop.sp and benches/ptat_loop.sp break each loop by Tian's method inside the whole channel, on copies of the cells with one gate moved that benches/loop_cells.py writes from cells/ (tests/test_loops.py fails while they differ); rows blr_cm_pm (phase margin, at least 50 deg) and ptat_loop_gain (positive feedback: the share returned in phase at DC, under 1) at every corner | signoff sim of each bench at each corner on c001590: common-mode loop 88.1 (tt) to 91.8 deg (ss_hot), crossover 0.18 to 0.30 MHz, least \|1 + T\| 0.855 or more; its gain is only 2.7 to 3.3 at DC (the steering mirrors' output conductance, 7.9 uS at ff_hot, against about 25 uS from the CM pair), so the outputs sit 35 to 91 mV under the reference. PTAT loop 0.574 (ss_hot) to 0.601 (ff_cold) at DC, least \|1 + T\| 0.40 there |
 | E7 | the model's comparator was not fitted | benches/model/comp.sp (static trips on a slow ramp and delays at +5 and +100 mV at the nominal ITH, loaded by the one-shot) and model/fit_comp.py; the one-shot's width from benches/model/oneshot.sp | trips 31.9 / 25.7 mV at tt (midpoint 28.8 mV); the model's release comes 2.5 to 5 ns before the cell's (its fit uses rising delays only; doc/failures.md) |
+| E8 | the restorer's steering mirrors are x3 and their comments said x2 | cells/blr.sp's comments (header, sense pair, mirrors) say x3, with the operating point of blr_cmloop at tt (I_A 10.3 uA, bridge 36.2 uA) and the block bench at tt (38.2 uA at baseline); the failures record says where its "x4 to x2" came from; the planted mirror fault's text says m=4 against the cell's m=3. The record names no run that chose 3: the cell landed at m=3 under comments that said x2 (3976336). No device changed | comments only |
