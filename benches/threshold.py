@@ -5,8 +5,9 @@ A command bench: each step is one ngspice run of the whole channel (the cells th
 over in $SIGNOFF_NETLIST, under the corner's $SIGNOFF_HEADER) with one tube pulse of charge q;
 it fires when HIT rises within 120 ns of the pulse's start. The bracket is 1 to 4 fC (the chain
 bench holds 1 fC silent and 4 fC firing at every corner; a threshold outside it fails the bench) and
-the resolution 0.05 fC: eight runs, two fewer than from 0.5 to 8 fC. Prints threshold_fc; exits
-non-zero when any run fails.
+the resolution 0.05 fC: eight runs, two fewer than from 0.5 to 8 fC. Steps of 0.1 ns at most: the
+same eight decisions at tt as with 50 ps (2.008 fC), 152 s against 251 s (signoff sim threshold,
+tt, on 97ad967). Prints threshold_fc; exits non-zero when any run fails.
 """
 import os
 import subprocess
@@ -36,7 +37,7 @@ chit hitp vss 100f
 set wr_vecnames
 set wr_singlescale
 save hitp
-tran 50p 220n 0 50p
+tran 50p 220n 0 0.1n
 wrdata {table} v(hitp)
 .endc
 .end

@@ -25,6 +25,13 @@ at one corner while designing, or the whole `signoff run` of signoff/butrel.toml
   the nominal ITH, found by charge bisection at tt, is set in benches/stimulus.inc (the value and
   its run are in README).
 
+- **The startup bench took 65294 steps for 110 us** (about 10 minutes a corner in the whole run of
+  6c0175f). Cause: the supply and ground squares of benches/stimulus.inc are pulse sources that run
+  100000 periods from 300 ns even at zero amplitude, and ngspice sets a time step breakpoint at each
+  of their edges, four every 40 ns. Fix: a square of zero amplitude starts at 1 s, after every
+  bench. Startup at tt then took 84 s with the same figures (fires 1, vce_max 1.0528 V against
+  1.0527; signoff sim startup --corner tt on db3ccd1 with the fix).
+
 ## Circuits
 
 - **Mismatch samples with no operating point** (signoff run, offset sample 24 and ripple sample 2
