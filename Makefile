@@ -36,8 +36,9 @@ block:
 	$(PYTHON) benches/blocks/run.py $(B) --corner $(C)
 
 # The review tables of design review D1, D2 and D4 (doc/review_tables.md, doc/plots/bridge120.png),
-# from one run of benches/blocks/review.sp at ss_cold, tt and ff_hot.
-review-tables:
+# from one run of benches/blocks/review.sp at ss_cold, tt and ff_hot on the drawn core's extraction,
+# as the rows simulate it (block runner with --extracted; at most 2 simulations at once).
+review-tables: extract
 	$(PYTHON) doc/review_tables.py
 
 clean:
