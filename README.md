@@ -91,7 +91,9 @@ Also `make bench B=noise C=ss_hot` (one row bench at one corner), `make block B=
 `make extract` (build/extracted/: the three drawn blocks' netlists that signoff/butrel.toml
 simulates; `signoff run signoff/butrel.toml` needs it first, as `make test` does),
 `make core-plot` (doc/plots/core.png from that GDS), `make review-tables` (doc/review_tables.md
-and doc/plots/bridge120.png, design review D1, D2 and D4) and `python3 doc/noise_table.py`
+and doc/plots/bridge120.png, design review D1, D2 and D4, on the extracted core after `make extract`:
+`python3 benches/blocks/run.py BENCH --extracted` puts a block bench together as the rows do, the
+three drawn blocks from build/extracted/) and `python3 doc/noise_table.py`
 (doc/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
 packages and runs `make test`) passed on a clean clone of commit 6c0175f with an empty HOME on
 2026-12-22 (exit 0): 134 pytest cases passed and 4 listed misses failed as expected (xfail, tests/
