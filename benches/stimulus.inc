@@ -21,16 +21,26 @@
 * Supply ramp (startup bench): 0 for a supply that is up from the start.
 .param tramp=0
 * Square wave on the supply pin and on the ground pin (ripple and stress benches): peak-to-peak
-* amplitudes, their starts and how many periods each runs; 25 MHz with 1 ns edges.
+* amplitudes, their starts and how many periods each runs; 25 MHz with 1 ns edges. Each square is
+* centred on its pin's nominal level by a step of minus half its amplitude, tcen before the square
+* starts, over tcedge, and back up over tcedge once the square's last period ends (the starts must
+* lie beyond tcen).
 .param ripvdd=0 ripvss=0 tripple=300n trippless=300n nripvdd=100000 nripvss=100000
+.param tcen=150n tcedge=20n
 
 * ---- supply and ground pins ---------------------------------------------------------------------
 vsup vsup0 0 dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {tramp > 0 ? tramp : 1n} {vdd})
-* Each square runs from 0 to its amplitude, so before it starts the pins sit where every other
-* bench has them and the operating point is theirs (a square about zero moved the start by 25 mV,
-* and some mismatch samples then lost their operating point: doc/failures.md).
-vripd vddb vsup0 dc 0 pulse(0 {ripvdd} {tripple} 1n 1n 19n 40n {nripvdd})
-vrips vssb 0 dc 0 pulse(0 {ripvss} {trippless} 1n 1n 19n 40n {nripvss})
+* Each square runs from 0 to its amplitude on a centring step (vcend, vcens) that is 0 at the
+* start, so the operating point is the one every other bench finds (a square about zero from t = 0
+* moved the start by 25 mV, and some mismatch samples then lost their operating point:
+* doc/failures.md); the step then takes the pin down by half the amplitude, so the square swings
+* about the nominal level and the supply dips under it (review of the core, E5).
+vcend vcend vsup0 dc 0 pwl(0 0 {tripple - tcen} 0 {tripple - tcen + tcedge} {-ripvdd / 2}
++ {tripple + nripvdd * 40n} {-ripvdd / 2} {tripple + nripvdd * 40n + tcedge} 0)
+vripd vddb vcend dc 0 pulse(0 {ripvdd} {tripple} 1n 1n 19n 40n {nripvdd})
+vcens vcens 0 dc 0 pwl(0 0 {trippless - tcen} 0 {trippless - tcen + tcedge} {-ripvss / 2}
++ {trippless + nripvss * 40n} {-ripvss / 2} {trippless + nripvss * 40n + tcedge} 0)
+vrips vssb vcens dc 0 pulse(0 {ripvss} {trippless} 1n 1n 19n 40n {nripvss})
 rvddpin vddb vdd 1
 rvsspin vssb vss 1
 

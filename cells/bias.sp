@@ -23,6 +23,12 @@
 * reference diode: two units at 9.5 uA each
 XMr1 IREF IREF VSS VSS sg13_hv_nmos w=2u l=2u
 XMr2 IREF IREF VSS VSS sg13_hv_nmos w=2u l=2u
+* IREF pin decoupling: 7.35 pF to VSS. The pin's source has 1 pF to bench ground, so a 50 mV step
+* of the ground pin pushed 50 fC into the diode in 1 ns: IREF jumped by tens of mV, the diode
+* rectified it and VBN moved 2.4 mV under the ground square, which the two preamps answer unequally
+* (half of the ground square's 0.162 fC at ff_hot; review of the core, E2). With 7.35 pF the pin moves
+* 1/8 as far: 0.127 fC (VBN 1.26 mV; copies of the ripple bench, ff_hot, extracted core)
+XCr IREF VSS cap_cmim w=70u l=70u
 * VBN filter: 51 kOhm, 3.75 pF to VSS (0.8 MHz); VBN follows VSS above that, like the sinks' sources
 XRn IREF VBN VSS rppd w=0.5u l=100u
 XCn VBN VSS cap_cmim w=50u l=50u

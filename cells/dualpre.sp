@@ -156,8 +156,9 @@ XCpb1 PB VDD cap_cmim w=57.5u l=57.5u
 XCpb2 PB VDD cap_cmim w=57.5u l=57.5u
 XCpb3 PB VDD cap_cmim w=57.5u l=57.5u
 XCpb4 PB VDD cap_cmim w=57.5u l=57.5u
-* ripple injector: 1.25 kOhm rppd and 10 pF cap_cmim in series from the rail to the load node
-XRX VR XX VSS rppd w=2u l=9.6u
+* ripple injector: 2.0 kOhm rppd and 10 pF cap_cmim in series from the rail to the load node (1.25
+* kOhm in the first balance over-injected at ff_hot: review of the core, E2; see dualpre)
+XRX VR XX VSS rppd w=2u l=15.4u
 * XCX: 2 x 57.7 um squares, 10 pF in all (one 81.6 um square is over the kit's largest MIM)
 XCXa XX L cap_cmim w=57.7u l=57.7u
 XCXb XX L cap_cmim w=57.7u l=57.7u
@@ -174,9 +175,11 @@ XD IND SOD FBD POD VRD VBN VCP VDD VSS dualpre_tiad
 * C_in in band: 7 kOhm x 22 pF on the signal side, 3.5 kOhm x 7 pF on the dummy's. The dummy's XRX
 * and XCX (dualpre_tiad) feed its load node from its rail with about six times XMp's admittance, so
 * that the dummy's input moves about 6 times as far as the signal's and the two outputs' ripple
-* match. XRX 1.25 kOhm (rppd): in an ac run from the supply pin (a copy of the channel) the
-* difference at the comparator input is 30 dB or more under the supply at 25 and 75 MHz at all five
-* corners (a 2.5 pF balance capacitor instead, with the dummy's Rf at 7 kOhm: 21 dB). XCX, 10 pF
-* (cap_cmim) in series, so that it draws no DC current and the dummy's Ic and POD stay the signal
-* preamp's; its 13 MHz corner with 1.25 kOhm leads the phase as XMp's drain capacitance does.
+* match. XRX was 1.25 kOhm, centred by an ac run from the supply pin (30 dB or more at 25 and 75 MHz
+* at all five corners); under the square the dummy was over-fed at ff_hot (review of the core, E2):
+* the supply square gave 0.110 fC there, all of it the preamps' difference (ff_hot, extracted core,
+* copies of the ripple bench with the square on one pin). Re-centred on ff_hot, where the figure is
+* highest: 1.0 / 1.25 / 1.5 / 1.75 / 2.0 kOhm gave 0.152 / 0.110 / 0.078 / 0.053 / 0.032 fC there,
+* and 2.0 kOhm 0.014 fC at tt (0.056 before) and 0.036 at ss_cold (0.015). XCX, 10 pF (cap_cmim)
+* in series, so that it draws no DC current and the dummy's Ic and POD stay the signal preamp's.
 .ends dualpre

@@ -473,7 +473,7 @@ PRED_RF = {"w": "2u", "l": "26.9u"}     # XRf FB FM and XRf2 FM IN: 3.5 kOhm eac
 PRED_CF = {"w": "8.6u", "l": "8.6u"}    # XCf FB FC: 0.11 pF
 PRED_RC = {"w": "2u", "l": "15.4u"}     # XRc FC IN: 2 kOhm in series with XCf
 PRED_CF2, PRED_CF2_N = {"w": "54.45u", "l": "54.45u"}, 2   # XCf2 FM IN w=l=77u: 8.9 pF
-PRED_RX = {"w": "2u", "l": "9.6u"}      # XRX VR XX: 1.25 kOhm
+PRED_RX = {"w": "2u", "l": "15.4u"}     # XRX VR XX: 2.0 kOhm
 PRED_CX, PRED_CX_N = {"w": "57.7u", "l": "57.7u"}, 2       # XCX XX L w=l=81.6u: 10 pF
 
 

@@ -114,8 +114,8 @@ def ripple():
     table = read_table(folder() / "ripple.txt")
     g = gain2(table)
     t, d = column(table, "time"), column(table, "d")
-    # the squares of benches/ripple.sp: on VDD from 300 to 700 ns, on VSS from 800 to 1200 ns
-    for pin, start in (("VDD", 300 * NS), ("VSS", 800 * NS)):
+    # the squares of benches/ripple.sp: on VDD from 300 to 700 ns, on VSS from 850 to 1250 ns
+    for pin, start in (("VDD", 300 * NS), ("VSS", 850 * NS)):
         stop = start + 400 * NS
         if t[-1] < stop:
             raise MeasureError(f"the ripple record ends before the square on {pin} has run")
@@ -151,13 +151,16 @@ def offset():
     say("trip_fc", trip * COMP_V_PER_A / g)
 
 
-# benches/stress.sp: the 120 fC pulse at 400 ns, the 1.2 pC pulse at 1.4 us. Forward base-collector
-# voltage is judged under pulses up to 120 fC, so over the record before the 1.2 pC pulse.
+# benches/stress.sp: the 120 fC pulse at 400 ns, the 1.2 pC pulse at 1.4 us, once under the supply
+# square and once under the ground square (two records). Forward base-collector voltage is judged
+# under pulses up to 120 fC, so over each record before the 1.2 pC pulse.
 STRESS_OVERLOAD_T = 1.4e-6
 
 
 def stress():
-    bench_npn(folder() / "stress.raw", vbc_stop=STRESS_OVERLOAD_T)
+    for square, name in (("supply", "stress_vdd.raw"), ("ground", "stress_vss.raw")):
+        print(f"* {square} square")
+        bench_npn(folder() / name, vbc_stop=STRESS_OVERLOAD_T)
 
 
 def startup():

@@ -307,6 +307,63 @@ collector shot noise grows as T^2 at a constant Ic.
   turn away at some corners: the signal loop read 433 deg at ff_cold (73 deg) and 434 at tt (74), and
   the row showed the dummy's larger margin. Each margin is now taken back into -180 .. 180 deg.
 
+## Ripple under mismatch where it binds, and centred squares (review of the core, E2 and E5)
+
+Runs are `signoff sim signoff/butrel.toml BENCH` on the extracted core (make extract), on top of
+db3ccd1, or copies of one run's deck in build/ (named "copies" below) with one square at a time,
+no 2 fC pulse and the nodes of each stage saved.
+
+- **The squares only rose** (E5): the supply never dipped under its nominal. Fix
+  (benches/stimulus.inc): each pin's square now rides on a centring source that is 0 at the start
+  (so the operating point is still the one every other bench finds, the reason the squares started
+  at 0: "More mismatch samples with no operating point" above), steps by minus half the amplitude
+  over 20 ns, 150 ns before its square, and steps back after the square's last period; each square
+  swings +-25 mV about its pin's nominal level, so the ss corners see 2.975 V. The ripple bench's
+  ground square moved from 800 to 850 ns, so that its step (at 700 ns, with the supply's step back)
+  has 130 ns to settle: its own disturbance, at most 1.2 mV at ff_hot, is down to 0.02 mV when the
+  baseline is read (50 ns before the square). The stress bench runs its 120 fC and 1.2 pC pulses
+  twice, under the supply square and under the ground square (one deck, alterparam and reset: one
+  mismatch draw), and prints each record's figures. Nominal ripple_fc (supply / ground square) on
+  db3ccd1's circuit: tt 0.056 / 0.103, ss_cold 0.015 / 0.089, ss_hot 0.025 / 0.100, ff_cold 0.046 /
+  0.108, ff_hot 0.110 / 0.162 fC (0.057 / 0.097 at tt with the old squares). ff_hot and ff_cold are
+  above tt, so the mismatch rows now run at tt, ff_cold and ff_hot.
+- **ripple_charge_mismatch missed at ff_hot** (E2): 0.2606 fC at sample 9 on the ground square
+  (0.2360 at sample 1; 0.047 to 0.261 over the ten samples, no false hits; signoff sim ripple
+  --corner ff_hot, centred squares, db3ccd1's circuit). Where it comes from (copies at ff_hot,
+  waveform differences, so that parts that peak at different times are not added as peaks):
+  - The ground square is the supply square inverted plus the bench's 1 pF from IREF, ITHP and ITHN
+    to bench ground: with those three returned to VSS the ground square's response is the supply
+    square's, negated, to 0.005 fC. At nominal ff_hot the supply path gives 0.110 fC and the pin
+    capacitances 0.116 fC, which add to 0.162 at the peak.
+  - By stage (the difference of each stage's outputs replaced by their mean at the next stage's
+    input): at nominal ff_hot all of the 0.162 fC is the two preamps' difference (the later stages
+    0.0015 fC); at sample 9 the preamps give 0.157 fC and the shaper's mismatch 0.109 fC, which
+    peak together (diffstage 0.003, restorer and comparator 0.0002 fC).
+  - The supply path is the dummy's ripple injector (XRX, XCX from its rail into its load node):
+    with the preamps on a supply that follows VSS the ground square loses 0.115 fC. Swept at
+    ff_hot, supply square: XRX 1.0 / 1.25 / 1.5 / 1.75 / 2.0 kOhm give 0.152 / 0.110 / 0.078 /
+    0.053 / 0.032 fC: the dummy was over-fed there.
+  - The pin-capacitance path is the bias: a 50 mV, 1 ns edge pushes 50 fC through the bench's 1 pF
+    into the IREF diode (about 10 kOhm), whose voltage jumps by tens of mV and is rectified; VBN
+    moved 2.44 mV (0.32 mV with the pin capacitances on VSS), and the two preamps answer a load
+    current step unequally (22 pF and 7 kOhm against 7 pF and 3.5 kOhm on their inputs).
+- Attempt 1 (the fix): XRX 1.25 -> 2.0 kOhm (cells/dualpre.sp and layout/core.py; DRC and LVS of
+  signoff/core.toml pass), and 7.35 pF of cap_cmim from IREF to VSS in the bias cell. In copies at
+  ff_hot the IREF capacitor alone took the ground square from 0.162 to 0.127 fC (VBN 1.26 mV),
+  XRX at 2.0 kOhm alone the supply square from 0.110 to 0.032, both the ground square to 0.046;
+  XRX at 2.0 kOhm gave 0.014 fC at tt (0.056) and 0.036 at ss_cold (0.015) on the supply square.
+  The new device moves the kit's random sequence, so the samples are new draws. signoff sim
+  ripple, nominal (supply / ground square): tt 0.015 / 0.020, ff_cold 0.011 / 0.021, ff_hot 0.031 /
+  0.046 fC, ss_cold 0.037 / 0.034, ss_hot 0.057 / 0.048 fC. tt is now the lowest of the five, so
+  the mismatch rows run at every corner. Ten samples: tt at most 0.132 fC (sample 3, supply square), ff_cold 0.117
+  (sample 3), ff_hot 0.131 (sample 1, ground square); no false hits at all (runs m2_ffhot and
+  m2_ttffc). Met with about half the limit to spare; what is left is mismatch (the nominal figures
+  are a fifth of the samples' worst), the preamps' and the shaper's.
+  The stress rows, each pulse under each square (signoff sim stress, five corners; supply / ground
+  square): vce_max at most 1.324 / 1.326 V (ss_hot), vbe_rev_max 0.324 / 0.330 V (ff_hot), vbc_fwd_max
+  0.350 / 0.366 V (ss_hot, the comparator's input pair xcmp.xq1a; 0.347 V in the last whole run with
+  the rising supply square alone): all met, vbc_fwd with 34 mV to spare.
+
 ## Channel model (locked row model_peak, model.error_pct at most 10%)
 
 - Attempt 1 at tt missed: error_pct 14.18 (model 23.02 mV/fC against the transistors' 26.83 at 20 fC;

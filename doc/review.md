@@ -51,3 +51,10 @@ signoff/butrel.toml named in README, on the schematics.
 |---|---|---|---|
 | E3 | model_peak could not fail: the model was fitted to the chain and scaled to its 20 fC peak | model/fit.py and model/fit_comp.py take each block's parameters from its own bench in benches/model/ (preamp, shaper, blr, comp, oneshot), with no fit to the channel's output and no rescale; rows model_peaking and model_gain2 beside model_peak; tests/test_model_rows.py puts one parameter at a time wrong by 2 | model_peak 4.65 to 6.89% over the five corners (model bench runs named in README and doc/failures.md); tp1 or tp2 doubled, rlo halved or vsg doubled stay inside the rows (listed misses in that test); model_small_gain 0.773 at ss_hot, the circuit's own ratio there (signoff/pending) |
 | E7 | the model's comparator was not fitted | benches/model/comp.sp (static trips on a slow ramp and delays at +5 and +100 mV at the nominal ITH, loaded by the one-shot) and model/fit_comp.py; the one-shot's width from benches/model/oneshot.sp | trips 31.9 / 25.7 mV at tt (midpoint 28.8 mV); the model's release comes 2.5 to 5 ns before the cell's (its fit uses rising delays only; doc/failures.md) |
+
+## Review of the drawn core, E2 and E5
+
+| # | finding | answered by | what it shows now |
+|---|---|---|---|
+| E2 | the ripple row missed under mismatch at ff_hot (0.258 fC); the mismatch rows ran at tt only | ripple_charge_mismatch and ripple_hits_mismatch run ten samples at every corner (after the fix below, tt's nominal figure is the lowest of the five); the cause, found in copies of the ripple bench at ff_hot (doc/failures.md, "Ripple under mismatch"): the dummy's ripple injector over-fed at ff_hot, and the bench's 1 pF on IREF rectified in the reference diode under the ground square; XRX 1.25 -> 2.0 kOhm (cells/dualpre.sp, layout/core.py) and 7.35 pF from IREF to VSS (cells/bias.sp) | worst sample 0.132 fC (tt), 0.117 (ff_cold), 0.131 (ff_hot), no false hits (signoff sim ripple, extracted core; 0.261 fC at ff_hot sample 9 before) |
+| E5 | the squares only rose, the supply never dipped under its nominal; stress had the supply square only | benches/stimulus.inc: each square rides on a centring step (0 at the start, -25 mV 150 ns before the square), so it swings +-25 mV about its pin's nominal; the stress bench runs its pulses under each square in turn | stress rows met at all five corners with both squares: vbc_fwd 0.366 V at ss_hot (ground square), vce 1.326 V, vbe_rev 0.330 V (signoff sim stress) |
