@@ -347,22 +347,39 @@ no 2 fC pulse and the nodes of each stage saved.
     into the IREF diode (about 10 kOhm), whose voltage jumps by tens of mV and is rectified; VBN
     moved 2.44 mV (0.32 mV with the pin capacitances on VSS), and the two preamps answer a load
     current step unequally (22 pF and 7 kOhm against 7 pF and 3.5 kOhm on their inputs).
-- Attempt 1 (the fix): XRX 1.25 -> 2.0 kOhm (cells/dualpre.sp and layout/core.py; DRC and LVS of
-  signoff/core.toml pass), and 7.35 pF of cap_cmim from IREF to VSS in the bias cell. In copies at
-  ff_hot the IREF capacitor alone took the ground square from 0.162 to 0.127 fC (VBN 1.26 mV),
-  XRX at 2.0 kOhm alone the supply square from 0.110 to 0.032, both the ground square to 0.046;
-  XRX at 2.0 kOhm gave 0.014 fC at tt (0.056) and 0.036 at ss_cold (0.015) on the supply square.
-  The new device moves the kit's random sequence, so the samples are new draws. signoff sim
-  ripple, nominal (supply / ground square): tt 0.015 / 0.020, ff_cold 0.011 / 0.021, ff_hot 0.031 /
-  0.046 fC, ss_cold 0.037 / 0.034, ss_hot 0.057 / 0.048 fC. tt is now the lowest of the five, so
-  the mismatch rows run at every corner. Ten samples: tt at most 0.132 fC (sample 3, supply square), ff_cold 0.117
-  (sample 3), ff_hot 0.131 (sample 1, ground square); no false hits at all (runs m2_ffhot and
-  m2_ttffc). Met with about half the limit to spare; what is left is mismatch (the nominal figures
-  are a fifth of the samples' worst), the preamps' and the shaper's.
-  The stress rows, each pulse under each square (signoff sim stress, five corners; supply / ground
-  square): vce_max at most 1.324 / 1.326 V (ss_hot), vbe_rev_max 0.324 / 0.330 V (ff_hot), vbc_fwd_max
-  0.350 / 0.366 V (ss_hot, the comparator's input pair xcmp.xq1a; 0.347 V in the last whole run with
-  the rising supply square alone): all met, vbc_fwd with 34 mV to spare.
+- Attempt 1 (the fix): XRX 1.25 -> 2.0 kOhm (cells/dualpre.sp and layout/core.py), and 7.35 pF of
+  cap_cmim from IREF to VSS in the bias cell. In copies at ff_hot the IREF capacitor alone took the
+  ground square from 0.162 to 0.127 fC (VBN 1.26 mV), XRX at 2.0 kOhm alone the supply square from
+  0.110 to 0.032, both the ground square to 0.046; XRX at 2.0 kOhm gave 0.014 fC at tt (0.056) and
+  0.036 at ss_cold (0.015) on the supply square. The new device moves the kit's random sequence, so
+  the samples are new draws. Measured with signoff sim on commit 52c3a4c's tree (extracted core):
+  - ripple, nominal (supply / ground square): tt 0.015 / 0.020, ff_cold 0.011 / 0.021, ff_hot 0.031
+    / 0.046, ss_cold 0.037 / 0.034, ss_hot 0.057 / 0.048 fC. tt is now the lowest of the five, so
+    the mismatch rows run at every corner.
+  - ten samples a corner, worst (both squares): tt 0.132 fC (sample 3), ss_cold 0.164 (sample 3),
+    ss_hot 0.207 (sample 3, supply square), ff_cold 0.117 (sample 3), ff_hot 0.131 fC (sample 1); no
+    false hits in any of the 49 samples that ran. What is left is mismatch: the nominal figures are
+    a seventh (tt) to a third (ff_hot) of each corner's worst sample. At ss_hot sample 3 (copies,
+    supply square) the shaper's mismatch gives 0.139 fC and the preamps 0.077 fC; VCD, the shaper's
+    and diffstage's cascode gate, moves 12.4 mV under the square there (2.8 mV at ff_hot), the next
+    lever (not worked on here).
+  - ss_cold sample 4 found no operating point ("Transient op failed", trouble with the ptat cell's
+    XQA1, as in the case above), so both mismatch rows have no value there and stand on
+    signoff/pending. In a copy of that deck, .nodeset on the ptat cell's nodes at their ss_cold levels
+    (A, B, QB, D, G, TD, VBT) converged it (VBT 1.040 V), the same nodes at their tt levels did not,
+    nor A, B and QB alone: a guess that fits one corner's draw, not a cause, so it is not in
+    benches/nodeset.inc.
+  - stress, each pulse under each square, five corners (supply / ground square): vce_max at most
+    1.324 / 1.326 V (ss_hot), vbe_rev_max 0.324 / 0.330 V (ff_hot), vbc_fwd_max 0.350 / 0.366 V
+    (ss_hot, the comparator's input pair xcmp.xq1a; 0.347 V in the last whole run with the rising
+    supply square alone): all met, vbc_fwd with 34 mV to spare.
+  - the dummy loop with XRX at 2.0 kOhm (signoff sim loop, five corners): pm_dummy 80.3 deg at
+    ss_cold (96.0 in the last whole run), loop_vm_dummy 0.798 at ss_cold (0.955); the signal loop
+    unchanged (87.4 deg, 0.880). XRX loads the dummy's load node less above the crossover, so its
+    loop crosses higher (453 MHz at ss_cold). signoff run signoff/core.toml: SIGNOFF PASS (DRC, LVS,
+    dualpre_pm 80.6 deg at ss_cold, the planted layout fault caught).
+  - pulse20 and noise at tt / ff_hot: gain 26.82 / 28.81 mV/fC, peaking 7.69 / 6.92 ns, ENC 0.353 /
+    0.464 fC; startup at ss_cold (the IREF node now carries 7.35 pF): fires once, vce_max 1.096 V.
 
 ## Channel model (locked row model_peak, model.error_pct at most 10%)
 

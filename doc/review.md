@@ -56,5 +56,5 @@ signoff/butrel.toml named in README, on the schematics.
 
 | # | finding | answered by | what it shows now |
 |---|---|---|---|
-| E2 | the ripple row missed under mismatch at ff_hot (0.258 fC); the mismatch rows ran at tt only | ripple_charge_mismatch and ripple_hits_mismatch run ten samples at every corner (after the fix below, tt's nominal figure is the lowest of the five); the cause, found in copies of the ripple bench at ff_hot (doc/failures.md, "Ripple under mismatch"): the dummy's ripple injector over-fed at ff_hot, and the bench's 1 pF on IREF rectified in the reference diode under the ground square; XRX 1.25 -> 2.0 kOhm (cells/dualpre.sp, layout/core.py) and 7.35 pF from IREF to VSS (cells/bias.sp) | worst sample 0.132 fC (tt), 0.117 (ff_cold), 0.131 (ff_hot), no false hits (signoff sim ripple, extracted core; 0.261 fC at ff_hot sample 9 before) |
+| E2 | the ripple row missed under mismatch at ff_hot (0.258 fC); the mismatch rows ran at tt only | ripple_charge_mismatch and ripple_hits_mismatch run ten samples at every corner (after the fix below, tt's nominal figure is the lowest of the five); the cause, found in copies of the ripple bench at ff_hot (doc/failures.md, "Ripple under mismatch"): the dummy's ripple injector over-fed at ff_hot, and the bench's 1 pF on IREF rectified in the reference diode under the ground square; XRX 1.25 -> 2.0 kOhm (cells/dualpre.sp, layout/core.py) and 7.35 pF from IREF to VSS (cells/bias.sp) | worst sample 0.132 fC (tt), 0.164 (ss_cold), 0.207 (ss_hot), 0.117 (ff_cold), 0.131 (ff_hot), no false hits (signoff sim ripple, extracted core; 0.261 fC at ff_hot sample 9 before); ss_cold sample 4 finds no operating point (the ptat cell's XQA1), so both rows stand on signoff/pending |
 | E5 | the squares only rose, the supply never dipped under its nominal; stress had the supply square only | benches/stimulus.inc: each square rides on a centring step (0 at the start, -25 mV 150 ns before the square), so it swings +-25 mV about its pin's nominal; the stress bench runs its pulses under each square in turn | stress rows met at all five corners with both squares: vbc_fwd 0.366 V at ss_hot (ground square), vce 1.326 V, vbe_rev 0.330 V (signoff sim stress) |
