@@ -1,9 +1,17 @@
 * comp: continuous-time comparator with hysteresis for Butrel.
-* Fires (OUT high) while v(INP) - v(INN) exceeds the threshold 2 * ITH * RE (RE = 1.75 kOhm rppd
-* per side, 3.5 mV per uA of ITH); ITH = 0 puts the trip point at zero differential input.
-* Signal path: 2 ns RC integration -> degenerated npn13G2 pair (8 separate instances a side,
-* common centroid in layout) with tracking hv-NMOS cascodes and rppd loads -> hv-NMOS pair with
-* hv-PMOS diode loads -> hv-PMOS/hv-NMOS mirrors to a current output -> hv-CMOS inverters.
+* Fires (OUT high) while v(INP) - v(INN) exceeds the threshold ITH * RE * (1 + (rppd/rhigh)^2)
+* (RE = 1.43 kOhm rppd per side, 2.9 mV per uA of ITH at tt); ITH = 0 puts the trip point at zero.
+* Threshold against the passives (review of the core, E1): ITHN is drawn straight out of one
+* emitter; ITHP reaches the other through two mirrors, each an rppd-degenerated diode copied into
+* an rhigh-degenerated output, so its part goes as (rppd/rhigh)^2. rhigh falls against rppd at the
+* fast corner and with temperature, so the trip rises where the channel's gain does: static trip at
+* the decision node 26.4 / 24.1 / 30.0 / 24.1 / 31.7 mV at tt / ss_cold / ss_hot / ff_cold / ff_hot
+* (noisehits; 31.9 / 34.4 / 35.2 / 28.8 / 29.7 mV with 2 ITH RE), threshold 1.89 to 2.24 fC
+* (signoff sim noisehits and threshold, each corner, extracted core, on top of db3ccd1).
+* Signal path: two RC sections (2 ns, then 1.2 ns: the channel's last noise filter) -> degenerated
+* npn13G2 pair (8 separate instances a side, common centroid in layout) with tracking hv-NMOS
+* cascodes and rppd loads -> hv-NMOS pair with hv-PMOS diode loads -> hv-PMOS/hv-NMOS mirrors 1:1 to
+* a current output Y, held near 0.6 V while idle by a catch -> hv-CMOS inverters.
 * Hysteresis: one VBN unit (10 uA) steered by the output to a tap 300 Ohm above the tail in one
 * emitter leg or the other: +-10 uA * 300 Ohm, 6 mV by design (about 7 mV measured), rppd-tracking.
 * Bias: VBN unit sink sg13_hv_nmos w=2u l=2u (10 uA), VBP unit source sg13_hv_pmos w=8u l=2u (10 uA).
@@ -20,14 +28,18 @@
 * Levels at idle (tt / ss_cold / ff_hot, transient): BP 1.51 / 1.62 / 1.40 V, C1 1.61 / 1.70 /
 * 1.51 V, T 0.68 / 0.69 / 0.68 V, O1 2.89 / 2.56 / 3.22 V, GC 2.63 / 2.84 / 2.40 V: at ss_cold
 * GC's source has 0.16 V, in its knee, and GC stops a little under where T would put it.
-* Current from VDD about 0.31 mA (benches/blocks/comp.sp, tt).
+* Current from VDD about 0.31 mA before the 1:1 mirrors, catch and threshold mirrors (benches/blocks/
+* comp.sp, tt; about 0.08 mA more by design, not remeasured).
 *
 .subckt comp INP INN ITHP ITHN OUT VBN VBP VDD VSS
 
-* ---- input integration: (2 x 2k + 1k bridge) x 0.4 pF = 2 ns differential
-XRIP INP BP VSS rppd w=2u l=15.2u      $ 2.0 kOhm series: with the 0.4 pF sets the 2 ns pole
-XRIN INN BN VSS rppd w=2u l=15.2u      $ 2.0 kOhm, matched to XRIP
-XCIN BP BN cap_cmim w=16.3u l=16.3u    $ 0.40 pF differential integration capacitor
+* ---- input filter, two RC sections: the channel's last noise filter (review of the core, E1)
+XRIP INP FP VSS rppd w=2u l=15.2u      $ 2.0 kOhm series, first section
+XRIN INN FN VSS rppd w=2u l=15.2u      $ matched to XRIP
+XCIN FP FN cap_cmim w=16.3u l=16.3u    $ 0.40 pF differential: 2 ns with the bridge's 1 kOhm
+XRIP2 FP BP VSS rppd w=1u l=15.5u     $ 4.0 kOhm series, second section
+XRIN2 FN BN VSS rppd w=1u l=15.5u     $ matched to XRIP2
+XCIN2 BP BN cap_cmim w=10u l=10u      $ 0.15 pF differential: 1.2 ns
 
 * ---- input pair: 8 separate npn13G2 (Nx=1) a side, 7.7 uA each (62 uA a side at balance)
 XQ1A C1 BP E1 VSS npn13G2 Nx=1         $ separate instances: the kit draws 10% area mismatch
@@ -47,18 +59,31 @@ XQ2F C2 BN E2 VSS npn13G2 Nx=1
 XQ2G C2 BN E2 VSS npn13G2 Nx=1
 XQ2H C2 BN E2 VSS npn13G2 Nx=1
 
-* ---- emitter degeneration, 1.75 kOhm a side: threshold 2 x ITH x 1.75k = 3.5 mV/uA
-XRE1A E1 H1 VSS rppd w=4u l=22.12u     $ 1.45 kOhm, emitter to hysteresis tap
+* ---- emitter degeneration, 1.43 kOhm a side: the threshold's scale (1.75k put ss_hot at 2.30 fC)
+XRE1A E1 H1 VSS rppd w=4u l=17.1u     $ 1.13 kOhm, emitter to hysteresis tap
 XRE1B H1 T VSS rppd w=4u l=4.36u       $ 0.30 kOhm, tap to tail: 10 uA x 0.3k = 3 mV a side
-XRE2A E2 H2 VSS rppd w=4u l=22.12u     $ 1.45 kOhm, matched to XRE1A
+XRE2A E2 H2 VSS rppd w=4u l=17.1u     $ 1.13 kOhm, matched to XRE1A
 XRE2B H2 T VSS rppd w=4u l=4.36u       $ 0.30 kOhm, matched to XRE1B
 XMT T VBN VSS VSS sg13_hv_nmos w=2u l=2u m=14   $ tail 140 uA (14 units): 10 uA from the GC branch, 16 uA of bleeds
 
-* ---- threshold current: pin -> 5k -> 4 pF to VSS -> 5k -> emitter (7 MHz corner)
-XRTP1 ITHP TP VSS rppd w=1u l=19.0u    $ 5 kOhm, first half of the ITHP filter
-XRTP2 TP E1 VSS rppd w=1u l=19.0u      $ 5 kOhm, second half
-XCTP TP VSS cap_cmim w=51u l=51u       $ 3.9 pF filter capacitor
-XRTN1 ITHN TN VSS rppd w=1u l=19.0u    $ 5 kOhm, matched to the ITHP filter
+* ---- threshold current. ITHN: pin -> 5k -> 3.9 pF -> 5k -> E2, as drawn out of E2. ITHP: pin ->
+* 5k -> 3.9 pF into an NMOS diode over rppd, whose rhigh-degenerated copy feeds a PMOS diode over
+* rppd, whose rhigh-degenerated copy pushes into E1 through 5k: x (rppd / rhigh)^2, 1 at tt. rhigh
+* falls 30% more than rppd at ff_hot (bcs, and its -2300 ppm/K), so the threshold in charge holds
+* against the passives there (review of the core, E1); 0.2 V of degeneration, wide devices
+XRTP1 ITHP TP VSS rppd w=1u l=19.0u    $ 5 kOhm pin filter
+XCTP TP VSS cap_cmim w=51u l=51u       $ 3.9 pF
+XMT1 TP TP S0 VSS sg13_hv_nmos w=8u l=1u        $ NMOS diode
+XRT1 S0 VSS VSS rppd w=0.5u l=48.4u    $ 25 kOhm rppd
+XMT2 PD TP S1 VSS sg13_hv_nmos w=8u l=1u        $ x rppd / rhigh
+XRT2 S1 VSS VSS rhigh w=1u l=16.8u     $ 25 kOhm rhigh
+XCPD PD VDD cap_cmim w=26u l=26u       $ 1 pF
+XRT3 VDD SC VSS rppd w=0.5u l=48.4u    $ 25 kOhm rppd
+XMT3 PD PD SC VDD sg13_hv_pmos w=16u l=1u       $ PMOS diode
+XRT4 VDD SD VSS rhigh w=1u l=16.8u     $ 25 kOhm rhigh
+XMT4 TQ PD SD VDD sg13_hv_pmos w=16u l=1u       $ x rppd / rhigh again
+XRTP2 TQ E1 VSS rppd w=1u l=19.0u      $ 5 kOhm
+XRTN1 ITHN TN VSS rppd w=1u l=19.0u    $ 5 kOhm pin filter
 XRTN2 TN E2 VSS rppd w=1u l=19.0u      $ 5 kOhm
 XCTN TN VSS cap_cmim w=51u l=51u       $ 3.9 pF
 
@@ -98,10 +123,17 @@ XMP3 D3 D3 VDD VDD sg13_hv_pmos w=20u l=1u      $ diode load, 50 uA at VSG about
 XMP4 D4 D4 VDD VDD sg13_hv_pmos w=20u l=1u      $ diode load, matched
 
 * ---- third stage: mirrors to a rail-to-rail current output Y (high while fired), 2 x 25 uA
-XMP5 Y3 D3 VDD VDD sg13_hv_pmos w=10u l=1u      $ copies I(M3) 1:2 (25 uA): half the load on D3, Y
-XMN6 Y3 Y3 VSS VSS sg13_hv_nmos w=5u l=1u       $ NMOS mirror diode, 25 uA; small: Y is the slow node
-XMN7 Y Y3 VSS VSS sg13_hv_nmos w=5u l=1u        $ sinks I(M3) at Y
-XMP6 Y D4 VDD VDD sg13_hv_pmos w=10u l=1u       $ sources I(M4) at Y: Y rises when INP - INN passes the trip
+XMP5 Y3 D3 VDD VDD sg13_hv_pmos w=20u l=1u      $ copies I(M3) 1:1 (50 uA)
+XMN6 Y3 Y3 VSS VSS sg13_hv_nmos w=10u l=1u      $ NMOS mirror diode, 50 uA
+XMN7 Y Y3 VSS VSS sg13_hv_nmos w=10u l=1u       $ sinks I(M3) at Y
+XMP6 Y D4 VDD VDD sg13_hv_pmos w=20u l=1u       $ sources I(M4) at Y: Y rises when INP - INN passes the trip
+
+* ---- Y catch: an NMOS follower holds Y near 0.6 V while idle, so that a fire swings Y 0.4 V to the
+* inverter's trip rather than 0.9 V; off near the trip, so the static trip is the mirrors' balance
+XMPC VC VBP VDD VDD sg13_hv_pmos w=8u l=2u      $ one VBP unit, 10 uA
+XMNC VC VC VR0 VSS sg13_hv_nmos w=2u l=1u       $ replica of the catch's VGS
+XRC0 VR0 VSS VSS rppd w=0.5u l=116u    $ 60 kOhm: 0.6 V
+XMCL VDD VC Y VSS sg13_hv_nmos w=10u l=1u       $ catch, 5 x the replica for the idle 50 uA
 
 * ---- hv-CMOS output
 XI1N N1 Y VSS VSS sg13_hv_nmos w=4u l=0.45u    $ N1 low while fired; skewed, trips near 1.0 V = VGS(XMN6),

@@ -24,8 +24,9 @@ CTP ithp 0 1p
 ITN ithn 0 {ith}
 RTN ithn 0 1meg
 CTN ithn 0 1p
-* slow ramp, 5 mV/us: 20 -> 44 -> 20 mV across both trips (up 28.8 to 35.2 mV, ff_cold to ss_hot)
-Vr vr 0 PWL(0 0 0.1u 0 0.2u 20m 5.0u 44m 9.8u 20m 9.9u 0)
+* slow ramp, 8.3 mV/us: 10 -> 50 -> 10 mV across both trips (up about 24 to 37 mV and down about 7
+* mV lower, ff_cold to ff_hot, with the threshold mirrors of review of the core, E1)
+Vr vr 0 PWL(0 0 0.1u 0 0.2u 10m 5.0u 50m 9.8u 10m 9.9u 0)
 * trip hold: tracks the pin difference on the up ramp until FIRE passes half supply
 Btrk 0 trp I = (time < 5.0u && v(fire) < 0.5 * v(vdd)) ? 1m * (v(cmp_p) - v(cmp_n) - v(trp)) : 0
 Ctrk trp 0 1p

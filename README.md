@@ -14,14 +14,17 @@ as common mode.
        railfilt ×2 ◄─ VDD        bias ◄─ IREF: tails, cascode gates, bridge current
 ```
 
-Supply 3.0 to 3.6 V, -40 to 105 C. Devices: sg13_hv MOS, npn13G2, rppd, rsil and cap_cmim only.
+Supply 3.0 to 3.6 V, -40 to 105 C. Devices: sg13_hv MOS, npn13G2, rppd, rhigh, rsil and cap_cmim only.
 Pins: IN (tube anode), IND (dummy input, 7 pF on the board), VDD, VSS, IREF (20 uA in), ITHP/ITHN
 (differential threshold current), HIT (CMOS, at least 5 ns a fire). The nominal threshold current
-is **ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **1.979 fC at tt** by charge bisection,
-1.892 fC (ff_cold) to 2.243 fC (ss_hot) over the corners (whole run below, extracted core; 2.009 fC
-at tt on the schematic, signoff sim threshold). The gain after the preamps holds over
+is **ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **1.950 fC at tt** by charge bisection,
+1.892 fC (ff_cold) to 2.243 fC (ss_hot) over the corners (signoff sim threshold at each corner,
+extracted core, with the comparator of review of the core, E1, uncommitted on top of db3ccd1; the
+table below is the whole run before it: 1.979 fC at tt). The gain after the preamps holds over
 temperature because the degenerated pairs are biased from a current proportional to absolute
-temperature (cells/ptat.sp). The comparator's threshold scale is 3.5 mV per uA at its input.
+temperature (cells/ptat.sp). The comparator's threshold scale is 2.9 mV per uA at its input at tt; half of it goes as
+(rppd/rhigh)^2, so that the threshold in charge holds where the passives make the gain rise, and
+noise crossings stay under 1 kHz at every corner (496 Hz at ff_hot, the worst; same runs).
 
 The core (railfilt, dualpre with its sixteen input devices in one common-centroid array, diffstage
 with its pair as a cross-quad) is drawn by layout/core.py and judged by signoff/core.toml (DRC, LVS,

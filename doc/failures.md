@@ -364,3 +364,59 @@ oneshot), with no rescale. Each step below is a run of `signoff sim signoff/butr
   111.7 ns fires had the same cause). Fix: the model bench's tube as stimulus.inc's, and the
   preamp's output rising for charge leaving IN (b28ff4f); the rate deck's 20 fC pulse then gives
   26.2 mV/fC and a 13 ns HIT at tt.
+
+## Noise against threshold at every corner (row noise_hits, review of the core, E1)
+
+The row noise_hits (Rice's formula at the comparator's decision node xcmp.bp - xcmp.bn against the
+static trip at the nominal ITH, at most 1 kHz) was missed at ff_hot only: 1.87e5 Hz, trip 29.7 mV,
+sigma 8.46 mV, 3.51 sigma (signoff sim noisehits at ff_hot on db3ccd1, extracted core, reproducing
+the whole run on 75d60d6); threshold 1.921 fC at ff_hot and 2.243 fC at ss_hot (signoff sim
+threshold on db3ccd1). 1 kHz needs about 4.8 sigma. Figures below: signoff sim of one bench at one
+corner, extracted core, on db3ccd1 with the cells/comp.sp named (uncommitted until the commit that
+records this section).
+
+Where the margin went (doc/noise_table.md at ff_hot; a comparator-only bench in build/ driven by the
+channel's own 2 fC pulse shape, scaled in 0.05 fC steps, and DC runs of the kit's resistors):
+- The noise: at the decision node 41.5% of the power is the signal input npn13G2 (collector shot
+  noise 76% of it), 21.6% the tube's 24 Ohm (the bench's), 11.3% the pole-zero ladder, 8.1% the
+  signal Rf. The comparator's 2 ns filter already takes ENC from 0.463 (input) to 0.427 fC.
+- The static trip in charge at the decision node is 1.48 fC at ff_hot and 2.06 fC at ss_hot (1.39
+  apart): the trip is 2 ITH RE with RE rppd (+11.5% at ss_hot, -8.6% at ff_hot against tt) while
+  the gain goes the other way with the capacitors.
+- The comparator needs overdrive to fire on a pulse: the bisection's threshold over the static trip
+  (both at the decision node) was 1.29 at ff_hot and 1.09 at ss_hot. Its slow node Y idled at 0.1 V
+  and had to swing 0.9 V to the first inverter's trip with a few uA near the threshold, so
+  ff_hot's short pulse (peak 8.2 ns after the start at the decision node) needed 23% over the trip.
+  That overdrive hides noise from the real comparator but not from the row, and it sets how high
+  the trip may go at ff_hot before threshold_range passes 2.3 fC there.
+Lever ranking from the table and these figures: (c) the threshold against the passives (1.39 of
+spread, the largest), with the comparator's overdrive that bounds it at ff_hot; (a) a second pole
+(a single pole after the 2 ns one cuts the noise and the pulse's peak nearly alike: SNR x1.03 for
+1 ns and x1.08 for 2 ns at ff_hot, x1.02 and x1.05 at ss_hot); (b) the front end (half of the
+dummy's current into the signal preamp would take the collector shot share from 32% to about 21%
+of the power, about 5% of ENC, in a drawn block shared with the ripple work): not needed, not done.
+
+- Attempt 1 (cells/comp.sp): ITHP through two degenerated mirrors, each an rppd diode copied into an
+  rhigh output, so its half of the trip goes as (rppd/rhigh)^2 (rhigh is 0.63 of tt at ff_hot and
+  1.04 at ss_hot against rppd's 0.91 and 1.12); the stage-3 mirrors 1:1 (50 uA into Y) and a catch
+  that holds Y near 0.6 V while idle; a second RC section (4 kOhm, 0.15 pF); RE 1.49 kOhm. Comparator
+  bench, before the second section: the overdrive over the trip at ff_hot fell from 1.23 to 1.05
+  with the catch, and the trip rose 30% at ff_hot against 5% at ss_hot with the mirrors. Channel:
+  noisehits at ff_hot 180.5 Hz (trip 33.0 mV, sigma 6.48 mV, 5.10 sigma), at ss_hot 0.048 Hz
+  (6.46 sigma); threshold 2.243 fC at ff_hot, 2.302 fC at ss_hot: threshold_range missed at ss_hot
+  by 0.002 fC. Cause: the trip's scale. Fix: attempt 2.
+- Attempt 2: RE 1.43 kOhm (trip x0.96), the rest as attempt 1. noisehits: ff_hot 496 Hz (trip 31.7
+  mV, sigma 6.47 mV, 4.89 sigma), ff_cold 2.39 Hz (5.90), tt 3.17 Hz (5.81), ss_hot 0.24 Hz (6.21),
+  ss_cold 6.0e-6 Hz (7.74): met at every corner, and the row is binding. threshold: tt 1.950,
+  ss_cold 1.950, ss_hot 2.243, ff_cold 1.892, ff_hot 2.185 fC (1.7 to 2.3). double_pulse 1 at tt,
+  ss_hot and ff_hot; the other rows run are listed in the report of this work (walk at ff_hot 3.544
+  ns against 3.168: the second section delays the small pulse's fire; walk stays a stretch row).
+- Tried on the comparator bench and dropped on the way: a heavy second section (8 kOhm with 0.19 pF,
+  or 4 kOhm with 0.3 pF; SNR x1.14 at ff_hot by the spectrum, but the peak at the decision node fell
+  to 0.53 of the input's at ss_hot against 0.57 at ff_hot, so the ss_hot threshold rose past 2.8 fC
+  at the trip that ff_hot needed); cross-coupled loads on the second stage (2/3 of the diode: the
+  stage saturates further at idle and fired at 2.6 fC against 2.3); the second stage at twice the
+  current and twice the widths (1.90 against 1.85 fC); narrower second-stage inputs (2.4 against 2.3
+  fC); ITHP through one NMOS mirror with parallel rhigh and rsil outputs into a 0.6 kOhm RE (the
+  higher first-stage gain saturated the second stage at idle: 1.17 of the trip against 1.05, and the
+  short rhigh's heads took half of its corner swing).

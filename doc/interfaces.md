@@ -32,6 +32,6 @@ A block's mirror devices copy the unit exactly (same w, l; multiples as separate
 | dp, dn | diffstage | shaper | VDD - 0.63 V | dp - dn rises for a signal; gain 6, fitted with the shaper's pole-zero ladder |
 | shp, shn | shaper | blr | about 1.8 V (follows VDD; blocked by the couplers) | shp - shn rises; limits near 1 V differential |
 | cmp_p, cmp_n | blr | comp | 1.6 V common mode (1.3 to 1.9 V) | cmp_p - cmp_n rises for a signal |
-| ITHP, ITHN | pins | comp | about 1.0 V and 0.76 V at 10 uA | bench pushes ITH into ITHP and draws ITH out of ITHN; positive ITH raises the threshold by 3.5 mV per uA at the comparator's input (2 x ITH x 1.75 kOhm rppd) |
+| ITHP, ITHN | pins | comp | ITHP: an NMOS diode over 25 kOhm rppd behind 5 kOhm (not remeasured); ITHN about 0.76 V at 10 uA | bench pushes ITH into ITHP and draws ITH out of ITHN; positive ITH raises the threshold by ITH x 1.43 kOhm x (1 + (rppd/rhigh)^2) at the comparator's input, 2.9 mV per uA at tt (review of the core, E1) |
 | fire | comp | oneshot | CMOS, VSS to VDD | high while above threshold |
 | HIT | oneshot | pin | CMOS, VSS to VDD | high for at least 5 ns a fire |
