@@ -372,8 +372,8 @@ static trip at the nominal ITH, at most 1 kHz) was missed at ff_hot only: 1.87e5
 sigma 8.46 mV, 3.51 sigma (signoff sim noisehits at ff_hot on db3ccd1, extracted core, reproducing
 the whole run on 75d60d6); threshold 1.921 fC at ff_hot and 2.243 fC at ss_hot (signoff sim
 threshold on db3ccd1). 1 kHz needs about 4.8 sigma. Figures below: signoff sim of one bench at one
-corner, extracted core, on db3ccd1 with the cells/comp.sp named (uncommitted until the commit that
-records this section).
+corner, extracted core, uncommitted on top of db3ccd1 with each attempt's cells/comp.sp; attempt
+2's circuit is the one committed in 6a7624f (its comments were written during the runs).
 
 Where the margin went (doc/noise_table.md at ff_hot; a comparator-only bench in build/ driven by the
 channel's own 2 fC pulse shape, scaled in 0.05 fC steps, and DC runs of the kit's resistors):
@@ -408,9 +408,12 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
 - Attempt 2: RE 1.43 kOhm (trip x0.96), the rest as attempt 1. noisehits: ff_hot 496 Hz (trip 31.7
   mV, sigma 6.47 mV, 4.89 sigma), ff_cold 2.39 Hz (5.90), tt 3.17 Hz (5.81), ss_hot 0.24 Hz (6.21),
   ss_cold 6.0e-6 Hz (7.74): met at every corner, and the row is binding. threshold: tt 1.950,
-  ss_cold 1.950, ss_hot 2.243, ff_cold 1.892, ff_hot 2.185 fC (1.7 to 2.3). double_pulse 1 at tt,
-  ss_hot and ff_hot; the other rows run are listed in the report of this work (walk at ff_hot 3.544
-  ns against 3.168: the second section delays the small pulse's fire; walk stays a stretch row).
+  ss_cold 1.950, ss_hot 2.243, ff_cold 1.892, ff_hot 2.185 fC (1.7 to 2.3). Other rows (same way):
+  double_pulse 1 at tt, ss_hot, ff_hot; overload refires 1 and fire errors 0 at tt, ss_hot, ff_hot;
+  ENC 0.465 fC at ff_hot (0.463 before); pulse20 at tt 26.37 mV/fC, peaking 7.63 ns; ripple at
+  ff_hot 0.157 fC, at tt 0.096 fC and 0.179 fC at worst over the 10 mismatch samples, no false hit;
+  walk 3.55 ns at tt, 4.64 at ss_hot, 3.54 at ff_hot (3.38, 4.48, 3.17 before: the second section
+  delays the 4 fC pulse's fire; walk stays a stretch row on signoff/pending).
 - Tried on the comparator bench and dropped on the way: a heavy second section (8 kOhm with 0.19 pF,
   or 4 kOhm with 0.3 pF; SNR x1.14 at ff_hot by the spectrum, but the peak at the decision node fell
   to 0.53 of the input's at ss_hot against 0.57 at ff_hot, so the ss_hot threshold rose past 2.8 fC
