@@ -37,3 +37,19 @@ def test_a_line_that_is_not_a_total_fails(tmp_path):
 def test_a_missing_summary_fails(tmp_path):
     with pytest.raises(MeasureError):
         noise_table.read_totals(tmp_path / "none.txt")
+
+
+def test_the_extraction_s_dualpre_devices_are_grouped_by_their_nets():
+    role = noise_table.drawn_role
+    assert role("npn13g2", ["xs_c", "IN", "VSS", "VSS"]).startswith("signal input npn13G2")
+    assert role("npn13g2", ["xd_c", "IND", "VSS", "VSS"]).startswith("dummy input npn13G2")
+    assert role("rppd", ["FBS", "IN", "VSS"]) == "signal Rf"
+    assert role("rppd", ["FBD", "xd_fm", "VSS"]).startswith("dummy Rf")
+    assert role("rppd", ["xd_fm", "IND", "VSS"]).startswith("dummy Rf")
+    assert role("rppd", ["xd_fc", "IND", "VSS"]).startswith("dummy XRc")
+    assert role("rppd", ["xd_xx", "VRD", "VSS"]).startswith("dummy ripple injector")
+    assert role("sg13_hv_pmos", ["VDD", "xs_pb", "VRS", "VDD"]).startswith("rail bypasses")
+    assert role("sg13_hv_pmos", ["VRS", "xs_pg", "xs_l", "VRS"]).startswith("signal load PMOS")
+    assert role("sg13_hv_pmos", ["POD", "SOD", "VSS", "POD"]).startswith("dummy level shifter")
+    assert role("sg13_hv_nmos", ["SOS", "xs_l", "VRS", "VSS"]).startswith("signal preamp, rest")
+    assert role("sg13_hv_nmos", ["xd_c", "VCP", "xd_l", "VSS"]).startswith("dummy preamp, rest")
