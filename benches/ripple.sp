@@ -16,11 +16,13 @@ xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4
+* steps of 0.25 ns at most: ss_hot's worst sample 0.2064 fC against 0.207 with 0.1 ns steps, nominal
+* 0.0577 / 0.0498 fC against 0.0568 / 0.0484 (signoff sim ripple, ss_hot, after the merge of 52c3a4c), 41 s a run
 .control
 set wr_vecnames
 set wr_singlescale
 save xdut.cmp_p xdut.cmp_n hitp
-tran 50p 1260n 0 100p
+tran 50p 1260n 0 0.25n
 let d = v(xdut.cmp_p) - v(xdut.cmp_n)
 wrdata ripple.txt d v(hitp)
 .endc
