@@ -414,6 +414,14 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   ff_hot 0.157 fC, at tt 0.096 fC and 0.179 fC at worst over the 10 mismatch samples, no false hit;
   walk 3.55 ns at tt, 4.64 at ss_hot, 3.54 at ff_hot (3.38, 4.48, 3.17 before: the second section
   delays the 4 fC pulse's fire; walk stays a stretch row on signoff/pending).
+- offset_sigma with attempt 2 (signoff sim offset at tt, 30 samples, 6a7624f's circuit): 0.244 fC
+  against 0.35 (0.117 fC in the whole run on 75d60d6). The figure overstates the offset: the offset
+  bench sweeps ITH through zero and measure/benches.py turns the trip current into volts with the
+  first comparator's fixed 3.5 mV per uA, while this comparator gives 2.86 mV per uA at tt for a
+  positive ITH and 1.43 mV per uA for a negative one (ITHP's NMOS diode does not conduct backwards,
+  so only ITHN's half acts; trip currents -3.64 to +2.26 uA, sigma 1.5 uA). Left for the offset
+  bench's owner: read the DC trip as a voltage at the comparator input, or sweep ITH from zero
+  upwards. Not changed here (benches/offset.sp is another worker's).
 - Tried on the comparator bench and dropped on the way: a heavy second section (8 kOhm with 0.19 pF,
   or 4 kOhm with 0.3 pF; SNR x1.14 at ff_hot by the spectrum, but the peak at the decision node fell
   to 0.53 of the input's at ss_hot against 0.57 at ff_hot, so the ss_hot threshold rose past 2.8 fC
