@@ -126,29 +126,26 @@ def ripple():
         say("ripple_fc", float(np.max(np.abs(dw - base))) / g)
 
 
-# The comparator's threshold scale (cells/comp.sp): the threshold is 2 x ITH x RE with RE the
-# 1.75 kOhm rppd emitter resistor a side, 3.5 mV at its input per uA of ITH.
-COMP_V_PER_A = 3.5e3
+# benches/offset.sp: the probe's triangle from -isw at 500 ns up over 2 us and back over 2 us.
+OFFSET_T0, OFFSET_SWEEP = 500 * NS, 2e-6
 
 
 def offset():
+    """The trip point's offset: the mean of d at the fire and at the release, less d's idle level
+    before the 2 fC pulse, over that pulse's gain (trip_mv, hysteresis_mv, trip_fc)."""
     table = read_table(folder() / "offset.txt")
     g = gain2(table)
-    t, fire = column(table, "time"), column(table, "fire")
-    t0, sweep, amplitude = 300 * NS, 2e-6, 6e-6
-    found = pulses(t, fire, 0.3 * vdd(), 0.7 * vdd(), t0, t0 + 2 * sweep)
+    t, d, fire = column(table, "time"), column(table, "d"), column(table, "fire")
+    idle = mean(t, d, 60 * NS, 98 * NS)
+    found = pulses(t, fire, 0.3 * vdd(), 0.7 * vdd(), OFFSET_T0, OFFSET_T0 + 2 * OFFSET_SWEEP)
     if len(found) != 1 or found[0][1] is None:
         raise MeasureError(f"{len(found)} trips in the sweep, not one that fires and releases")
     rise, fall = found[0]
-
-    def ith(when):
-        s = (when - t0) / sweep
-        return amplitude * (1 - 2 * s if s < 1 else -1 + 2 * (s - 1))
-
-    trip = (ith(rise) + ith(fall)) / 2
-    say("trip_ua", trip * 1e6)
-    say("hysteresis_ua", (ith(fall) - ith(rise)) * 1e6)
-    say("trip_fc", trip * COMP_V_PER_A / g)
+    d_rise, d_fall = (float(np.interp(when, t, d)) for when in (rise, fall))
+    trip = (d_rise + d_fall) / 2 - idle
+    say("trip_mv", trip * 1e3)
+    say("hysteresis_mv", (d_rise - d_fall) * 1e3)
+    say("trip_fc", trip / g)
 
 
 # benches/stress.sp: the 120 fC pulse at 400 ns, the 1.2 pC pulse at 1.4 us, once under the supply

@@ -62,25 +62,40 @@ def test_chain_width_minimum_in_either_place_and_a_fire_at_1fc(run, capsys, narr
     assert got["width_min_ns"] == pytest.approx(2.0, abs=0.1)
 
 
+def offset_d(t):
+    """d of benches/offset.sp: idle 1 mV, a 2 fC pulse of 10 mV/fC at 100 ns, then the probe's
+    triangle from -20 mV at 500 ns up to +20 mV at 2.5 us and back to -20 mV at 4.5 us (on top of
+    the idle level)."""
+    pulse = 0.02 * np.exp(-(((t - 107 * NS) / (3 * NS)) ** 2))
+    tri = np.interp(t, [0, 300 * NS, 500 * NS, 2500 * NS, 4500 * NS], [0, 0, -0.02, 0.02, -0.02])
+    return 0.001 + pulse + tri
+
+
 def test_offset_trip_is_the_mean_of_the_two_sweeps(run, capsys):
-    # sweep from +6 uA at 300 ns to -6 uA at 2.3 us and back: the comparator fires at -1 uA going
-    # down (0.3 + 1.1667 us) and releases at +2 uA going up (0.3 + 3.3333 us); mean +0.5 uA
-    t = np.arange(0, 4300, 0.5) * NS
-    d = 0.02 * np.exp(-(((t - 107 * NS) / (3 * NS)) ** 2))     # a 2 fC pulse of 10 mV/fC at 100 ns
-    fire = logic(t, [(1466.67, 3633.33)])
-    table(run / "offset.txt", t, d, 0 * t, {"fire": fire})
+    # d crosses idle + 5 mV going up at 500 + 1250 ns (fire) and idle - 1 mV going down at
+    # 2500 + 1050 ns (release): the trip's midpoint is 2 mV above idle, 0.2 fC at 10 mV/fC
+    t = np.arange(0, 4500, 0.5) * NS
+    fire = logic(t, [(1750, 3550)])
+    table(run / "offset.txt", t, offset_d(t), 0 * t, {"fire": fire})
     assert benches.main(["x", "offset"]) == 0
     got = figures(capsys)
-    assert got["trip_ua"] == pytest.approx(0.5, abs=0.01)
-    assert got["hysteresis_ua"] == pytest.approx(3.0, abs=0.01)
+    assert got["trip_mv"] == pytest.approx(2.0, abs=0.02)
+    assert got["hysteresis_mv"] == pytest.approx(6.0, abs=0.02)
     assert got["gain2_mv_fc"] == pytest.approx(10.0, rel=1e-3)
-    assert got["trip_fc"] == pytest.approx(0.5e-6 * benches.COMP_V_PER_A / 0.01, rel=0.01)
+    assert got["trip_fc"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_offset_below_idle_is_negative(run, capsys):
+    # fire at idle - 2 mV going up (500 + 900 ns), release at idle - 8 mV going down (2500 + 1400 ns)
+    t = np.arange(0, 4500, 0.5) * NS
+    table(run / "offset.txt", t, offset_d(t), 0 * t, {"fire": logic(t, [(1400, 3900)])})
+    assert benches.main(["x", "offset"]) == 0
+    assert figures(capsys)["trip_fc"] == pytest.approx(-0.5, rel=0.01)
 
 
 def test_offset_without_a_release_fails(run, capsys):
-    t = np.arange(0, 4300, 0.5) * NS
-    d = 0.02 * np.exp(-(((t - 107 * NS) / (3 * NS)) ** 2))
-    table(run / "offset.txt", t, d, 0 * t, {"fire": logic(t, [(1466.67, 4400)])})
+    t = np.arange(0, 4500, 0.5) * NS
+    table(run / "offset.txt", t, offset_d(t), 0 * t, {"fire": logic(t, [(1750, 4600)])})
     assert benches.main(["x", "offset"]) == 1
 
 

@@ -519,6 +519,10 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   so only ITHN's half acts; trip currents -3.64 to +2.26 uA, sigma 1.5 uA). Left for the offset
   bench's owner: read the DC trip as a voltage at the comparator input, or sweep ITH from zero
   upwards. Not changed here (benches/offset.sp is another worker's).
+  Fixed: benches/offset.sp now holds ITH at zero and sweeps a slow differential probe current
+  into the comparator input (as the noisehits bench does), and the trip is read as a voltage there,
+  less the idle level, over the 2 fC gain: 0.117 and 0.086 fC for samples 1 and 2 at tt (signoff
+  sim offset --samples 2, on 15cf272 with the new bench).
 - Tried on the comparator bench and dropped on the way: a heavy second section (8 kOhm with 0.19 pF,
   or 4 kOhm with 0.3 pF; SNR x1.14 at ff_hot by the spectrum, but the peak at the decision node fell
   to 0.53 of the input's at ss_hot against 0.57 at ff_hot, so the ss_hot threshold rose past 2.8 fC
