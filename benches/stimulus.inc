@@ -11,9 +11,10 @@
 .param q1=0 t1=100n q2=0 t2=600n q3=0 t3=1.1u q4=0 t4=1.6u q5=0 t5=2.1u q6=0 t6=2.6u
 .param q7=0 t7=3.1u q8=0 t8=3.6u q9=0 t9=4.1u q10=0 t10=4.6u q11=0 t11=5.1u q12=0 t12=5.6u
 * Threshold current pushed into ITHP and drawn out of ITHN. ith_nom is the design's nominal value,
-* the ITH for 2 fC at tt: 2.009 fC there by the threshold bench's charge bisection (signoff sim
-* threshold, every corner, on the schematic: 1.89 fC ff_cold to 2.27 fC ss_hot; README names the
-* whole run). Found by three bisections at tt: 9.4 uA gave 2.185 fC, 8.4 uA 2.038 fC.
+* the ITH for 2 fC at tt: 1.950 fC there by the threshold bench's charge bisection with the
+* comparator's threshold mirrors (signoff sim threshold, every corner, extracted core, 6a7624f:
+* 1.892 fC ff_cold to 2.243 fC ss_hot; README names the whole run). First found on the schematic by
+* three bisections at tt: 9.4 uA gave 2.185 fC, 8.4 uA 2.038 fC.
 .param ith_nom=8.2u
 .param ith={ith_nom}
 * Input capacitor from IN to VSS: with the tube's 10 pF, 22 pF in all (the datasheet's ENC curve sweeps it).
