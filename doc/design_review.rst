@@ -240,7 +240,9 @@ design failures record (doc/failures.md).
      - minor
      - this table replaces the old one (D3 names the dummy's feedback); the noise table and the
        review tables regenerated on the extracted core
-     - @E6RUN@
+     - doc/noise_table.md (python3 doc/noise_table.py ff_hot tt on 31335f4, extracted core, with the
+       decision node's table) and doc/review_tables.md (make review-tables on 8f22ace, extracted
+       core); the README names each
    * - E7
      - The model's comparator is not fitted
      - vth 40 mV against a 31.9 mV trip at tt
