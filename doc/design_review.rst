@@ -202,8 +202,9 @@ design failures record (doc/failures.md).
        mismatch rows run at every corner
      - ripple_charge_mismatch and ripple_hits_mismatch, 10 fixed-seed samples at every corner: worst
        0.132 (tt), 0.164 (ss_cold), 0.207 (ss_hot), 0.117 (ff_cold), 0.131 fC (ff_hot; 0.261
-       before), no false hits (signoff sim ripple, extracted core, 52c3a4c); ss_cold sample 4
-       finds no operating point (the PTAT cell's XQA1), so both rows stay on signoff/pending
+       before), no false hits (signoff sim ripple, extracted core, 52c3a4c); in the whole run on
+       b3d42ca all 50 samples held, worst 0.2064 fC at ss_hot sample 3 (at 52c3a4c ss_cold sample 4
+       found no operating point; the design failures record)
    * - E3
      - model_peak cannot fail; the model's parameters are not from block simulations
      - with the rescale, tp1 x 10 still read 0.055%

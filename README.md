@@ -17,14 +17,13 @@ as common mode.
 Supply 3.0 to 3.6 V, -40 to 105 C. Devices: sg13_hv MOS, npn13G2, rppd, rhigh, rsil and cap_cmim only.
 Pins: IN (tube anode), IND (dummy input, 7 pF on the board), VDD, VSS, IREF (20 uA in), ITHP/ITHN
 (differential threshold current), HIT (CMOS, at least 5 ns a fire). The nominal threshold current
-is **ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **1.950 fC at tt** by charge bisection,
-1.892 fC (ff_cold) to 2.243 fC (ss_hot) over the corners (signoff sim threshold at each corner,
-extracted core, with the comparator of review of the core, E1, uncommitted on top of db3ccd1; the
-table below is the whole run before it: 1.979 fC at tt). The gain after the preamps holds over
-temperature because the degenerated pairs are biased from a current proportional to absolute
-temperature (cells/ptat.sp). The comparator's threshold scale is 2.9 mV per uA at its input at tt; half of it goes as
-(rppd/rhigh)^2, so that the threshold in charge holds where the passives make the gain rise, and
-noise crossings stay under 1 kHz at every corner (496 Hz at ff_hot, the worst; same runs).
+is **ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **1.961 fC at tt** by charge bisection,
+1.867 fC (ff_cold) to 2.242 fC (ss_hot) over the corners (the whole run below, extracted core). The gain after
+the preamps holds over temperature because the degenerated pairs are biased from a current
+proportional to absolute temperature (cells/ptat.sp). The comparator's threshold scale is 2.9 mV
+per uA at its input at tt; half of it goes as (rppd/rhigh)^2, so that the threshold in charge holds
+where the passives make the gain rise, and noise crossings stay under 1 kHz at every corner (499 Hz
+at ff_hot, the worst; the binding row noise_hits in the whole run below).
 
 The core (railfilt, dualpre with its sixteen input devices in one common-centroid array, diffstage
 with its pair as a cross-quad) is drawn by layout/core.py and judged by signoff/core.toml (DRC, LVS,
@@ -37,29 +36,29 @@ multi-finger MOS merged into one instance by layout/merge.py), the other blocks 
 ## Results
 
 <!-- results: written by doc/readme_table.py -->
-From the whole signoff run of 2026-12-22 inside CI (.ci/run) on a clean clone of commit 6c0175f. The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, oneshot, ptat, shaper as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
+From the whole signoff run of 2026-12-23 inside CI (.ci/run) on a clean clone of commit b3d42ca (its spec check complete; the run ended SIGNOFF FAIL only because two rows met by it still stood on signoff/pending, removed since). The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, oneshot, ptat, shaper as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core in its run |
 |---|---|---|---|---|---|---|---|---|
-| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.4633 | fC | ff_hot | 0.26649 | 0.4633 | met on the schematic | extracted |
-| Gain at the comparator input for a 20 fC pulse | at least 15 | 23.038 | mV/fC | ss_cold | 23.038 | 28.821 | met on the schematic | extracted |
-| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2339 | fC | ff_hot | 0.84984 | 1.2339 | met on the schematic | extracted |
-| Undershoot after a 120 fC pulse | at most 3 | 1.6277 | fC | ss_hot | 0.93859 | 1.6277 | met on the schematic | extracted |
+| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.46601 | fC | ff_hot | 0.26793 | 0.46601 | met on the schematic | extracted |
+| Gain at the comparator input for a 20 fC pulse | at least 15 | 22.616 | mV/fC | ss_cold | 22.616 | 28.289 | met on the schematic | extracted |
+| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2339 | fC | ff_hot | 0.85259 | 1.2339 | met on the schematic | extracted |
+| Undershoot after a 120 fC pulse | at most 3 | 1.727 | fC | ss_hot | 0.93958 | 1.727 | met on the schematic | extracted |
 | Fires by a 4 fC pulse 30 ns after a 20 fC pulse (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
 | False hits under 50 mVpp 25 MHz square on the supply pin and on the ground pin | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.15747 | fC | ff_hot | 0.015509 | 0.15747 | met on the schematic | extracted |
-| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.11687 | fC | tt, sigma of 30 samples | 0.11687 | 0.11687 | met on the schematic | extracted |
-| Power at typical | at most 30 | 26.008 | mW | tt | 26.008 | 26.008 | met on the schematic | extracted |
-| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3208 | V | ss_hot | 1.166 | 1.3208 | met on the schematic | extracted |
-| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1519 | V | ss_hot | 1.0042 | 1.1519 | met on the schematic | extracted |
-| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 87.403 | deg | ff_cold | 87.403 | 91.051 | met on the schematic | extracted |
-| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 96.026 | deg | ss_cold | 96.026 | 120.31 | met on the schematic | extracted |
+| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.057749 | fC | ss_hot | 0.015318 | 0.057749 | met on the schematic | extracted |
+| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.089455 | fC | tt, sigma of 30 samples | 0.089455 | 0.089455 | met on the schematic | extracted |
+| Power at typical | at most 30 | 26.371 | mW | tt | 26.371 | 26.371 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3261 | V | ss_hot | 1.1757 | 1.3261 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1529 | V | ss_hot | 1.0038 | 1.1529 | met on the schematic | extracted |
+| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 87.405 | deg | ff_cold | 87.405 | 91.052 | met on the schematic | extracted |
+| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 80.261 | deg | ss_cold | 80.261 | 105.72 | met on the schematic | extracted |
 | Fires for a 20 fC pulse after a slow supply ramp (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
-| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 1.979 | fC | tt | 1.979 | 1.979 | met on the schematic | extracted |
-| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.6885 | ns | tt | 7.6885 | 7.6885 | met on the schematic | extracted |
+| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 1.961 | fC | tt | 1.961 | 1.961 | met on the schematic | extracted |
+| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.6333 | ns | tt | 7.6333 | 7.6333 | met on the schematic | extracted |
 | Wrong fire counts for 1, 4, 20 and 120 fC pulses (none, one, one, one) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Narrowest fire of the one-shot | at least 5 | 6.3902 | ns | ff_cold | 6.3902 | 10.794 | met on the schematic | extracted |
-| Model's 20 fC peak at the comparator input against the transistors | at most 10 | 6.893 | % | ff_cold | 4.65 | 6.893 | met on the schematic | extracted |
+| Narrowest fire of the one-shot | at least 5 | 6.3864 | ns | ff_cold | 6.3864 | 10.777 | met on the schematic | extracted |
+| Model's 20 fC peak at the comparator input against the transistors | at most 10 | 8.439 | % | ff_cold | 3.046 | 8.439 | met on the schematic | extracted |
 | Failures of the charge-mode logic's self-checking bench around the channel model | at most 0 |  |  |  |  |  | not measured | no run |
 | Unknown outputs of the charge-mode logic after reset (Icarus) | at most 0 |  |  |  |  |  | not measured | no run |
 | Routing and DRC violations of the charge-mode logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | no run |
@@ -67,26 +66,28 @@ From the whole signoff run of 2026-12-22 inside CI (.ci/run) on a clean clone of
 | Worst hold slack of the charge-mode logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
 | Worst setup slack of the charge-mode logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
 | Worst hold slack of the charge-mode logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
-| Time walk from 4 to 120 fC | at most 3 | 4.4771 | ns | ss_hot | 2.6377 | 4.4771 | missed on the schematic (stretch) | extracted |
-| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 | 1.1101 | fC | ss_hot | 0.69988 | 1.1101 | missed on the schematic (stretch) | extracted |
-| Largest reverse base-emitter voltage of any npn13G2 under pulses, overload and the supply square (design review D7) | at most 1.5 | 0.32622 | V | ff_hot | 0 | 0.32622 | met on the schematic | extracted |
-| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC with the supply square (review of the first cut, C2 and C4) | at most 0.4 | 0.34718 | V | ss_hot | 0.21679 | 0.34718 | met on the schematic | extracted |
+| Time walk from 4 to 120 fC | at most 3 | 4.6494 | ns | ss_hot | 2.8046 | 4.6494 | missed on the schematic (stretch) | extracted |
+| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 | 1.1068 | fC | ss_hot | 0.68967 | 1.1068 | missed on the schematic (stretch) | extracted |
+| Largest reverse base-emitter voltage of any npn13G2 under pulses and overload, with the supply square and with the ground square (design review D7) | at most 1.5 | 0.30498 | V | ff_hot | 0 | 0.30498 | met on the schematic | extracted |
+| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC, with the supply square and with the ground square (review of the first cut, C2 and C4) | at most 0.4 | 0.33541 | V | ff_cold | 0.16042 | 0.33541 | met on the schematic | extracted |
 | Fires by a 4 fC pulse 300 ns after a 1.2 pC pulse (exactly one; review of the first cut, C4) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
 | Other wrong fire counts around a 1.2 pC pulse: before it, its own fire other than one, any after the 4 fC pulse's | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Threshold at the nominal threshold current at every corner (design review D5; review of the first cut, C3: 1.7 to 2.3 fC once the gain is flat over temperature) | at least 1.7, at most 2.3 | 2.243 | fC | ss_hot | 1.892 | 2.243 | met on the schematic | extracted |
-| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at tt | at most 0.25 | 0.18015 | fC | tt sample 9 | 0.027265 | 0.18015 | met on the schematic | extracted |
-| False hits under the supply and ground squares, every mismatch sample at tt | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | extracted |
-| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 1.8666e+05 | Hz | ff_hot | 3.8761e-08 | 1.8666e+05 | missed on the schematic (stretch) | extracted |
+| Threshold at the nominal threshold current at every corner (design review D5; review of the first cut, C3: 1.7 to 2.3 fC once the gain is flat over temperature) | at least 1.7, at most 2.3 | 2.242 | fC | ss_hot | 1.867 | 2.242 | met on the schematic | extracted |
+| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at every corner | at most 0.25 | 0.2064 | fC | ss_hot sample 3 | 0.011496 | 0.2064 | met on the schematic | extracted |
+| False hits under the supply and ground squares, every mismatch sample at every corner | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | extracted |
+| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 499.21 | Hz | ff_hot | 6.0196e-06 | 499.21 | met on the schematic | extracted |
 | Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.87967 |  | ss_hot | 0.87967 | 1.1339 | met on the schematic | extracted |
-| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.95463 |  | ss_cold | 0.95463 | 1.11 | met on the schematic | extracted |
-| The channel model's 20 fC peaking time at the comparator input against the transistors (review of the core, E3) | at most 10 | 2.771 | % | ss_hot | 0.8261 | 2.771 | met on the schematic | extracted |
-| The channel model's 2 fC peak at the comparator input against the transistors (review of the core, E3) | at most 10 | 8.842 | % | ff_cold | 3.214 | 8.842 | met on the schematic | extracted |
-| The channel model's 2 fC gain over its 20 fC gain at the comparator input (review of the first cut, C1) | at least 0.79 | 0.7726 |  | ss_hot | 0.7726 | 0.8962 | missed on the schematic | extracted |
+| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.79832 |  | ss_cold | 0.79832 | 0.94376 | met on the schematic | extracted |
+| Phase margin of the restorer's common-mode loop, broken at the CM pair's gates in the whole channel (review of the core, E4) | at least 50 | 88.101 | deg | tt | 88.101 | 91.857 | met on the schematic | extracted |
+| Loop gain of the PTAT cell's positive-feedback loop at DC (1 Hz): the share returned in phase, under 1 (review of the core, E4) | at most 1 | 0.60111 |  | ff_cold | 0.57365 | 0.60111 | met on the schematic | extracted |
+| The channel model's 20 fC peaking time at the comparator input against the transistors (review of the core, E3) | at most 10 | 3.443 | % | ss_hot | 0.5469 | 3.443 | met on the schematic | extracted |
+| The channel model's 2 fC peak at the comparator input against the transistors (review of the core, E3) | at most 10 | 7.882 | % | ff_cold | 4.604 | 7.882 | met on the schematic | extracted |
+| The channel model's 2 fC gain over its 20 fC gain at the comparator input (review of the first cut, C1) | at least 0.79 | 0.7704 |  | ss_hot | 0.7704 | 0.9254 | missed on the schematic | extracted |
 <!-- end of results -->
 
 ## Commands
 
-    make sim     # the channel at typical for a 20 fC pulse: gain, peaking, fire time; doc/plots/pulse20.png
+    make sim     # draws and extracts the core, then the channel at typical for a 20 fC pulse: gain, peaking, fire time; doc/plots/pulse20.png
     make test    # pytest, the layout, signoff run on every configuration in signoff/, the open list
 
 Also `make bench B=noise C=ss_hot` (one row bench at one corner), `make block B=dualpre C=tt`
@@ -98,14 +99,14 @@ and doc/plots/bridge120.png, design review D1, D2 and D4, on the extracted core 
 `python3 benches/blocks/run.py BENCH --extracted` puts a block bench together as the rows do, the
 three drawn blocks from build/extracted/) and `python3 doc/noise_table.py`
 (doc/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
-packages and runs `make test`) passed on a clean clone of commit 6c0175f with an empty HOME on
-2026-12-22 (exit 0): 134 pytest cases passed and 4 listed misses failed as expected (xfail, tests/
-test_model_rows.py); signoff/butrel.toml SIGNOFF OPEN, its spec check 2906 s and its faults 444 s,
-with the table above (that run's folder); signoff/core.toml SIGNOFF PASS (its checks 133 s in
-all); `make test` 3506 s on 8 cores (58 minutes, with one model-only `make rate-sweep` beside it
-for its first 15 minutes), against the specification's aim of 30 minutes (signoff/pending,
-ci-time). The commits after 6c0175f change generated documents only (doc/rate_sweep.md and its
-plot, the review table, this table, doc/datasheet.md).
+packages and runs `make test`) ran on a clean clone of commit b3d42ca with an empty HOME on
+2026-12-23 (8 cores): 156 pytest cases passed and 4 listed misses failed as expected (xfail,
+tests/test_model_rows.py); in signoff/butrel.toml the spec check took 2208 s and the faults 472 s
+(2828 s and 481 s on de585e7, before the benches were shortened where they wait on nothing, with
+40 more ripple samples now), with the table above (that run's folder). That run ended SIGNOFF FAIL
+only because the two mismatch ripple rows, met in it, still stood on signoff/pending; they are off
+the list since, and the commits after b3d42ca change that list and generated documents only. The
+specification aims at 30 minutes (signoff/pending, ci-time).
 
 ## What it needs
 
@@ -157,9 +158,9 @@ plot, the review table, this table, doc/datasheet.md).
   is fitted or scaled to the channel's output. The `model` bench prints error_pct (locked row
   model_peak), peaking_err_pct and gain2_err_pct (rows model_peaking and model_gain2, at most 10%)
   against the whole channel's own 20 and 2 fC runs. In the whole run above (CI, clean clone of
-  6c0175f, extracted core): error_pct 4.65 to 6.89% (ff_cold worst), peaking within 2.8%, 2 fC
-  gain within 8.8%; model_small_gain 0.773 at ss_hot against 0.79, where the transistors' own
-  ratio is 0.770 (signoff/pending; doc/failures.md, "The model from its own blocks").
+  b3d42ca, extracted core): error_pct 3.05 to 8.44% (ff_cold worst), peaking within 3.5%, 2 fC
+  gain within 7.9%; model_small_gain 0.770 at ss_hot against 0.79, where the transistors' own
+  ratio was 0.770 (signoff/pending; doc/failures.md, "The model from its own blocks").
 - `make rate-sweep` (doc/rate_sweep.md, doc/plots/rate_sweep.png), `make rate-train` (the
   transistors on a seeded 20-pulse 5 MHz train), `make curves` (doc/curves.md and its plots),
   `make datasheet` (doc/datasheet.md from a whole run's folder; `make test` builds it after the
@@ -168,8 +169,8 @@ plot, the review table, this table, doc/datasheet.md).
   tests/faults/blr-mirror.patch (aimed at model_small_gain, the model's 2 fC over 20 fC gain; that
   row is unmet at ss_hot without the fault, so signoff counts no catch, and the fault stands on
   signoff/pending until the row is met).
-- Rate: the stretch row rate_shift (the model on 400 pulses at 5 MHz) is 0.70 to 1.11 fC over the
-  corners in the whole run above (0.71 fC at tt), against 0.5 fC. `make rate-sweep` at 6c0175f
+- Rate: the stretch row rate_shift (the model on 400 pulses at 5 MHz) is 0.69 to 1.11 fC over the
+  corners in the whole run above (0.75 fC at tt), against 0.5 fC. `make rate-sweep` at 6c0175f
   (doc/rate_sweep.md): efficiency 0.92 and shift +0.37 fC at 6.2 MHz on 200 pulses; on the
   20-pulse 5 MHz train the model counts 19 of 20 with a -0.10 fC shift and 14.7 ns fires, the
   transistors (`make rate-train` at 5aac516) 18 of 20, +0.09 fC and 17.3 ns.

@@ -391,7 +391,11 @@ no 2 fC pulse and the nodes of each stage saved.
     signoff/pending. In a copy of that deck, .nodeset on the ptat cell's nodes at their ss_cold levels
     (A, B, QB, D, G, TD, VBT) converged it (VBT 1.040 V), the same nodes at their tt levels did not,
     nor A, B and QB alone: a guess that fits one corner's draw, not a cause, so it is not in
-    benches/nodeset.inc.
+    benches/nodeset.inc. In the whole run in CI on a clean clone of b3d42ca (after the comparator of
+    review of the core, E1, was merged, which changes every sample's draws) all 50 samples found
+    their operating point and both rows were met: worst 0.2064 fC (ss_hot sample 3), no false hit.
+    The ss_cold failure is not explained: a draw that loses the PTAT cell's operating point may
+    come back with any change that moves the draws (open, not a row).
   - stress, each pulse under each square, five corners (supply / ground square): vce_max at most
     1.324 / 1.326 V (ss_hot), vbe_rev_max 0.324 / 0.330 V (ff_hot), vbc_fwd_max 0.350 / 0.366 V
     (ss_hot, the comparator's input pair xcmp.xq1a; 0.347 V in the last whole run with the rising
