@@ -4,6 +4,8 @@ import pytest
 
 from measure import benches
 
+from conftest import figures
+
 NS = 1e-9
 
 
@@ -16,24 +18,8 @@ def table(path, t, d, hit, extra=None):
     path.write_text("\n".join(rows) + "\n")
 
 
-@pytest.fixture
-def run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    return tmp_path
-
-
 def logic(t, spans):
     return sum(np.where((t > a * NS) & (t < b * NS), 3.3, 0.0) for a, b in spans) + 0 * t
-
-
-def figures(capsys):
-    out = {}
-    for line in capsys.readouterr().out.splitlines():
-        if "=" in line and not line.startswith("*"):
-            name, value = line.split("=")
-            out[name.strip()] = float(value)
-    return out
 
 
 # fires of the chain plan: the near-threshold pulses fire or not as they like; 1 fC must not fire

@@ -11,9 +11,10 @@ import pytest
 
 from measure import MeasureError, benches, loop
 
+from conftest import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "loops"
-
 
 
 def load_loop_cells():
@@ -25,22 +26,6 @@ def load_loop_cells():
 
 
 loop_cells = load_loop_cells()
-
-
-@pytest.fixture
-def run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    return tmp_path
-
-
-def figures(capsys):
-    out = {}
-    for line in capsys.readouterr().out.splitlines():
-        if "=" in line and not line.startswith("*"):
-            name, value = line.split("=")
-            out[name.strip()] = float(value)
-    return out
 
 
 # ---- the measurements --------------------------------------------------------------------------

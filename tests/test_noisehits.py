@@ -7,7 +7,8 @@ import pytest
 
 from measure import MeasureError, benches, noisehits
 
-from test_benches import figures, run, table  # noqa: F401  (run is a fixture; pytest puts tests/ on the path)
+from conftest import figures  # pytest puts tests/ on the path; the run fixture is conftest's
+from test_benches import table
 
 NS = 1e-9
 
