@@ -105,8 +105,11 @@ tests/test_model_rows.py); in signoff/butrel.toml the spec check took 2208 s and
 (2828 s and 481 s on de585e7, before the benches were shortened where they wait on nothing, with
 40 more ripple samples now), with the table above (that run's folder). That run ended SIGNOFF FAIL
 only because the two mismatch ripple rows, met in it, still stood on signoff/pending; they are off
-the list since, and the commits after b3d42ca change that list and generated documents only. The
-specification aims at 30 minutes (signoff/pending, ci-time).
+the list since. Then CI on a clean clone of c57ce36 (that list and these documents changed) exited 0
+on 2026-12-23: signoff/butrel.toml SIGNOFF OPEN (spec check 2243 s, faults 522 s), signoff/core.toml
+SIGNOFF PASS, `make test` 2948 s on 8 cores (49 minutes, against 3506 s on 6c0175f), against the
+specification's aim of 30 minutes (signoff/pending, ci-time). The commits after it move the
+tests' shared fixture into tests/conftest.py (pytest: 156 passed, 4 xfail) and write this paragraph.
 
 ## What it needs
 
