@@ -7,7 +7,7 @@ port. This writes each cell again under another name with the one gate moved to 
 ports extended by the two sides of the break, and the level above (cells/butrel.sp) again with that
 cell in place, so that the loop benches run the channel as it is with one gate moved. Every other
 line is the cell's own, so a change to a cell reaches its bench by running this again; the test
-tests/test_loop_cells.py fails while the file written differs from the cells.
+tests/test_loops.py fails while the file written differs from the cells.
 
     python3 benches/loop_cells.py          (make loop-cells; writes benches/loop_cells.inc)
 """

@@ -26,11 +26,20 @@ def loop_gain(v_o, v_f, i_x, i_z=1.0):
     return (t_v * t_i - 1) / (t_v + t_i + 2)
 
 
-def phase_margin(freq, gain):
-    """(phase margin in degrees, crossover frequency in Hz) of loop gain T over freq."""
+def sweep(freq, gain, finite=True):
+    """freq and gain as arrays, after the checks every reading of a loop gain needs: three or more
+    points on a rising frequency grid, and (with finite) no gain that is not finite."""
     freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
     if freq.size < 3 or freq.shape != gain.shape or np.any(np.diff(freq) <= 0):
         raise MeasureError("a loop gain needs three or more points on a rising frequency grid")
+    if finite and not np.all(np.isfinite(gain)):
+        raise MeasureError("a loop gain that is not finite")
+    return freq, gain
+
+
+def phase_margin(freq, gain):
+    """(phase margin in degrees, crossover frequency in Hz) of loop gain T over freq."""
+    freq, gain = sweep(freq, gain, finite=False)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {freq[0]:g} Hz: no crossover to find")
@@ -52,11 +61,7 @@ def vector_margin(freq, gain):
     """(least |1 + T| over the whole sweep, its frequency in Hz): how near the Nyquist curve comes
     to -1 anywhere in the band, later unity crossings and returns of |T| above 1 included (review
     of the first cut, C6). 1 or more is as far as a loop that never turns positive."""
-    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
-    if freq.size < 3 or freq.shape != gain.shape or np.any(np.diff(freq) <= 0):
-        raise MeasureError("a loop gain needs three or more points on a rising frequency grid")
-    if not np.all(np.isfinite(gain)):
-        raise MeasureError("a loop gain that is not finite")
+    freq, gain = sweep(freq, gain)
     distance = np.abs(1 + gain)
     k = int(np.argmin(distance))
     return float(distance[k]), float(freq[k])
@@ -68,11 +73,7 @@ def positive_feedback_gain(freq, gain, within_deg=10.0):
     for negative feedback). The phase of -T at the lowest frequency must lie within within_deg of 0;
     a loop that returns the signal inverted there is negative feedback and takes phase_margin. A
     positive-feedback loop holds its operating point while this gain is under 1."""
-    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
-    if freq.size < 3 or freq.shape != gain.shape or np.any(np.diff(freq) <= 0):
-        raise MeasureError("a loop gain needs three or more points on a rising frequency grid")
-    if not np.all(np.isfinite(gain)):
-        raise MeasureError("a loop gain that is not finite")
+    freq, gain = sweep(freq, gain)
     returned = -gain[0]
     angle = float(np.degrees(np.angle(returned)))
     if abs(angle) > within_deg:
@@ -84,10 +85,6 @@ def positive_feedback_gain(freq, gain, within_deg=10.0):
 def largest_gain(freq, gain):
     """(largest |T| over the sweep, its frequency in Hz): under 1 everywhere, the Nyquist curve stays
     inside the unit circle and can't reach -1, whatever its phase."""
-    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
-    if freq.size < 3 or freq.shape != gain.shape or np.any(np.diff(freq) <= 0):
-        raise MeasureError("a loop gain needs three or more points on a rising frequency grid")
-    if not np.all(np.isfinite(gain)):
-        raise MeasureError("a loop gain that is not finite")
+    freq, gain = sweep(freq, gain)
     k = int(np.argmax(np.abs(gain)))
     return float(abs(gain[k])), float(freq[k])
