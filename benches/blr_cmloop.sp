@@ -8,7 +8,7 @@
 .include benches/stimulus.inc
 .include benches/loop_cells.inc
 .include benches/nodeset.inc
-xdut inp indp vdd vss irefp ithpp ithnp hitp cmo_p cmo_n cmg_p cmg_n butrel_cmloop
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp cmo_p cmo_n cmg_p cmg_n butrel_cmloop
 * HIT pin load
 chit hitp vss 100f
 * the breaks: v_f = v_o + v_z on each side

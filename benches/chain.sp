@@ -9,7 +9,7 @@
 .param q1=1.5f t1=100n q2=2f t2=600n q3=2.5f t3=1100n q4=3f t4=1600n q5=3.5f t5=2100n
 .param q6=20f t6=2600n q7=2.5f t7=2630n q8=1f t8=3100n q9=4f t9=3600n q10=20f t10=4100n
 .param q11=120f t11=4600n t12=5100n
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

@@ -4,7 +4,7 @@
 .include cells/butrel.sp
 .include benches/nodeset.inc
 .param q1=20f t1=100n q2=4f t2=130n
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

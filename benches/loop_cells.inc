@@ -101,7 +101,7 @@ XS3 D ST VSS VSS sg13_hv_nmos w=2u l=2u      $ pulls D down while ST is high; of
 .ends ptat_break
 
 * butrel_cmloop: butrel of cells/butrel.sp, xblr blr -> blr_cmbreak, +gp, +gn
-.subckt butrel_cmloop IN IND VDD VSS IREF ITHP ITHN HIT cmp_p cmp_n gp gn
+.subckt butrel_cmloop IN IND VDD VSS IREF ITHP ITHN HIT MODE VDDD HITD cmp_p cmp_n gp gn
 xbias   IREF vbn vbp vcp vcd VDD VSS bias
 xptat   vbt VDD VSS ptat
 xrfs    VDD vrs VSS railfilt
@@ -112,6 +112,8 @@ xshp    dp dn shp shn vbt vcd VDD VSS shaper
 xblr shp shn cmp_p cmp_n vbn vbp VDD VSS gp gn blr_cmbreak
 xcmp    cmp_p cmp_n ITHP ITHN fire vbn vbp VDD VSS comp
 xos     fire HIT VDD VSS oneshot
+xmode   MODE modei modeb VDD VSS modein
+xld     HIT HITD VDDD VSS leveldown
 cw1 pos VSS 20f
 cw2 pod VSS 20f
 cw3 dp VSS 20f
@@ -128,7 +130,7 @@ cw13 vbt VSS 50f
 .ends butrel_cmloop
 
 * butrel_ptatloop: butrel of cells/butrel.sp, xptat ptat -> ptat_break, +ptd, +ptdb
-.subckt butrel_ptatloop IN IND VDD VSS IREF ITHP ITHN HIT ptd ptdb
+.subckt butrel_ptatloop IN IND VDD VSS IREF ITHP ITHN HIT MODE VDDD HITD ptd ptdb
 xbias   IREF vbn vbp vcp vcd VDD VSS bias
 xptat vbt VDD VSS ptd ptdb ptat_break
 xrfs    VDD vrs VSS railfilt
@@ -139,6 +141,8 @@ xshp    dp dn shp shn vbt vcd VDD VSS shaper
 xblr    shp shn cmp_p cmp_n vbn vbp VDD VSS blr
 xcmp    cmp_p cmp_n ITHP ITHN fire vbn vbp VDD VSS comp
 xos     fire HIT VDD VSS oneshot
+xmode   MODE modei modeb VDD VSS modein
+xld     HIT HITD VDDD VSS leveldown
 cw1 pos VSS 20f
 cw2 pod VSS 20f
 cw3 dp VSS 20f

@@ -39,7 +39,7 @@ CHANNEL = """* model bench: the whole channel as transistors for one {q:g} fC pu
 .include {root}/cells/butrel.sp
 .include {root}/benches/nodeset.inc
 .param q1={q:g}f t1=100n
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 chit hitp vss 100f
 .options method=gear reltol=1e-4
 .control

@@ -14,7 +14,7 @@
 .include cells/butrel.sp
 .include benches/nodeset.inc
 .param q1=2f t1=100n iramp=20u tr0=400n trmp=4u
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 * the probe's ramp, into cmp_p and out of cmp_n, each from 100 MOhm || 0.1 pF to bench ground

@@ -7,7 +7,7 @@
 .include cells/butrel.sp
 .include benches/nodeset.inc
 .param q1=1.2p t1=200n q2=4f t2=500n
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

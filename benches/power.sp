@@ -2,7 +2,7 @@
 .include benches/stimulus.inc
 .include cells/butrel.sp
 .include benches/nodeset.inc
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

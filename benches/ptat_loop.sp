@@ -6,7 +6,7 @@
 .include benches/stimulus.inc
 .include benches/loop_cells.inc
 .include benches/nodeset.inc
-xdut inp indp vdd vss irefp ithpp ithnp hitp ptd ptdb butrel_ptatloop
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp ptd ptdb butrel_ptatloop
 * HIT pin load
 chit hitp vss 100f
 * the break: v_f = v_o + v_z

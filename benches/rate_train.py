@@ -44,7 +44,7 @@ DECK = """* rate_train: the channel as transistors on a seeded {rate_mhz:g} MHz 
 * the train's tube current, in the same place and direction as stimulus.inc's btube
 itrain tube vss pwl(
 {points})
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 chit hitp vss 100f
 .options method=gear reltol=1e-4
 .control

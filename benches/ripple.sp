@@ -12,7 +12,7 @@
 .include cells/butrel.sp
 .include benches/nodeset.inc
 .param q1=2f t1=100n ripvdd=50m tripple=300n nripvdd=10 ripvss=50m trippless=850n nripvss=10
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

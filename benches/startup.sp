@@ -5,7 +5,7 @@
 .include benches/nodeset.inc
 .param tramp=100u q1=20f t1=110u t2=111u t3=112u t4=113u t5=114u t6=115u t7=116u t8=117u t9=118u
 .param t10=119u t11=120u t12=121u
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

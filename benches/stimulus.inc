@@ -47,6 +47,23 @@ vrips vssb vcens dc 0 pulse(0 {ripvss} {ripvss == 0 ? 1 : trippless} 1n 1n 19n 4
 rvddpin vddb vdd 1
 rvsspin vssb vss 1
 
+* MODE: 0 counting, 1 charge, from mode at t = 0; each of tmode1 to tmode4 (in order, 2 ns edges)
+* turns it over. 1 s: after every bench.
+.param mode=0 tmode1=1 tmode2=2 tmode3=3 tmode4=4
+
+* ---- the charge-mode pins ----------------------------------------------------------------------
+* VDDD: the logic's supply, vddd from the corner, through 1 Ohm; it ramps with the supply.
+vddds vdddb 0 dc {vddd} pwl(0 {tramp > 0 ? 0 : vddd} {tramp > 0 ? tramp : 1n} {vddd})
+rvdddpin vdddb vdddp 1
+* MODE: a 3.3 V CMOS driver through 1 kOhm. vmlev sets the level (0 or 1) with the edges' time
+* step breakpoints; bmode scales it by the bench supply, so MODE high follows a supply ramp.
+vmlev mlev 0 dc {mode} pwl(0 {mode} {tmode1} {mode} {tmode1 + 2n} {1 - mode} {tmode2} {1 - mode}
++ {tmode2 + 2n} {mode} {tmode3} {mode} {tmode3 + 2n} {1 - mode} {tmode4} {1 - mode} {tmode4 + 2n} {mode})
+bmode modes 0 v = v(mlev) * max(0, v(vsup0))
+rmode modes modep 1k
+* HITD: the logic's input pin, 20 fF
+chitd hitdp vss 20f
+
 * ---- reference and threshold currents -----------------------------------------------------------
 * IREF: 20 uA into the pin from a source of 1 MOhm || 1 pF on bench ground; it rises with the bench
 * supply during a ramp (full once the supply passes 90%) and is a constant 20 uA after.

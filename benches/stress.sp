@@ -9,7 +9,7 @@
 .include cells/butrel.sp
 .include benches/nodeset.inc
 .param q1=120f t1=400n q2=1.2p t2=1.4u ripvdd=50m tripple=300n ripvss=0 trippless=300n
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

@@ -30,7 +30,7 @@ DECK = """* threshold step: one {q:g} fC pulse
 .include {root}/cells/butrel.sp
 .include {root}/benches/nodeset.inc
 .param q1={q:g}f t1=100n
-{ith_line}xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+{ith_line}xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 chit hitp vss 100f
 .options method=gear reltol=1e-4
 .control

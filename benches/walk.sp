@@ -3,7 +3,7 @@
 .include cells/butrel.sp
 .include benches/nodeset.inc
 .param q1=4f t1=100n q2=20f t2=600n q3=120f t3=1100n
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

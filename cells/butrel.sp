@@ -13,7 +13,7 @@
 * The leaf cells (bias, ptat, railfilt, dualpre, diffstage, shaper, blr, comp, oneshot) are listed in
 * signoff/butrel.toml and supplied by signoff; benches include this file.
 
-.subckt butrel IN IND VDD VSS IREF ITHP ITHN HIT
+.subckt butrel IN IND VDD VSS IREF ITHP ITHN HIT MODE VDDD HITD
 xbias   IREF vbn vbp vcp vcd VDD VSS bias
 * PTAT unit-sink gate for the degenerated pairs of diffstage and shaper (their VBN port): their gain
 * holds over temperature (review of the first cut, C3)
@@ -28,6 +28,10 @@ xshp    dp dn shp shn vbt vcd VDD VSS shaper
 xblr    shp shn cmp_p cmp_n vbn vbp VDD VSS blr
 xcmp    cmp_p cmp_n ITHP ITHN fire vbn vbp VDD VSS comp
 xos     fire HIT VDD VSS oneshot
+* MODE pin: pull-down, filter, buffer
+xmode   MODE modei modeb VDD VSS modein
+* HIT for the 1.2 V logic
+xld     HIT HITD VDDD VSS leveldown
 * wire loads, estimated: 20 fF a net between blocks (about 100 um of Metal2 to 3 at 0.2 fF/um),
 * 50 fF on the bias lines that run to every block
 cw1 pos VSS 20f

@@ -10,7 +10,7 @@ Butrel review bench: idle levels, gain by stage and the bridge's currents of the
 .include ../../../benches/stimulus.inc
 .include ../../../benches/nodeset.inc
 .param q1=2f t1=100n q2=120f t2=600n
-xdut inp indp vdd vss irefp ithpp ithnp hitp butrel
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4

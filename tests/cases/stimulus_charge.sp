@@ -2,7 +2,7 @@ stimulus charge: the tube of benches/stimulus.inc alone, its current written out
 * Written for tests/test_stimulus.py, which puts the project's root for @ROOT@. The tube's network
 * ends in 1 kOhm at IN and 1 MOhm across the tube so that its nodes have a DC path; the charge is
 * read from the tube's own current, so these loads do not enter the figure.
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 .include @ROOT@/benches/stimulus.inc
 .param q1=2f t1=100n q2=20f t2=600n
 rload inp vss 1k
