@@ -13,6 +13,13 @@ Prints, at the comparator input (cmp_p - cmp_n), peaks over the baseline before 
   gain2_err_pct      the same for the 2 fC peak
   model_gain20, channel_gain20, model_gain2, channel_gain2 (mV/fC), model_peaking_ns,
   channel_peaking_ns, model_small_gain (model_gain2 / model_gain20)
+and the stretcher bench's own figures (model/fit_stretch.py; the model carries its k at each corner):
+  stretch_t0_ns, stretch_k_ns_fc, stretch_inl_pct, stretch_fit_rms_ns, stretch_fit_max_ns
+At tt only (rows model_qwidth20 and model_qwidth200; the runs take most of the bench's time), the
+model and the transistors in charge mode (MODE high) for 20 and 200 fC, 1.5 us apart after a 2 us
+settle, HIT's width at half supply (review of the charge-mode plan, T6):
+  qwidth_err20_ns, qwidth_err200_ns   |model - transistors|
+  model_qwidth20_ns, channel_qwidth20_ns, model_qwidth200_ns, channel_qwidth200_ns
 Exits non-zero when any simulation fails.
 """
 import json
@@ -29,8 +36,12 @@ sys.path.insert(0, str(ROOT))
 
 from model.deck import OSDI, model_lines  # noqa: E402
 from model.fit import FitError, fit_corner, read_table  # noqa: E402
+from model.fit_comp import pulses  # noqa: E402
 
 T1 = 100e-9
+QPULSES = ((20, 2e-6), (200, 3.5e-6))   # charge mode: fC, start
+QSTOP = 4.3e-6
+QCORNERS = ("tt",)
 
 CHANNEL = """* model bench: the whole channel as transistors for one {q:g} fC pulse (as benches/pulse20.sp)
 .include {header}
@@ -76,6 +87,68 @@ wrdata {table} v(cmpm) v(hitp)
 """
 
 
+CHARGE = """* model bench: the whole channel as transistors in charge mode, 20 and 200 fC 1.5 us apart
+.include {header}
+.include {netlist}
+.include {root}/benches/stimulus.inc
+.include {root}/cells/butrel.sp
+.include {root}/benches/nodeset.inc
+.param mode=1 q1=20f t1=2u q2=200f t2=3.5u
+xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
+chit hitp vss 100f
+.options method=gear reltol=1e-4
+.control
+set wr_vecnames
+set wr_singlescale
+save hitp
+tran 0.1n 4.3u 0 0.5n
+wrdata {table} v(hitp)
+.endc
+.end
+"""
+
+# The same in charge mode: the mode terminal from the supply through 1 kOhm, after 100 ns of
+# counting mode (a defined start for the stretcher's latch).
+QMODEL = """* model bench: the channel model in charge mode, 20 and 200 fC 1.5 us apart
+.param vdd={vdd}
+.func tubei(q, t0) {{q / (ln(7.5) + 1 - 5 * ln(1.2)) * (time > t0 && time < t0 + 200u ? min((time - t0) / 0.2n, 1) / (time - t0 + 1n) : 0)}}
+btube tube 0 i = tubei(20f, 2u) + tubei(200f, 3.5u)
+vbrk brk 0 pwl(0 0 2u 0 2.0002u 1m 3.5u 1m 3.5002u 0)
+rbrk brk 0 1meg
+ctube tube 0 10p
+rtube tube inp 24
+cin inp 0 12p
+vmode modes 0 pwl(0 0 100n 0 102n {vdd})
+rmode modes modep 1k
+{lines}chit hitp 0 100f
+.control
+pre_osdi {osdi}
+set wr_vecnames
+set wr_singlescale
+tran 0.1n 4.3u 0 0.5n
+wrdata {table} v(hitp)
+.endc
+.end
+"""
+
+
+def qwidths(table, vdd):
+    """HIT's width for each charge-mode pulse: the one HIT pulse that rises within 30 ns of it."""
+    t, hit = table["time"], table["v(hitp)"]
+    if t[-1] < QSTOP - 1e-9:
+        raise FitError(f"a charge-mode table that stops at {t[-1]:.3g} s")
+    found = pulses(t, hit, 0.5 * vdd)
+    out = {}
+    for q, start in QPULSES:
+        mine = [b - a for a, b in found if start <= a < start + 30e-9]
+        if len(mine) != 1:
+            raise FitError(f"{len(mine)} HIT pulses for the {q} fC pulse in charge mode")
+        out[q] = mine[0]
+    if len(found) != len(QPULSES):
+        raise FitError(f"{len(found)} HIT pulses in charge mode for {len(QPULSES)} tube pulses")
+    return out
+
+
 def run(folder, name, text):
     deck = folder / f"{name}.sp"
     table = folder / f"{name}.txt"
@@ -104,17 +177,28 @@ def main():
     try:
         if not Path(OSDI).is_file():
             raise FitError(f"no compiled model at {OSDI} (make model)")
-        params = fit_corner(folder / "fit")
+        stretch = {}
+        params = fit_corner(folder / "fit", report=stretch)
         (folder / "params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
         lines = model_lines(params, node_in="inp", node_cmp="cmpm", node_hit="hitp")
-        decks = {f"channel{q}": CHANNEL.format(q=q, header=os.environ["SIGNOFF_HEADER"], root=ROOT, table="{table}",
-                                               netlist=os.environ["SIGNOFF_NETLIST"]) for q in (20, 2)}
+        charge = os.environ.get("SIGNOFF_CORNER") in QCORNERS
+        head = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT,
+                "table": "{table}"}
+        decks = {"charge": CHARGE.format(**head)} if charge else {}
+        decks.update({f"channel{q}": CHANNEL.format(q=q, **head) for q in (20, 2)})
         decks.update({f"model{q}": MODEL.format(q=q, vdd=params["vdd"], lines=lines, osdi=OSDI, table="{table}")
                       for q in (20, 2)})
+        if charge:
+            decks["qmodel"] = QMODEL.format(vdd=params["vdd"], osdi=OSDI, table="{table}",
+                                            lines=model_lines(params, node_in="inp", node_cmp="cmpm",
+                                                              node_hit="hitp", node_mode="modep"))
         with ThreadPoolExecutor(2) as pool:   # two ngspice runs at once, the channel's first
             tables = dict(zip(decks, pool.map(lambda name: run(folder, name, decks[name]), decks)))
         model = {q: peak(tables[f"model{q}"], "v(cmpm)") for q in (20, 2)}
         channel = {q: peak(tables[f"channel{q}"], "d") for q in (20, 2)}
+        if charge:
+            qmodel = qwidths(tables["qmodel"], params["vdd"])
+            qchannel = qwidths(tables["charge"], params["vdd"])
     except (FitError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
@@ -136,6 +220,16 @@ def main():
     print(f"model_peaking_ns = {tm * 1e9:.4g}")
     print(f"channel_peaking_ns = {tc * 1e9:.4g}")
     print(f"model_small_gain = {(m2 / 2) / (m20 / 20):.4g}")
+    for name, value in stretch.items():
+        print(f"{name} = {value:.4g}")
+    if not charge:
+        print(f"* charge-mode widths: run at {', '.join(QCORNERS)} only (rows model_qwidth20 and model_qwidth200)")
+        return 0
+    for q, _ in QPULSES:
+        print(f"qwidth_err{q}_ns = {abs(qmodel[q] - qchannel[q]) * 1e9:.4g}")
+    for q, _ in QPULSES:
+        print(f"model_qwidth{q}_ns = {qmodel[q] * 1e9:.5g}")
+        print(f"channel_qwidth{q}_ns = {qchannel[q] * 1e9:.5g}")
     return 0
 
 

@@ -40,7 +40,7 @@ itrain tube 0 pwl(
 ctube tube 0 10p
 rtube tube in 24
 cin in 0 12p
-{model}.options method=gear reltol=1e-4
+{mode}{model}.options method=gear reltol=1e-4
 .control
 pre_osdi {osdi}
 set wr_vecnames
@@ -52,17 +52,28 @@ wrdata {table} v(cmp) v(hit)
 """
 
 
-def run_model(folder, name, params, times, charges, stop, step=1e-9):
-    """Run the model on the pulses (times in s, charges in fC) to stop; (t, cmp, hit) arrays."""
+# charge mode: the mode terminal from the supply through 1 kOhm after 100 ns of counting mode (a
+# defined start for the stretcher's latch; every train's first arrival comes later)
+MODE_LINES = """vmode modes 0 pwl(0 0 100n 0 102n {vdd:g})
+rmode modes mode 1k
+"""
+
+
+def run_model(folder, name, params, times, charges, stop, step=1e-9, charge_mode=False):
+    """Run the model on the pulses (times in s, charges in fC) to stop, in counting mode or in
+    charge mode; (t, cmp, hit) arrays."""
     folder = Path(folder).resolve()
     grid, current = rate.pwl_points(times, charges, stop)
     points = "\n".join(f"+ {t:.12e} {i:.9e}" for t, i in zip(grid, current))
     table = folder / f"{name}.txt"
     table.unlink(missing_ok=True)
     sp = folder / f"{name}.sp"
-    sp.write_text(DECK.format(title=f"{name}: the channel model on {len(times)} pulses", points=points,
-                              model=deck.model_lines(params), osdi=deck.OSDI, stop=stop, step=step,
-                              table=table))
+    if charge_mode and times[0] < 200e-9:
+        raise MeasureError("a charge-mode train that starts before the mode is up")
+    mode = MODE_LINES.format(vdd=float(params["vdd"])) if charge_mode else ""
+    sp.write_text(DECK.format(title=f"{name}: the channel model on {len(times)} pulses", points=points, mode=mode,
+                              model=deck.model_lines(params, node_mode="mode" if charge_mode else "0"),
+                              osdi=deck.OSDI, stop=stop, step=step, table=table))
     if not Path(deck.OSDI).is_file():
         raise MeasureError(f"{deck.OSDI} is missing: run `make model`")
     try:

@@ -9,6 +9,11 @@ Each of RATES gets COUNT pulses of measure.rate's train (seed SEED); a rate whos
 the table as a row that says so. The dead-time line is 1 / (1 + R w), w the mean HIT width of the
 lowest rate's run (a pulse inside a fire is lost, a fire is not lengthened by it).
 
+The charge-mode line: the same trains (QCOUNT pulses) from 0.1 to 1 MHz (QRATES) with the model's
+mode terminal high, so that each HIT lasts T0 + k Q (the stretcher's parameters from the same
+params.json) and a pulse inside it is lost; its dead-time line uses the mean HIT width of its
+lowest rate's run.
+
 When build/rate_train/result.json is there (make rate-train: the transistors on benches/
 rate_train.py's 20-pulse 5 MHz train), the model runs on the same train and both go in the table.
 Exits non-zero when the parameters can't be had or when every rate fails.
@@ -32,6 +37,10 @@ from measure import MeasureError  # noqa: E402
 
 RATES = np.geomspace(0.1e6, 20e6, 10)
 COUNT = 200
+QRATES = np.geomspace(0.1e6, 1e6, 5)
+QCOUNT = 200
+QTAIL = 1e-6         # charge mode: a record runs this long after its last arrival (a 200 fC HIT)
+STRETCH = ("kq", "tl", "tg", "tped")   # the stretcher's fitted parameters
 SEED = bench.SEED
 VDD = 3.3            # tt
 OUT = ROOT / "build" / "rate_sweep"
@@ -68,23 +77,25 @@ def parameters():
     return params, lines
 
 
-def sweep(params):
-    gain = bench.gain(OUT, params)
+def sweep(params, gain, rates=RATES, count=COUNT, charge_mode=False):
     rows = []
-    for index, r in enumerate(RATES):
+    for index, r in enumerate(rates):
         try:
-            times, charges = bench.rate.train(r, COUNT, SEED, bench.START)
-            row = bench_figures(params, gain, f"rate{index:02d}", r, times, charges, step_for(r))
+            times, charges = bench.rate.train(r, count, SEED, bench.START)
+            row = bench_figures(params, gain, f"{'qrate' if charge_mode else 'rate'}{index:02d}", r, times, charges,
+                                step_for(r), charge_mode)
         except (MeasureError, OSError, ValueError) as error:
             row = {"rate_hz": r, "error": str(error)}
-        print(f"* {r / 1e6:.3g} MHz: " + (row.get("error") or
+        print(f"* {'charge mode, ' if charge_mode else ''}{r / 1e6:.3g} MHz: " + (row.get("error") or
               f"efficiency {row['efficiency']:.3f}, shift {row['shift_sign'] * row['shift_fc']:+.3g} fC"), flush=True)
         rows.append(row)
-    return gain, rows
+    return rows
 
 
-def bench_figures(params, gain, name, rate_hz, times, charges, step):
-    t, v, hit = bench.run_model(OUT, name, params, times, charges, float(times[-1] + bench.TAIL), step=step)
+def bench_figures(params, gain, name, rate_hz, times, charges, step, charge_mode=False):
+    tail = QTAIL if charge_mode else bench.TAIL
+    t, v, hit = bench.run_model(OUT, name, params, times, charges, float(times[-1] + tail), step=step,
+                                charge_mode=charge_mode)
     fires = bench.pulses(t, hit, 0.3 * VDD, 0.7 * VDD)
     counted, sent, eff = bench.rate.efficiency(times, fires)
     shift, sign = bench.rate.baseline_shift(t, v, times, bench.mean(t, v, *bench.IDLE), gain)
@@ -123,7 +134,7 @@ def compare(params, gain):
     return lines
 
 
-def plot(rows, width_ns, source):
+def plot(rows, width_ns, qrows, qwidth_ns, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -135,6 +146,14 @@ def plot(rows, width_ns, source):
         dense = np.geomspace(RATES[0], RATES[-1], 100)
         a.semilogx(dense / 1e6, 1 / (1 + dense * width_ns * 1e-9), "--",
                    label=f"1 / (1 + R w), w = {width_ns:.3g} ns")
+    qgood = [r for r in qrows if "error" not in r]
+    if qgood:
+        qrates = np.array([r["rate_hz"] for r in qgood])
+        a.semilogx(qrates / 1e6, [r["efficiency"] for r in qgood], "s-", label="model, charge mode")
+        if math.isfinite(qwidth_ns):
+            dense = np.geomspace(QRATES[0], QRATES[-1], 50)
+            a.semilogx(dense / 1e6, 1 / (1 + dense * qwidth_ns * 1e-9), ":",
+                       label=f"charge mode: 1 / (1 + R w), w = {qwidth_ns:.3g} ns")
     a.set_ylabel("efficiency")
     a.legend(fontsize=8)
     a.grid(True, which="both", alpha=0.3)
@@ -154,7 +173,12 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     try:
         params, source = parameters()
-        gain, rows = sweep(params)
+        missing = [k for k in STRETCH if k not in params]
+        if missing:
+            raise MeasureError(f"the parameters have no stretcher ({', '.join(missing)}): no charge-mode line")
+        gain = bench.gain(OUT, params)
+        rows = sweep(params, gain)
+        qrows = sweep(params, gain, QRATES, QCOUNT, charge_mode=True)
     except (MeasureError, OSError, ValueError) as error:
         print(f"error: rate_sweep: {error}", file=sys.stderr)
         return 1
@@ -163,6 +187,8 @@ def main():
         print("error: rate_sweep: every rate failed", file=sys.stderr)
         return 1
     width = good[0]["fire_ns"] if good[0]["rate_hz"] == RATES[0] else math.nan
+    qgood = [r for r in qrows if "error" not in r]
+    qwidth = qgood[0]["fire_ns"] if qgood and qgood[0]["rate_hz"] == QRATES[0] else math.nan
     commit = rate_train.commit()
     lines = ["# Channel model: efficiency and baseline shift against rate",
              "",
@@ -187,9 +213,25 @@ def main():
         expect = 1 / (1 + r["rate_hz"] * width * 1e-9) if math.isfinite(width) else math.nan
         lines.append(f"| {r['rate_hz'] / 1e6:.3g} | {r['counted']} / {r['pulses']} | {r['efficiency']:.3f} | "
                      f"{expect:.3f} | {r['shift_sign'] * r['shift_fc']:+.3g} | {r['fire_ns']:.3g} |")
+    lines += ["", "## Charge mode", "",
+              f"The model with its mode terminal high (stretcher: kq = {params['kq']:.4g} /V, tl = "
+              f"{params['tl'] * 1e9:.4g} ns, tg = {params['tg'] * 1e9:.4g} ns, tped = {params['tped'] * 1e9:.4g} ns), "
+              f"{QCOUNT} pulses a rate, the same trains and counting; a pulse that arrives while HIT is high "
+              "(inside a run-down) is lost. Dead-time expectation: 1 / (1 + R w) with w = "
+              f"{qwidth:.4g} ns, the mean HIT width at {QRATES[0] / 1e6:g} MHz.",
+              "",
+              "| rate (MHz) | counted / sent | efficiency | dead-time expectation | mean HIT width (ns) |",
+              "|---|---|---|---|---|"]
+    for r in qrows:
+        if "error" in r:
+            lines.append(f"| {r['rate_hz'] / 1e6:.3g} | run failed: {r['error']} | | | |")
+            continue
+        expect = 1 / (1 + r["rate_hz"] * qwidth * 1e-9) if math.isfinite(qwidth) else math.nan
+        lines.append(f"| {r['rate_hz'] / 1e6:.3g} | {r['counted']} / {r['pulses']} | {r['efficiency']:.3f} | "
+                     f"{expect:.3f} | {r['fire_ns']:.4g} |")
     lines += ["", "## The model against the transistors on one 5 MHz train", "", *compare(params, gain), "",
               f"Plot: doc/plots/rate_sweep.png, from these runs (`make rate-sweep`, tt, commit {commit}).", ""]
-    plot(rows, width, f"make rate-sweep, tt, commit {commit}")
+    plot(rows, width, qrows, qwidth, f"make rate-sweep, tt, commit {commit}")
     DOC.write_text("\n".join(lines))
     print(f"wrote {DOC.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
     return 0

@@ -2,10 +2,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module butrel_ch(in, cmp, hit, gnd);
-  inout in, cmp, hit, gnd;
-  electrical in, cmp, hit, gnd;
-  electrical p1, p2, p3, h1, h2, h3, d1, z1, z2, a1, a2, l3, s4, bc, ci, hy, eg, vc;
+module butrel_ch(in, cmp, hit, mode, gnd);
+  inout in, cmp, hit, mode, gnd;
+  electrical in, cmp, hit, mode, gnd;
+  electrical p1, p2, p3, h1, h2, h3, d1, z1, z2, a1, a2, l3, s4, bc, ci, hy, eg, vc, sb, sa, sq;
 
   // Defaults: model/fit.py at tt (signoff sim signoff/butrel.toml model --corner tt on the extracted
   // core, 2026-12-22, its params.json); each names the block bench of benches/model/ that measures it.
@@ -49,8 +49,16 @@ module butrel_ch(in, cmp, hit, gnd);
   parameter real tr = 1e-10 from (0:inf);        // timing capacitor's reset: fixed (200 Ohm switch on 0.42 pF)
   parameter real vdd = 3.3 from (0:inf);         // the corner's supply
   parameter real rhit = 100 from (0:inf);        // interface: output resistance at hit
+  // stretcher (stretch.sp: the tap from a stand-in of the preamp's outputs, a real-edged fire;
+  // model/fit_stretch.py); its state sq in seconds of run-down. Defaults: placeholders, not a fit
+  parameter real kq = 300 from (0:inf);          // integration gain: run-down per volt-second of tap, 1/V
+  parameter real tl = 1e-07 from (0:inf);        // leak at idle
+  parameter real tg = 3e-08 from (0:inf);        // gate from the fire
+  parameter real tped = 4e-08 from [0:inf);      // pedestal: run-down added over the gate
+  parameter real ve = 1e-10 from (0:inf);        // run-down's end: smooth edge, fixed
+  parameter real tb = 1e-10 from (0:inf);        // busy latch's time constant, fixed
 
-  real iin, vs, vb, g, x, fire, p, u;
+  real iin, vs, vb, g, x, fire, p, u, arm, m, busy, late, gate, run, idle, empty, bx, hs;
 
   analog begin
     // preamp: virtual ground at in, transimpedance rt, two poles, a pole-zero pair;
@@ -114,6 +122,28 @@ module butrel_ch(in, cmp, hit, gnd);
                   + fire * (1 - 0.5 * (1 + tanh((V(eg, gnd) - 0.5) / 0.05))) * V(vc, gnd) / tr;
     I(vc, gnd) <+ ddt(V(vc, gnd));
     p = 0.5 * (1 + tanh((0.5 - V(vc, gnd)) / 0.05));
-    I(hit, gnd) <+ (V(hit, gnd) - vdd * (fire + p - fire * p)) / rhit;
+    // stretcher, charge mode only: the fire's edge arms the busy latch sb from idle; the gate timer
+    // sa ramps 0 to 1 over tg from the arming; sq leaks to the tap at idle, integrates it with the
+    // pedestal through the gate, then runs down at 1 s/s (input open) until empty, which clears sb;
+    // counting mode holds sb clear and sq empty
+    arm = fire * (1 - 0.5 * (1 + tanh((V(eg, gnd) - 0.5) / 0.05)));
+    m = 0.5 * (1 + tanh((V(mode, gnd) / vdd - 0.5) / 0.05));
+    busy = 0.5 * (1 + tanh((V(sb, gnd) - 0.5) / 0.05));
+    late = 0.5 * (1 + tanh((V(sa, gnd) - 1) / 0.01));
+    gate = busy * (1 - late);
+    run = busy * late;
+    idle = 1 - busy;
+    empty = 0.5 * (1 - tanh((V(sq, gnd) - 3 * ve) / ve));
+    bx = 8 * (V(sb, gnd) - 0.5) + 8 * (arm * m - (1 - m) - late * empty);
+    I(sb, gnd) <+ V(sb, gnd) - 0.5 * (1 + tanh(bx));
+    I(sb, gnd) <+ ddt(tb * V(sb, gnd));
+    I(sa, gnd) <+ -busy * (1 - 0.5 * (1 + tanh((V(sa, gnd) - 2) / 0.01))) / tg + idle * V(sa, gnd) / tb;
+    I(sa, gnd) <+ ddt(V(sa, gnd));
+    I(sq, gnd) <+ -idle * (kq * V(p3, gnd) - V(sq, gnd) / tl) - gate * (kq * V(p3, gnd) + tped / tg)
+                  + run * 0.5 * (1 + tanh((V(sq, gnd) - 2 * ve) / ve)) + (1 - m) * V(sq, gnd) / tb;
+    I(sq, gnd) <+ ddt(V(sq, gnd));
+    // HIT: the one-shot OR (busy AND charge mode)
+    hs = fire + p - fire * p;
+    I(hit, gnd) <+ (V(hit, gnd) - vdd * (hs + busy * m - hs * busy * m)) / rhit;
   end
 endmodule

@@ -13,6 +13,8 @@ stage; nothing is fitted to the channel's output at the comparator and nothing i
               one-shot: a 4 mV step (g0, cl at baseline), then pulses of both signs (rlo rhi vsg)
   comp.sp     comp at the nominal ITH, loaded by the one-shot (model/fit_comp.py)
   oneshot.sp  the one-shot driven as the comparator drives it (model/fit_comp.py)
+  stretch.sp  the stretcher in charge mode, its tap from a stand-in of the preamp's outputs, fires
+              with real edges, HIT loaded by its pin and the level-down (model/fit_stretch.py)
 cc is the two 8 pF couplers in series (cells/blr.sp) and rout, rhit are output resistances of the
 model's interface; vdd is the corner's supply.
 """
@@ -367,8 +369,8 @@ def wait(job):
 
 
 # (template, run name, charge): the block benches, longest first
-BENCHES = (("shaper.sp", "shaper", 0), ("blr.sp", "blr", 0), ("comp.sp", "comp", 0),
-           ("oneshot.sp", "oneshot", 0), ("preamp.sp", "preamp2", 2))
+BENCHES = (("stretch.sp", "stretch", 0), ("shaper.sp", "shaper", 0), ("blr.sp", "blr", 0),
+           ("comp.sp", "comp", 0), ("oneshot.sp", "oneshot", 0), ("preamp.sp", "preamp2", 2))
 
 
 def run_all(folder, benches=BENCHES, at_once=2):
@@ -393,10 +395,12 @@ def run_all(folder, benches=BENCHES, at_once=2):
     return tables
 
 
-def fit_corner(folder: Path) -> dict:
+def fit_corner(folder: Path, report=None) -> dict:
     """Runs the block benches in folder for the corner in the environment and returns the
-    parameters, each block's from its own bench; raises FitError on any failed simulation."""
-    from model import fit_comp   # it builds on this module's tables and errors
+    parameters, each block's from its own bench; raises FitError on any failed simulation. A dict
+    given as report gets the stretcher bench's own figures (T0, k, its line's departure, the
+    replica's errors)."""
+    from model import fit_comp, fit_stretch   # they build on this module's tables and errors
     folder = Path(folder)
     tables = run_all(folder)
     p = dict(FIXED)
@@ -406,4 +410,8 @@ def fit_corner(folder: Path) -> dict:
     p["vdd"] = float(os.environ["SIGNOFF_VDD"])
     p.update(fit_comp.comp_params(tables["comp"]))
     p.update(fit_comp.oneshot_params(tables["oneshot"], p["vdd"]))
+    stretch, figures = fit_stretch.stretch_params(tables["stretch"], p["vdd"])
+    p.update(stretch)
+    if report is not None:
+        report.update(figures)
     return p
