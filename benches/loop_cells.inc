@@ -111,7 +111,8 @@ xdiff   pos pod dp dn vbt vcd VDD VSS diffstage
 xshp    dp dn shp shn vbt vcd VDD VSS shaper
 xblr shp shn cmp_p cmp_n vbn vbp VDD VSS gp gn blr_cmbreak
 xcmp    cmp_p cmp_n ITHP ITHN fire vbn vbp VDD VSS comp
-xos     fire HIT VDD VSS oneshot
+xos     fire hos VDD VSS oneshot
+xstr    fire hos pos pod modei vbn VDD VSS HIT stretch
 xmode   MODE modei modeb VDD VSS modein
 xld     HIT HITD VDDD VSS leveldown
 cw1 pos VSS 20f
@@ -127,6 +128,7 @@ cw10 vbn VSS 50f
 cw11 vbp VDD 50f
 cw12 vcd VSS 50f
 cw13 vbt VSS 50f
+cw14 hos VSS 20f
 .ends butrel_cmloop
 
 * butrel_ptatloop: butrel of cells/butrel.sp, xptat ptat -> ptat_break, +ptd, +ptdb
@@ -140,7 +142,8 @@ xdiff   pos pod dp dn vbt vcd VDD VSS diffstage
 xshp    dp dn shp shn vbt vcd VDD VSS shaper
 xblr    shp shn cmp_p cmp_n vbn vbp VDD VSS blr
 xcmp    cmp_p cmp_n ITHP ITHN fire vbn vbp VDD VSS comp
-xos     fire HIT VDD VSS oneshot
+xos     fire hos VDD VSS oneshot
+xstr    fire hos pos pod modei vbn VDD VSS HIT stretch
 xmode   MODE modei modeb VDD VSS modein
 xld     HIT HITD VDDD VSS leveldown
 cw1 pos VSS 20f
@@ -156,4 +159,5 @@ cw10 vbn VSS 50f
 cw11 vbp VDD 50f
 cw12 vcd VSS 50f
 cw13 vbt VSS 50f
+cw14 hos VSS 20f
 .ends butrel_ptatloop

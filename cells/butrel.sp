@@ -10,8 +10,9 @@
 * Nets between blocks are named as in doc/interfaces.md; cmp_p and cmp_n are the comparator
 * inputs that every fC figure reads.
 *
-* The leaf cells (bias, ptat, railfilt, dualpre, diffstage, shaper, blr, comp, oneshot) are listed in
-* signoff/butrel.toml and supplied by signoff; benches include this file.
+* The leaf cells (bias, ptat, railfilt, dualpre, diffstage, shaper, blr, comp, oneshot, modein,
+* leveldown, stretch) are listed in signoff/butrel.toml and supplied by signoff; benches include
+* this file.
 
 .subckt butrel IN IND VDD VSS IREF ITHP ITHN HIT MODE VDDD HITD
 xbias   IREF vbn vbp vcp vcd VDD VSS bias
@@ -27,7 +28,9 @@ xdiff   pos pod dp dn vbt vcd VDD VSS diffstage
 xshp    dp dn shp shn vbt vcd VDD VSS shaper
 xblr    shp shn cmp_p cmp_n vbn vbp VDD VSS blr
 xcmp    cmp_p cmp_n ITHP ITHN fire vbn vbp VDD VSS comp
-xos     fire HIT VDD VSS oneshot
+xos     fire hos VDD VSS oneshot
+* charge mode: HIT = HOS OR the stretcher's busy (architecture, "Time-over-threshold mode")
+xstr    fire hos pos pod modei vbn VDD VSS HIT stretch
 * MODE pin: pull-down, filter, buffer
 xmode   MODE modei modeb VDD VSS modein
 * HIT for the 1.2 V logic
@@ -47,4 +50,5 @@ cw10 vbn VSS 50f
 cw11 vbp VDD 50f
 cw12 vcd VSS 50f
 cw13 vbt VSS 50f
+cw14 hos VSS 20f
 .ends butrel

@@ -1,0 +1,182 @@
+.subckt stretch FIRE HOS TP TN MODEI VBN VDD VSS HIT
+* ---- mode, bias enable and ready
+XMIN MIB MODEI VSS VSS sg13_hv_nmos w=1u l=0.45u    $ MIB = NOT MODEI
+XMIP MIB MODEI VDD VDD sg13_hv_pmos w=2u l=0.4u
+XRMD MODEI MD VSS rhigh w=0.5u l=37u                $ 100 kOhm x 0.3 pF: bias stays on about 20 ns
+XCMD MD VSS cap_cmim w=14.1u l=14.1u                $ after MODE falls, while the reset empties XC
+XMDN MDB MD VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMDP MDB MD VDD VDD sg13_hv_pmos w=2u l=0.4u
+XBEA BEN MIB BE1 VSS sg13_hv_nmos w=2u l=0.45u      $ BEN = NAND(MIB, MDB): MODEI or MD high
+XBEB BE1 MDB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XBEC BEN MIB VDD VDD sg13_hv_pmos w=2u l=0.4u
+XBED BEN MDB VDD VDD sg13_hv_pmos w=2u l=0.4u
+XBBN BENB BEN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XBBP BENB BEN VDD VDD sg13_hv_pmos w=2u l=0.4u
+* bias up: one PMOS unit into 250 kOhm (2.4 V at 9.8 uA, VDD/2 at 6 to 7 uA) with 1.2 pF, 300 ns:
+* ready about 300 ns after the bias turns on, the references settled by then (30 ns each)
+XPBU BU PB VDD VDD sg13_hv_pmos w=8u l=2u
+XRBU BU VSS VSS rhigh w=0.5u l=92u
+XCBU BU VSS cap_cmim w=28.2u l=28.2u
+XBUN BUB BU VSS VSS sg13_hv_nmos w=1u l=0.45u
+XBUP BUB BU VDD VDD sg13_hv_pmos w=2u l=0.4u
+XRDA RDY MIB VSS VSS sg13_hv_nmos w=1u l=0.45u      $ RDY = NOR(MIB, BUB): charge mode, bias up
+XRDB RDY BUB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XRDC RDY MIB RD1 VDD sg13_hv_pmos w=4u l=0.4u
+XRDD RD1 BUB VDD VDD sg13_hv_pmos w=4u l=0.4u
+XRSN RST RDY VSS VSS sg13_hv_nmos w=1u l=0.45u      $ RST: reset switch on
+XRSP RST RDY VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* ---- local bias, off in counting mode. VBN carries one gate only: with every sink on VBN the
+* channel's operating point failed at tt (doc/failures.md); VBL is the cell's own unit-sink gate
+XB0 B0 VBN VSS VSS sg13_hv_nmos w=2u l=2u           $ one unit, 9.5 uA
+XB0S PB BEN B0 VSS sg13_hv_nmos w=2u l=0.45u        $ bias switch
+XPB PB PB VDD VDD sg13_hv_pmos w=8u l=2u            $ PMOS unit diode
+XPBO PB BEN VDD VDD sg13_hv_pmos w=1u l=0.4u        $ holds the PMOS units off when BEN is low
+XPL VBL PB VDD VDD sg13_hv_pmos w=8u l=2u m=2       $ 2 PMOS units into a 2-unit diode: VBL
+XNL VBL VBL VSS VSS sg13_hv_nmos w=2u l=2u m=2
+XNLO VBL BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ VBL to VSS when off
+* references: 2 PMOS units (19.6 uA) down a string onto a 2-unit NMOS diode (1.04 V at tt, tracks
+* the cascodes' VT): VTH 2.09, VREF 2.05, VCN 2.00 V at tt
+XPS VTH PB VDD VDD sg13_hv_pmos w=8u l=2u m=2
+XRD VTH VREF VSS rppd w=2u l=15.7u                  $ 2.0 kOhm: delta = 40 mV, sets T0
+XRR VREF VCN VSS rppd w=2u l=19.6u                  $ 2.55 kOhm: 50 mV
+XRC VCN NDI VSS rppd w=0.5u l=94u                   $ 49 kOhm: VCN 0.96 V over the diode
+XND NDI NDI VSS VSS sg13_hv_nmos w=2u l=2u m=2
+XCTH VTH VSS cap_cmim w=11.5u l=11.5u               $ 0.2 pF, comparator reference
+XCRF VREF VSS cap_cmim w=18.2u l=18.2u              $ 0.5 pF, leak and reset return
+XCCN VCN VSS cap_cmim w=18.2u l=18.2u               $ 0.5 pF, cascode gates
+XZTH VTH BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ string to VSS when off: counting mode's operating
+*                                                     point failed with it floating (doc/failures.md)
+* dump node for the input's current during the run-down: 2 PMOS units into two stacked 2-unit diodes,
+* about 2.2 V, near XC's level, so that Y hardly moves when it is steered
+XPDM DMP PB VDD VDD sg13_hv_pmos w=8u l=2u m=2
+XND1 DMP DMP DM1 VSS sg13_hv_nmos w=2u l=2u m=2
+XND2 DM1 DM1 VSS VSS sg13_hv_nmos w=2u l=2u m=2
+XCDM DMP VSS cap_cmim w=18.2u l=18.2u               $ 0.5 pF
+XZDM DMP BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ to VSS when off, as the string
+
+* ---- tap V-to-I: degenerated hv-NMOS pair on POS/POD, equal loads on both
+* 15 units a side (143 uA): the 200 fC peak, 0.255 V at tt, moves 42 uA a side (x = 0.29)
+XT1 T1 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
+XT2 T2 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
+XE1 S1 BEN T1 VSS sg13_hv_nmos w=16u l=0.45u        $ bias switches, 30 mV at 143 uA
+XE2 S2 BEN T2 VSS sg13_hv_nmos w=16u l=0.45u
+XM1 D1 TP S1 VSS sg13_hv_nmos w=40u l=0.5u ng=4     $ wide: 1/gm about 1 kOhm, a sixth of RVI
+XM2 D2 TN S2 VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XRVI S1 S2 VSS rppd w=2u l=38.5u                    $ 5.0 kOhm, rppd like Rf: k tracks the preamp
+* cascodes at VCN: D1, D2 near 1.0 V, Y may swing 0.6 V under VCN - VT
+XK1 Y VCN D1 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+XK2 PD VCN D2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+* PMOS mirror: Y = (I0 - i) - (I0 + i) = -2i; l=2u for output resistance (Y moves 0.5 V in a gate)
+XPD PD PD VDD VDD sg13_hv_pmos w=120u l=2u ng=6
+XPO Y PD VDD VDD sg13_hv_pmos w=120u l=2u ng=6
+XPDO PD BEN VDD VDD sg13_hv_pmos w=1u l=0.4u        $ mirror off in counting mode
+
+* ---- steering: Y into XC (idle, gate), into DMP (run-down); run-down source the other way
+XSXN Y RUNB XC VSS sg13_hv_nmos w=4u l=0.45u        $ transmission gates: XC and DMP sit near 2 V,
+XSXP Y RUN XC VDD sg13_hv_pmos w=8u l=0.4u          $ where one NMOS alone is weak at 3.0 V
+XSDN Y RUN DMP VSS sg13_hv_nmos w=4u l=0.45u
+XSDP Y RUNB DMP VDD sg13_hv_pmos w=8u l=0.4u
+* run-down: one NMOS unit into a 10-unit PMOS diode, one PMOS unit out: 0.98 uA, IREF's
+XRN0 RN0 VBL VSS VSS sg13_hv_nmos w=2u l=2u
+XRNS PR BEN RN0 VSS sg13_hv_nmos w=2u l=0.45u
+XPR PR PR VDD VDD sg13_hv_pmos w=8u l=2u m=10
+XPRO PR BEN VDD VDD sg13_hv_pmos w=1u l=0.4u
+XPRU RDN PR VDD VDD sg13_hv_pmos w=8u l=2u          $ 1/10 of a unit
+XRXN RDN RUN XC VSS sg13_hv_nmos w=1u l=0.45u       $ into XC while RUN
+XRXP RDN RUNB XC VDD sg13_hv_pmos w=2u l=0.4u
+XRDN RDN RUNB DMP VSS sg13_hv_nmos w=1u l=0.45u     $ into DMP otherwise
+XRDP RDN RUN DMP VDD sg13_hv_pmos w=2u l=0.4u
+
+* ---- integrating capacitor, leak (idle), reset
+XC XC VSS cap_cmim w=22.2u l=22.2u                  $ 0.74 pF (0.8 pF with the switches):
+*                                                     200 fC, 0.43 pC, 0.53 V; run-down 1.2 mV/ns
+XRLK XC LK VSS rppd w=1u l=88u                      $ 23 kOhm: tau 20 ns at idle
+XLKN LK LN VREF VSS sg13_hv_nmos w=2u l=0.45u
+XLKP LK LNB VREF VDD sg13_hv_pmos w=4u l=0.4u
+XRTN XC RST VREF VSS sg13_hv_nmos w=4u l=0.45u      $ reset: 0.8 pF in about 1 ns
+XRTP XC RDY VREF VDD sg13_hv_pmos w=8u l=0.4u
+
+* ---- end comparator: XC above VTH; NMOS pair (inputs near 2.1 V), one unit tail
+XQT QT VBL VSS VSS sg13_hv_nmos w=2u l=2u
+XQS QS BEN QT VSS sg13_hv_nmos w=2u l=0.45u
+XQA CA XC QS VSS sg13_hv_nmos w=10u l=1u
+XQB CB VTH QS VSS sg13_hv_nmos w=10u l=1u
+XQC CA CA VDD VDD sg13_hv_pmos w=8u l=1u
+XQD CB CA VDD VDD sg13_hv_pmos w=8u l=1u
+XQE CB BENB VSS VSS sg13_hv_nmos w=1u l=0.45u       $ CB held low in counting mode (no shoot-through)
+XO1N COB CB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XO1P COB CB VDD VDD sg13_hv_pmos w=2u l=0.4u
+XO2N CO COB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XO2P CO COB VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* ---- arming: S = FIRE AND NOT(FIRE delayed) AND RDY, a pulse of about 0.5 ns at the fire's rise
+XF1N F1 FIRE VSS VSS sg13_hv_nmos w=0.6u l=1u       $ long-L inverters: about 0.15 ns each
+XF1P F1 FIRE VDD VDD sg13_hv_pmos w=1.2u l=1u
+XF2N F2 F1 VSS VSS sg13_hv_nmos w=0.6u l=1u
+XF2P F2 F1 VDD VDD sg13_hv_pmos w=1.2u l=1u
+XF3N F3 F2 VSS VSS sg13_hv_nmos w=0.6u l=1u
+XF3P F3 F2 VDD VDD sg13_hv_pmos w=1.2u l=1u
+XSAN SB FIRE SA1 VSS sg13_hv_nmos w=3u l=0.45u      $ NAND3
+XSBN SA1 F3 SA2 VSS sg13_hv_nmos w=3u l=0.45u
+XSCN SA2 RDY VSS VSS sg13_hv_nmos w=3u l=0.45u
+XSAP SB FIRE VDD VDD sg13_hv_pmos w=2u l=0.4u
+XSBP SB F3 VDD VDD sg13_hv_pmos w=2u l=0.4u
+XSCP SB RDY VDD VDD sg13_hv_pmos w=2u l=0.4u
+XSIN S SB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XSIP S SB VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* ---- busy latch: L = NOR(RR, LN), LN = NOR(S, L); RR = RST OR (CO AND RUN)
+XENA ENDB CO EN1 VSS sg13_hv_nmos w=2u l=0.45u      $ ENDB = NAND(CO, RUN)
+XENB EN1 RUN VSS VSS sg13_hv_nmos w=2u l=0.45u
+XENC ENDB CO VDD VDD sg13_hv_pmos w=2u l=0.4u
+XEND ENDB RUN VDD VDD sg13_hv_pmos w=2u l=0.4u
+XRRA RR RDY RR1 VSS sg13_hv_nmos w=2u l=0.45u       $ RR = NAND(RDY, ENDB)
+XRRB RR1 ENDB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XRRC RR RDY VDD VDD sg13_hv_pmos w=2u l=0.4u
+XRRD RR ENDB VDD VDD sg13_hv_pmos w=2u l=0.4u
+XLAN L RR VSS VSS sg13_hv_nmos w=1u l=0.45u
+XLBN L LN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XLAP L RR LQ VDD sg13_hv_pmos w=4u l=0.4u
+XLBP LQ LN VDD VDD sg13_hv_pmos w=4u l=0.4u
+XLCN LN S VSS VSS sg13_hv_nmos w=1u l=0.45u
+XLDN LN L VSS VSS sg13_hv_nmos w=1u l=0.45u
+XLCP LN S LQB VDD sg13_hv_pmos w=4u l=0.4u
+XLDP LQB L VDD VDD sg13_hv_pmos w=4u l=0.4u
+XLIN LNB LN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XLIP LNB LN VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* ---- gate timer: GC precharged to VDD at idle (no static current), discharged through 70 kOhm
+* into 0.4 pF once L rises; GD when GC passes VDD/2, RC ln 2 = 20 ns
+XGP GC L VDD VDD sg13_hv_pmos w=4u l=0.4u
+XRG GC GR VSS rppd w=0.5u l=134.6u
+XGN GR L VSS VSS sg13_hv_nmos w=2u l=0.45u
+XCG GC VSS cap_cmim w=16.3u l=16.3u
+XGIN GD GC VSS VSS sg13_hv_nmos w=1u l=0.45u
+XGIP GD GC VDD VDD sg13_hv_pmos w=2u l=0.4u
+XUNA RUNB L UN1 VSS sg13_hv_nmos w=2u l=0.45u       $ RUNB = NAND(L, GD)
+XUNB UN1 GD VSS VSS sg13_hv_nmos w=2u l=0.45u
+XUNC RUNB L VDD VDD sg13_hv_pmos w=2u l=0.4u
+XUND RUNB GD VDD VDD sg13_hv_pmos w=2u l=0.4u
+XUIN RUN RUNB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XUIP RUN RUNB VDD VDD sg13_hv_pmos w=4u l=0.4u
+
+* ---- HIT = HOS OR (L AND RDY): two gates after HOS
+XHAN LRB L HA1 VSS sg13_hv_nmos w=2u l=0.45u        $ LRB = NAND(L, RDY)
+XHBN HA1 RDY VSS VSS sg13_hv_nmos w=2u l=0.45u
+XHAP LRB L VDD VDD sg13_hv_pmos w=2u l=0.4u
+XHBP LRB RDY VDD VDD sg13_hv_pmos w=2u l=0.4u
+XHCN LR LRB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XHCP LR LRB VDD VDD sg13_hv_pmos w=2u l=0.4u
+XONA HB HOS VSS VSS sg13_hv_nmos w=2u l=0.45u       $ NOR(HOS, LR)
+XONB HB LR VSS VSS sg13_hv_nmos w=2u l=0.45u
+XOPA HB HOS OH VDD sg13_hv_pmos w=8u l=0.4u
+XOPB OH LR VDD VDD sg13_hv_pmos w=8u l=0.4u
+XOUN HIT HB VSS VSS sg13_hv_nmos w=4u l=0.45u       $ driver: 100 fF pin load in about 0.3 ns
+XOUP HIT HB VDD VDD sg13_hv_pmos w=10u l=0.4u
+
+CW1 XC VSS 5f                                        $ wire load, estimated: integrating node
+CW2 Y VSS 5f                                         $ wire load, estimated: steering node
+CW3 GC VSS 3f                                        $ wire load, estimated: gate timer
+CW4 HIT VSS 10f                                      $ wire load, estimated: output route to the pad
+.ends stretch

@@ -536,3 +536,22 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   fC); ITHP through one NMOS mirror with parallel rhigh and rsil outputs into a 0.6 kOhm RE (the
   higher first-stage gain saturated the second stage at idle: 1.17 of the trip against 1.05, and the
   short rhigh's heads took half of its corner swing).
+
+## The charge-mode stretcher
+
+- **The channel's operating point failed with every stretcher sink on VBN.** With the tails, the
+  comparator's tail, the run-down feed and the local diode (25 unit gates) all on VBN, the
+  channel's operating point failed at tt in charge mode ("Transient op failed, timestep too small"
+  after gmin and source stepping), while the stretcher alone with an ideal VBN converged. Moving
+  any one group onto an ideal copy of VBN converged, so it was the channel's convergence path and
+  not a state of the circuit. Fix: VBN carries one unit gate only (XB0); the cell mirrors it into
+  its own gate VBL (two PMOS units into a 2-unit diode). Without the tails' drain switches it
+  failed again, so they stay (scratch runs of a 2.8 us charge-mode deck at tt).
+- **Counting mode's operating point failed with the bias off.** With BEN low the reference string
+  and the dump stack had no DC path but off devices; the power bench (counting mode) gave no
+  operating point at tt. Fix: XZTH and XZDM hold VTH and DMP to VSS while the bias is off
+  (a scratch copy of the power bench at tt converged).
+- **k was 1.78 ns/fC in the first sizing** (20 and 200 fC, scratch deck at tt): the pair's 2/gm was
+  guessed low and the charge integrated up to the gate's end per fC was under the estimate. Fix:
+  RVI 6.2 to 5.0 kOhm and the tails 10 to 15 units a side (so that the 200 fC peak swings 29%
+  of the tail, not 43%): k 2.12 ns/fC at tt (signoff sim qwidth, tt).
