@@ -49,12 +49,13 @@ module butrel_ch(in, cmp, hit, mode, gnd);
   parameter real tr = 1e-10 from (0:inf);        // timing capacitor's reset: fixed (200 Ohm switch on 0.42 pF)
   parameter real vdd = 3.3 from (0:inf);         // the corner's supply
   parameter real rhit = 100 from (0:inf);        // interface: output resistance at hit
-  // stretcher (stretch.sp: the tap from a stand-in of the preamp's outputs, a real-edged fire;
-  // model/fit_stretch.py); its state sq in seconds of run-down. Defaults: placeholders, not a fit
-  parameter real kq = 300 from (0:inf);          // integration gain: run-down per volt-second of tap, 1/V
-  parameter real tl = 1e-07 from (0:inf);        // leak at idle
-  parameter real tg = 3e-08 from (0:inf);        // gate from the fire
-  parameter real tped = 4e-08 from [0:inf);      // pedestal: run-down added over the gate
+  // stretcher (stretch.sp: the tap from a stand-in of the preamp's outputs, a real-edged fire, HIT
+  // loaded by its pin and the level-down; model/fit_stretch.py); its state sq in seconds of run-down.
+  // Defaults: model/fit.py at tt (signoff sim signoff/butrel.toml model --corner tt, a808755)
+  parameter real kq = 214.6 from (0:inf);        // integration gain: run-down per volt-second of tap, 1/V
+  parameter real tl = 4.904e-08 from (0:inf);    // leak at idle
+  parameter real tg = 2.266e-08 from (0:inf);    // gate from the fire
+  parameter real tped = 2.02e-08 from [0:inf);   // pedestal: run-down added over the gate
   parameter real ve = 1e-10 from (0:inf);        // run-down's end: smooth edge, fixed
   parameter real tb = 1e-10 from (0:inf);        // busy latch's time constant, fixed
 

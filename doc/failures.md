@@ -555,3 +555,33 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   guessed low and the charge integrated up to the gate's end per fC was under the estimate. Fix:
   RVI 6.2 to 5.0 kOhm and the tails 10 to 15 units a side (so that the 200 fC peak swings 29%
   of the tail, not 43%): k 2.12 ns/fC at tt (signoff sim qwidth, tt).
+
+## The charge-mode model
+
+The model's stretcher (model/butrel.va) takes kq, tl, tg and tped from the stretcher's own bench
+(benches/model/stretch.sp, model/fit_stretch.py); rows model_qwidth20 and model_qwidth200 judge its
+charge-mode width against the transistors' (review of the charge-mode plan, T6). Runs are `signoff
+sim signoff/butrel.toml model --corner tt` on a808755 (the stretcher's first cut, c6ef077, merged)
+unless named.
+
+- **The linear replica misses the stretcher bench by up to 4.7 ns.** The fit's replica meets the
+  bench's widths within 0.2 ns for the fire alone and the two flat taps, but is 0.9, 1.6, -0.6,
+  -4.7 and +2.8 ns off at 4, 20, 60, 120 and 200 fC (rms 2.0 ns; INL of the cell's own line 0.91%
+  of the 200 fC width). Cause, read from the cell's nodes in a scratch copy of the bench at tt:
+  VREF, the leak's and the reset's return, takes the pulse's current through the leak before the
+  fire and dips by about 20 mV at 200 fC, then recovers over some hundreds of ns; VTH = VREF + 40
+  mV moves with it, so the run-down ends early by an amount that grows with charge (VTH 8.5 mV
+  under idle at the 200 fC run-down's end, about 7 ns at 1.2 mV/ns), and the idle leak's time
+  constant seen at the pins is 49 ns against the cell's 20 ns. A compressive tap in the model
+  (vk tanh(v / vk), vk from the same table) took the rms from 2.0 to 1.2 ns only (scratch fit), so
+  it was not added: the cause is the cell's, and the fix is there (VREF from a low-impedance
+  source, or the leak returned elsewhere). The rows are met all the same: 1.51 ns at 20 fC and
+  0.73 ns at 200 fC (model 84.2 and 459.5 ns against 82.7 and 460.2 ns), the 200 fC point with the
+  replica's +2.8 ns and the front end's errors partly cancelling.
+- **Found with the model, not yet on the transistors: the idle leak integrates the ion tail.** The
+  fitted model puts a 20 fC pulse 1 us after a 200 fC pulse at 93.7 ns against 84.2 ns alone
+  (+9.5 ns, two clock cycles; the plan's budget is one), since at idle the capacitor holds kq tl
+  times the tail's tap (about 0.6 mV at 1 us), which the gate's arithmetic in the plan leaves out;
+  a 20 fC pulse 300 ns after it is lost and leaves the 200 fC width within 0.1 ns (a scratch deck
+  of the model with that run's params.json). The transistors' figure is the stretcher's bench to
+  give.
