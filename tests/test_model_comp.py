@@ -137,6 +137,6 @@ def test_oneshot_bad_tables_fail(tmp_path):
 
 def test_templates_carry_only_run_benchs_keys():
     keys = {"@HEADER@", "@NETLIST@", "@ROOT@", "@Q@", "@TABLE@", "@ACTABLE@", "@ITH@"}
-    for name in ("comp.sp", "oneshot.sp"):
+    for name in ("comp.sp", "oneshot.sp", "stretch.sp"):
         found = set(re.findall(r"@[A-Z]+@", (ROOT / "benches" / "model" / name).read_text()))
         assert {"@HEADER@", "@NETLIST@", "@TABLE@"} <= found <= keys, name
