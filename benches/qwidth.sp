@@ -1,9 +1,11 @@
 * qwidth: charge mode, HIT width against charge. Pulses of 4, 10, 20, 50, 100, 200 fC 1.5 us apart,
-* the first at 2 us, once the stretcher's bias has settled.
+* the first at 2 us, once the stretcher's bias has settled. MODE rises at 100 ns: the operating point
+* is counting mode's, which every counting bench finds; with MODE high from t = 0 the channel's
+* operating point failed at ss_cold and, after small changes to the cell, at tt (doc/failures.md).
 .include benches/stimulus.inc
 .include cells/butrel.sp
 .include benches/nodeset.inc
-.param mode=1
+.param mode=0 tmode1=100n
 .param q1=4f t1=2u q2=10f t2=3.5u q3=20f t3=5u q4=50f t4=6.5u q5=100f t5=8u q6=200f t6=9.5u
 .param t7=11u t8=11.1u t9=11.2u t10=11.3u t11=11.4u t12=11.5u
 xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel

@@ -56,6 +56,18 @@ XCDM DMP VSS cap_cmim w=18.2u l=18.2u               $ 0.5 pF
 XZDM DMP BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ to VSS when off, as the string
 
 * ---- tap V-to-I: degenerated hv-NMOS pair on POS/POD, equal loads on both
+* Tap: POS-POD, ahead of the pole-zero ladder (its first stages limit before 200 fC). Its integral
+* over the first 27 ns is 9.92 mV ns/fC at 4 fC and 9.79 at 200 fC (-1.3%), 0.254 V peak at 200 fC
+* (qwidth, tt). Load: two gates of w=40u l=0.5u, bootstrapped by their sources, tens of fF a side.
+* Charge before the fire: the fire comes 5.5 (200 fC) to 9.4 ns (4 fC) after the pulse starts, when
+* 79 to 111% of the first-8-ns charge has reached the tap; XC leaks to VREF with tau 19 ns at idle,
+* which keeps 89 to 78% of it (the tap's waveform weighted by exp(-(t_fire - t)/tau), qwidth at tt).
+* The fire opens the leak (S) and starts the gate: pure integration for 20 ns, so the window from the
+* pulse's start is 26 to 30 ns, under 35 ns. The ion tail of a 200 fC pulse 1 us earlier (95 nA) adds
+* about 95 nA x (26 ns + 19 ns x 0.9) = 4.1 fC of input charge, 2.5 fC of the 8-ns charge (the window
+* holds 1.64 of it per fC) or 5.3 ns at k 2.12 ns/fC: about one 5 ns cycle, not under it.
+* k = 2 x (kept tap integral) / (R_eff x I_rd), R_eff = RVI + 2/gm of the pair; measured 2.12 ns/fC
+* (qwidth, tt). RVI is an rppd like the preamp's Rf and I_rd comes from IREF's units.
 * 15 units a side (143 uA): the 200 fC peak, 0.255 V at tt, moves 42 uA a side (x = 0.29)
 XT1 T1 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
 XT2 T2 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
@@ -89,8 +101,10 @@ XRDN RDN RUNB DMP VSS sg13_hv_nmos w=1u l=0.45u     $ into DMP otherwise
 XRDP RDN RUN DMP VDD sg13_hv_pmos w=2u l=0.4u
 
 * ---- integrating capacitor, leak (idle), reset
-XC XC VSS cap_cmim w=22.2u l=22.2u                  $ 0.74 pF (0.8 pF with the switches):
-*                                                     200 fC, 0.43 pC, 0.53 V; run-down 1.2 mV/ns
+XC XC VSS cap_cmim w=22.2u l=22.2u                  $ 0.74 pF (0.78 pF with the switches): 200 fC
+*                                                     takes XC 0.53 V under VREF; run-down 1.26 mV/ns
+* T0: the gate (20 ns), the run-down across delta = VTH - VREF (40 mV at 1.26 mV/ns, 32 ns) less the
+* pair's offset and the switches' charge, and the comparator's delay: 41.6 ns by the fit (qwidth, tt)
 XRLK XC LK VSS rppd w=1u l=88u                      $ 23 kOhm: tau 20 ns at idle
 XLKN LK LN VREF VSS sg13_hv_nmos w=2u l=0.45u
 XLKP LK LNB VREF VDD sg13_hv_pmos w=4u l=0.4u

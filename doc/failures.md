@@ -555,3 +555,11 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   guessed low and the charge integrated up to the gate's end per fC was under the estimate. Fix:
   RVI 6.2 to 5.0 kOhm and the tails 10 to 15 units a side (so that the 200 fC peak swings 29%
   of the tail, not 43%): k 2.12 ns/fC at tt (signoff sim qwidth, tt).
+- **The channel's operating point in charge mode stays fragile.** With MODE high from t = 0 the
+  operating point failed at ss_cold (signoff sim qwidth on c6ef077) and at tt after the two
+  off-state pull-downs were added (scratch copies of the power bench with MODE high), each time
+  after a NaN in the npn13G2 self-heating ("temperature limiting function received NaN"). Nodesets
+  on the busy latch and the gate timer did not help; 20 gmin and source steps did not either.
+  Worked round in the bench, not fixed: qwidth starts in counting mode, whose operating point every
+  counting bench finds, and raises MODE at 100 ns (tmode1). Open: a charge-mode bench that sets
+  mode=1 from t = 0 (stress and startup in charge mode) needs the same start or a fix in the cell.
