@@ -12,11 +12,14 @@ xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4
+* largest step 0.4 ns: at 0.5 ns ff_cold stopped at 5.05 us ("timestep too small" in the PTAT
+* cell's npn13G2); tt, ss_cold, ss_hot and ff_hot were run at 0.5 ns. Widths are read where HIT
+* crosses VDD/2, interpolated; a finer-step check of their accuracy (0.2 ns) has not been run yet.
 .control
 set wr_vecnames
 set wr_singlescale
 save hitp xdut.pos xdut.pod xdut.fire xdut.xstr.xc xdut.xstr.l
-tran 0.1n 11u 0 0.5n
+tran 0.1n 11u 0 0.4n
 wrdata qwidth.txt v(hitp) v(xdut.pos) v(xdut.pod) v(xdut.fire) v(xdut.xstr.xc) v(xdut.xstr.l)
 .endc
 .end

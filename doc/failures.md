@@ -563,3 +563,12 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   Worked round in the bench, not fixed: qwidth starts in counting mode, whose operating point every
   counting bench finds, and raises MODE at 100 ns (tmode1). Open: a charge-mode bench that sets
   mode=1 from t = 0 (stress and startup in charge mode) needs the same start or a fix in the cell.
+- **qwidth stopped at ff_cold with a 0.5 ns largest step** ("timestep too small" at 5.05 us in the
+  PTAT cell's npn13G2 xqa1, during the 20 fC pulse's gate). A copy with a 0.4 ns largest step ran
+  through; the bench now uses 0.4 ns.
+- **k at ff_cold is 1.43 ns/fC, 33% under tt's 2.12 (limit 20%), with 3.4% INL** (copy of the
+  qwidth deck at ff_cold with a 0.4 ns step, on b40dc93; tt 2.12, ss_cold 2.40, ss_hot 2.42,
+  ff_hot 1.84 ns/fC). The tap is linear there (its 27 ns integral 9.68 to 9.60 mV ns/fC from 4 to
+  200 fC), so the loss and the compression are the stretcher's. Not yet diagnosed; the suspects are
+  the tails' headroom at ff_cold (S1 = POS - VGS of the pair, the tail unit and its switch under it)
+  and the gate and leak RCs at bcs (20% shorter). Open.
