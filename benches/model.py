@@ -93,7 +93,9 @@ CHARGE = """* model bench: the whole channel as transistors in charge mode, 20 a
 .include {root}/benches/stimulus.inc
 .include {root}/cells/butrel.sp
 .include {root}/benches/nodeset.inc
-.param mode=1 q1=20f t1=2u q2=200f t2=3.5u
+* MODE rises at 100 ns from counting mode's operating point (the channel's charge-mode one failed
+* at ss_cold from t = 0: doc/failures.md, the charge-mode stretcher), as benches/qwidth.sp
+.param mode=0 tmode1=100n q1=20f t1=2u q2=200f t2=3.5u
 xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 chit hitp vss 100f
 .options method=gear reltol=1e-4

@@ -594,7 +594,9 @@ unless named.
   it was not added: the cause is the cell's, and the fix is there (VREF from a low-impedance
   source, or the leak returned elsewhere). The rows are met all the same: 1.51 ns at 20 fC and
   0.73 ns at 200 fC (model 84.2 and 459.5 ns against 82.7 and 460.2 ns), the 200 fC point with the
-  replica's +2.8 ns and the front end's errors partly cancelling.
+  replica's +2.8 ns and the front end's errors partly cancelling. With the channel's charge-mode
+  run starting in counting mode and MODE raised at 100 ns (as qwidth since b40dc93): 1.52 and 0.74
+  ns (model bench at tt, uncommitted on top of e8e87e0, the stretcher's devices unchanged).
 - **Found with the model, not yet on the transistors: the idle leak integrates the ion tail.** The
   fitted model puts a 20 fC pulse 1 us after a 200 fC pulse at 93.7 ns against 84.2 ns alone
   (+9.5 ns, two clock cycles; the plan's budget is one), since at idle the capacitor holds kq tl
