@@ -536,3 +536,71 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   fC); ITHP through one NMOS mirror with parallel rhigh and rsil outputs into a 0.6 kOhm RE (the
   higher first-stage gain saturated the second stage at idle: 1.17 of the trip against 1.05, and the
   short rhigh's heads took half of its corner swing).
+
+## The charge-mode stretcher
+
+- **The channel's operating point failed with every stretcher sink on VBN.** With the tails, the
+  comparator's tail, the run-down feed and the local diode (25 unit gates) all on VBN, the
+  channel's operating point failed at tt in charge mode ("Transient op failed, timestep too small"
+  after gmin and source stepping), while the stretcher alone with an ideal VBN converged. Moving
+  any one group onto an ideal copy of VBN converged, so it was the channel's convergence path and
+  not a state of the circuit. Fix: VBN carries one unit gate only (XB0); the cell mirrors it into
+  its own gate VBL (two PMOS units into a 2-unit diode). Without the tails' drain switches it
+  failed again, so they stay (scratch runs of a 2.8 us charge-mode deck at tt).
+- **Counting mode's operating point failed with the bias off.** With BEN low the reference string
+  and the dump stack had no DC path but off devices; the power bench (counting mode) gave no
+  operating point at tt. Fix: XZTH and XZDM hold VTH and DMP to VSS while the bias is off
+  (a scratch copy of the power bench at tt converged).
+- **k was 1.78 ns/fC in the first sizing** (20 and 200 fC, scratch deck at tt): the pair's 2/gm was
+  guessed low and the charge integrated up to the gate's end per fC was under the estimate. Fix:
+  RVI 6.2 to 5.0 kOhm and the tails 10 to 15 units a side (so that the 200 fC peak swings 29%
+  of the tail, not 43%): k 2.12 ns/fC at tt (signoff sim qwidth, tt).
+- **The channel's operating point in charge mode stays fragile.** With MODE high from t = 0 the
+  operating point failed at ss_cold (signoff sim qwidth on c6ef077) and at tt after the two
+  off-state pull-downs were added (scratch copies of the power bench with MODE high), each time
+  after a NaN in the npn13G2 self-heating ("temperature limiting function received NaN"). Nodesets
+  on the busy latch and the gate timer did not help; 20 gmin and source steps did not either.
+  Worked round in the bench, not fixed: qwidth starts in counting mode, whose operating point every
+  counting bench finds, and raises MODE at 100 ns (tmode1). Open: a charge-mode bench that sets
+  mode=1 from t = 0 (stress and startup in charge mode) needs the same start or a fix in the cell.
+- **qwidth stopped at ff_cold with a 0.5 ns largest step** ("timestep too small" at 5.05 us in the
+  PTAT cell's npn13G2 xqa1, during the 20 fC pulse's gate). A copy with a 0.4 ns largest step ran
+  through; the bench now uses 0.4 ns.
+- **k at ff_cold is 1.43 ns/fC, 33% under tt's 2.12 (limit 20%), with 3.4% INL** (copy of the
+  qwidth deck at ff_cold with a 0.4 ns step, on b40dc93; tt 2.12, ss_cold 2.40, ss_hot 2.42,
+  ff_hot 1.84 ns/fC). The tap is linear there (its 27 ns integral 9.68 to 9.60 mV ns/fC from 4 to
+  200 fC), so the loss and the compression are the stretcher's. Not yet diagnosed; the suspects are
+  the tails' headroom at ff_cold (S1 = POS - VGS of the pair, the tail unit and its switch under it)
+  and the gate and leak RCs at bcs (20% shorter). Open.
+
+## The charge-mode model
+
+The model's stretcher (model/butrel.va) takes kq, tl, tg and tped from the stretcher's own bench
+(benches/model/stretch.sp, model/fit_stretch.py); rows model_qwidth20 and model_qwidth200 judge its
+charge-mode width against the transistors' (review of the charge-mode plan, T6). Runs are `signoff
+sim signoff/butrel.toml model --corner tt` on a808755 (the stretcher's first cut, c6ef077, merged)
+unless named.
+
+- **The linear replica misses the stretcher bench by up to 4.7 ns.** The fit's replica meets the
+  bench's widths within 0.2 ns for the fire alone and the two flat taps, but is 0.9, 1.6, -0.6,
+  -4.7 and +2.8 ns off at 4, 20, 60, 120 and 200 fC (rms 2.0 ns; INL of the cell's own line 0.91%
+  of the 200 fC width). Cause, read from the cell's nodes in a scratch copy of the bench at tt:
+  VREF, the leak's and the reset's return, takes the pulse's current through the leak before the
+  fire and dips by about 20 mV at 200 fC, then recovers over some hundreds of ns; VTH = VREF + 40
+  mV moves with it, so the run-down ends early by an amount that grows with charge (VTH 8.5 mV
+  under idle at the 200 fC run-down's end, about 7 ns at 1.2 mV/ns), and the idle leak's time
+  constant seen at the pins is 49 ns against the cell's 20 ns. A compressive tap in the model
+  (vk tanh(v / vk), vk from the same table) took the rms from 2.0 to 1.2 ns only (scratch fit), so
+  it was not added: the cause is the cell's, and the fix is there (VREF from a low-impedance
+  source, or the leak returned elsewhere). The rows are met all the same: 1.51 ns at 20 fC and
+  0.73 ns at 200 fC (model 84.2 and 459.5 ns against 82.7 and 460.2 ns), the 200 fC point with the
+  replica's +2.8 ns and the front end's errors partly cancelling. With the channel's charge-mode
+  run starting in counting mode and MODE raised at 100 ns (as qwidth since b40dc93): 1.52 and 0.74
+  ns (model bench at tt, uncommitted on top of e8e87e0, the stretcher's devices unchanged).
+- **Found with the model, not yet on the transistors: the idle leak integrates the ion tail.** The
+  fitted model puts a 20 fC pulse 1 us after a 200 fC pulse at 93.7 ns against 84.2 ns alone
+  (+9.5 ns, two clock cycles; the plan's budget is one), since at idle the capacitor holds kq tl
+  times the tail's tap (about 0.6 mV at 1 us), which the gate's arithmetic in the plan leaves out;
+  a 20 fC pulse 300 ns after it is lost and leaves the 200 fC width within 0.1 ns (a scratch deck
+  of the model with that run's params.json). The transistors' figure is the stretcher's bench to
+  give.
