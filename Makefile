@@ -76,11 +76,13 @@ model:
 	mkdir -p build/model
 	openvaf model/butrel.va -o build/model/butrel.osdi
 
-# The datasheet: doc/datasheet.md from a whole signoff run's folder (no simulation; fails on a
-# missing folder or values.csv). RUN names the folder.
+# The datasheet: doc/qcurve.md with doc/plots/qtransfer.png (the charge-mode curve) and
+# doc/datasheet.md from a whole signoff run's folder (no simulation; fails on a missing folder,
+# log or values.csv). RUN names the folder.
 .PHONY: datasheet
 RUN ?= build/signoff/butrel
 datasheet:
+	$(PYTHON) doc/qcurve.py $(RUN) "signoff run in $(RUN)"
 	$(PYTHON) doc/datasheet.py $(RUN) "signoff run in $(RUN)"
 
 # The datasheet's curves at tt on the drawn core's extraction (build/extracted/, make extract): three

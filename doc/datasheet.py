@@ -125,7 +125,9 @@ def main(run, which):
           "| IN | signal input (tube) |", "| IND | dummy input (7 pF) |",
           "| VDD | supply, 3.0 to 3.6 V |", "| VSS | analog ground |",
           "| IREF | 20 uA reference current in |", "| ITHP, ITHN | differential threshold current |",
-          "| HIT | hit output |", "",
+          "| HIT | hit output |",
+          "| MODE | 0 counting, 1 charge (3.3 V CMOS; a weak pull-down, so an open pin counts) |",
+          "| VDDD | the charge-mode logic's 1.2 V supply |", "| HITD | HIT on VDDD, for the logic |", "",
           "## Operating conditions", "",
           "Supply 3.0 to 3.6 V, -40 to 105 C, corners tt, ss_cold, ss_hot, ff_cold, ff_hot "
           "(signoff/butrel.limits.toml). IREF 20 uA from the bench; threshold set by the ITH "
@@ -151,6 +153,15 @@ def main(run, which):
     md.append("")
     md.append("The numbers plotted and the runs that made them: [curves.md](curves.md)."
               if (ROOT / "doc/curves.md").exists() else "doc/curves.md does not exist yet (make curves).")
+    md += ["", "## Charge mode", "",
+           "With MODE high each hit's width is T0 + k Q: the stretcher (cells/stretch.sp) integrates "
+           "the preamps' output from the pulse's start for a fixed gate and runs its capacitor down "
+           "with a constant current from IREF's units; HIT stays high from the fire until the run-down "
+           "ends. Its rows are in the table above (q_*, model_qwidth*)."]
+    qmd = ROOT / "doc/qcurve.md"
+    md.append("The transfer curve, resolution per code and dead time: [qcurve.md](qcurve.md) "
+              "(doc/qcurve.py, from the same run)." if qmd.exists() else
+              "doc/qcurve.md does not exist yet: no charge-mode curve in this datasheet.")
     md += ["", "Noise table: see doc/noise_table.md.", ""]
     (ROOT / "doc/datasheet.md").write_text("\n".join(md))
 
