@@ -12,11 +12,12 @@ XBEC BEN MIB VDD VDD sg13_hv_pmos w=2u l=0.4u
 XBED BEN MDB VDD VDD sg13_hv_pmos w=2u l=0.4u
 XBBN BENB BEN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XBBP BENB BEN VDD VDD sg13_hv_pmos w=2u l=0.4u
-* bias up: one PMOS unit into 250 kOhm (2.4 V at 9.8 uA, VDD/2 at 6 to 7 uA) with 1.2 pF, 300 ns:
-* ready about 300 ns after the bias turns on, the references settled by then (30 ns each)
+* bias up: one PMOS unit into 250 kOhm (2.4 V at 9.8 uA, VDD/2 at 6 to 7 uA) with 3.6 pF: ready
+* about 0.9 us after the bias turns on; XC's idle level still moved 11 mV from 0.9 to 1.5 us after
+* MODE rose (tt), and by 150 mV at 0.3 us, where a 1.2 pF detector let it arm (doc/failures.md)
 XPBU BU PB VDD VDD sg13_hv_pmos w=8u l=2u
 XRBU BU VSS VSS rhigh w=0.5u l=92u
-XCBU BU VSS cap_cmim w=28.2u l=28.2u
+XCBU BU VSS cap_cmim w=48.8u l=48.8u
 XBUN BUB BU VSS VSS sg13_hv_nmos w=1u l=0.45u
 XBUP BUB BU VDD VDD sg13_hv_pmos w=2u l=0.4u
 XRDA RDY MIB VSS VSS sg13_hv_nmos w=1u l=0.45u      $ RDY = NOR(MIB, BUB): charge mode, bias up
@@ -35,16 +36,22 @@ XPBO PB BEN VDD VDD sg13_hv_pmos w=1u l=0.4u        $ holds the PMOS units off w
 XPL VBL PB VDD VDD sg13_hv_pmos w=8u l=2u m=2       $ 2 PMOS units into a 2-unit diode: VBL
 XNL VBL VBL VSS VSS sg13_hv_nmos w=2u l=2u m=2
 XNLO VBL BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ VBL to VSS when off
-* references: 2 PMOS units (19.6 uA) down a string onto a 2-unit NMOS diode (1.04 V at tt, tracks
-* the cascodes' VT): VTH 2.09, VREF 2.05, VCN 2.00 V at tt
+* references: VCN, 2 PMOS units (19.6 uA) down a string onto a 2-unit NMOS diode (1.04 V at tt,
+* tracks the cascodes' VT); VREF, a PMOS follower on the string's tap VG, so that the leak's
+* current does not move it (on the string itself the tail's leak current moved it 20 mV for us
+* after 200 fC); VTH, 2 PMOS units through 2 kOhm into VREF. VTH 2.15, VREF 2.11, VCN 2.1 V at tt
+XPS2 VCN PB VDD VDD sg13_hv_pmos w=8u l=2u m=2
+XRC VCN VG VSS rppd w=0.5u l=75u                    $ 39 kOhm
+XRCG VG NDI VSS rppd w=0.5u l=28.8u                 $ 15 kOhm: VG 1.33 V
+XND NDI NDI VSS VSS sg13_hv_nmos w=2u l=2u m=2
+XFV VSS VG VREF VREF sg13_hv_pmos w=20u l=0.5u ng=2 $ follower, own n-well: about 5 kOhm out
 XPS VTH PB VDD VDD sg13_hv_pmos w=8u l=2u m=2
 XRD VTH VREF VSS rppd w=2u l=15.7u                  $ 2.0 kOhm: delta = 40 mV, sets T0
-XRR VREF VCN VSS rppd w=2u l=19.6u                  $ 2.55 kOhm: 50 mV
-XRC VCN NDI VSS rppd w=0.5u l=94u                   $ 49 kOhm: VCN 0.96 V over the diode
-XND NDI NDI VSS VSS sg13_hv_nmos w=2u l=2u m=2
 XCTH VTH VSS cap_cmim w=11.5u l=11.5u               $ 0.2 pF, comparator reference
 XCRF VREF VSS cap_cmim w=18.2u l=18.2u              $ 0.5 pF, leak and reset return
-XCCN VCN VSS cap_cmim w=18.2u l=18.2u               $ 0.5 pF, cascode gates
+XCCN VCN VSS cap_cmim w=36.5u l=36.5u               $ 2 pF: VCN rises over about 200 ns; at 0.5 pF the
+*                                                     cascodes' fast start kicked the tap and fired
+*                                                     the channel as MODE rose
 XZTH VTH BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ string to VSS when off: counting mode's operating
 *                                                     point failed with it floating (doc/failures.md)
 * dump node for the input's current during the run-down: 2 PMOS units into two stacked 2-unit diodes,
@@ -55,7 +62,20 @@ XND2 DM1 DM1 VSS VSS sg13_hv_nmos w=2u l=2u m=2
 XCDM DMP VSS cap_cmim w=18.2u l=18.2u               $ 0.5 pF
 XZDM DMP BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ to VSS when off, as the string
 
-* ---- tap V-to-I: degenerated hv-NMOS pair on POS/POD, equal loads on both
+* ---- tap V-to-I: degenerated hv-NMOS pair, AC-coupled from POS/POD, equal loads on both
+* gate bias VB, always on (10 uA, so that MODE does not recharge the couplers): 1.5 V at tt
+XRV VDD VB VSS rhigh w=0.5u l=66u                   $ 180 kOhm from VDD
+XRVB VB NDV VSS rppd w=0.5u l=88.5u                 $ 46 kOhm over a unit diode
+XNV NDV NDV VSS VSS sg13_hv_nmos w=2u l=2u
+XCVB VB VSS cap_cmim w=58u l=58u                    $ 5 pF: each gate's resistor feeds VB little signal
+* couplers: 0.5 pF into 200 kOhm, 100 ns high-pass. The ion tail passes the preamp uncancelled; the
+* high-pass turns the tail of a 200 fC pulse 1 us earlier from +9.5 ns of width (the model, leak
+* and gate integrating it) to -1.4 ns, and costs the pulse's own window about 25% of its integral.
+* At 200 ns its undershoot gave -11 ns, at 350 and 500 ns -9.5 ns (copies of the channel at tt)
+XCC1 TP G1 cap_cmim w=18.2u l=18.2u
+XCC2 TN G2 cap_cmim w=18.2u l=18.2u
+XRB1 G1 VB VSS rppd w=0.5u l=384.6u                 $ 200 kOhm, rppd like the gate's: tau tracks it
+XRB2 G2 VB VSS rppd w=0.5u l=384.6u
 * Tap: POS-POD, ahead of the pole-zero ladder (its first stages limit before 200 fC). Its integral
 * over the first 27 ns is 9.92 mV ns/fC at 4 fC and 9.79 at 200 fC (-1.3%), 0.254 V peak at 200 fC
 * (qwidth, tt). Load: two gates of w=40u l=0.5u, bootstrapped by their sources, tens of fF a side.
@@ -71,14 +91,18 @@ XZDM DMP BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ to VSS when off, as the st
 * 15 units a side (143 uA): the 200 fC peak, 0.255 V at tt, moves 42 uA a side (x = 0.29)
 XT1 T1 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
 XT2 T2 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
-XE1 S1 BEN T1 VSS sg13_hv_nmos w=16u l=0.45u        $ bias switches, 30 mV at 143 uA
-XE2 S2 BEN T2 VSS sg13_hv_nmos w=16u l=0.45u
-XM1 D1 TP S1 VSS sg13_hv_nmos w=40u l=0.5u ng=4     $ wide: 1/gm about 1 kOhm, a sixth of RVI
-XM2 D2 TN S2 VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XE1 S1 BENS T1 VSS sg13_hv_nmos w=16u l=0.45u       $ bias switches, 30 mV at 143 uA
+XE2 S2 BENS T2 VSS sg13_hv_nmos w=16u l=0.45u
+XRSS BEN BENS VSS rhigh w=0.5u l=74u                $ soft start: 200 kOhm x 0.3 pF
+XCSS BENS VSS cap_cmim w=14.1u l=14.1u
+XM1 D1 G1 S1 VSS sg13_hv_nmos w=80u l=0.5u ng=8     $ wide: low VGS, 1/gm a small share of RVI
+XM2 D2 G2 S2 VSS sg13_hv_nmos w=80u l=0.5u ng=8
 XRVI S1 S2 VSS rppd w=2u l=38.5u                    $ 5.0 kOhm, rppd like Rf: k tracks the preamp
-* cascodes at VCN: D1, D2 near 1.0 V, Y may swing 0.6 V under VCN - VT
-XK1 Y VCN D1 VSS sg13_hv_nmos w=20u l=0.5u ng=2
-XK2 PD VCN D2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+* cascodes at VCN: D1, D2 1.12 V at tt, 1.05 V at ff_cold, so the pair's VDS is 0.42 and 0.27 V; at
+* 0.19 and 0.11 V (w=40u pair, w=20u cascodes, VCN 0.1 V lower) the pair sat in triode and k fell 33%
+* at ff_cold
+XK1 Y VCN D1 VSS sg13_hv_nmos w=60u l=0.5u ng=6     $ wide: low VGS, D1 high
+XK2 PD VCN D2 VSS sg13_hv_nmos w=60u l=0.5u ng=6
 * PMOS mirror: Y = (I0 - i) - (I0 + i) = -2i; l=2u for output resistance (Y moves 0.5 V in a gate)
 XPD PD PD VDD VDD sg13_hv_pmos w=120u l=2u ng=6
 XPO Y PD VDD VDD sg13_hv_pmos w=120u l=2u ng=6
@@ -89,23 +113,24 @@ XSXN Y RUNB XC VSS sg13_hv_nmos w=4u l=0.45u        $ transmission gates: XC and
 XSXP Y RUN XC VDD sg13_hv_pmos w=8u l=0.4u          $ where one NMOS alone is weak at 3.0 V
 XSDN Y RUN DMP VSS sg13_hv_nmos w=4u l=0.45u
 XSDP Y RUNB DMP VDD sg13_hv_pmos w=8u l=0.4u
-* run-down: one NMOS unit into a 10-unit PMOS diode, one PMOS unit out: 0.98 uA, IREF's
+* run-down: one NMOS unit into a 12-unit PMOS diode, one PMOS unit out: 0.82 uA, IREF's
 XRN0 RN0 VBL VSS VSS sg13_hv_nmos w=2u l=2u
 XRNS PR BEN RN0 VSS sg13_hv_nmos w=2u l=0.45u
-XPR PR PR VDD VDD sg13_hv_pmos w=8u l=2u m=10
+XPR PR PR VDD VDD sg13_hv_pmos w=8u l=2u m=12
 XPRO PR BEN VDD VDD sg13_hv_pmos w=1u l=0.4u
-XPRU RDN PR VDD VDD sg13_hv_pmos w=8u l=2u          $ 1/10 of a unit
+XPRU RDN PR VDD VDD sg13_hv_pmos w=8u l=2u          $ 1/12 of a unit
 XRXN RDN RUN XC VSS sg13_hv_nmos w=1u l=0.45u       $ into XC while RUN
 XRXP RDN RUNB XC VDD sg13_hv_pmos w=2u l=0.4u
 XRDN RDN RUNB DMP VSS sg13_hv_nmos w=1u l=0.45u     $ into DMP otherwise
 XRDP RDN RUN DMP VDD sg13_hv_pmos w=2u l=0.4u
 
 * ---- integrating capacitor, leak (idle), reset
-XC XC VSS cap_cmim w=22.2u l=22.2u                  $ 0.74 pF (0.78 pF with the switches): 200 fC
-*                                                     takes XC 0.53 V under VREF; run-down 1.26 mV/ns
-* T0: the gate (20 ns), the run-down across delta = VTH - VREF (40 mV at 1.26 mV/ns, 32 ns) less the
+XC XC VSS cap_cmim w=22.5u l=22.5u                  $ 0.76 pF (0.8 pF with the switches): 200 fC
+*                                                     takes XC about 0.45 V under VREF, leaving Y 0.5 V
+*                                                     over VCN - VT; run-down 0.93 mV/ns
+* T0: the gate (20 ns), the run-down across delta = VTH - VREF (40 mV at 0.93 mV/ns, 43 ns) less the
 * pair's offset and the switches' charge, and the comparator's delay: 41.6 ns by the fit (qwidth, tt)
-XRLK XC LK VSS rppd w=1u l=88u                      $ 23 kOhm: tau 20 ns at idle
+XRLK XC LK VSS rppd w=1u l=102u                     $ 26.7 kOhm: tau 21 ns at idle
 XLKN LK LN VREF VSS sg13_hv_nmos w=2u l=0.45u
 XLKP LK LNB VREF VDD sg13_hv_pmos w=4u l=0.4u
 XRTN XC RST VREF VSS sg13_hv_nmos w=4u l=0.45u      $ reset: 0.8 pF in about 1 ns

@@ -571,4 +571,38 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   ff_hot 1.84 ns/fC). The tap is linear there (its 27 ns integral 9.68 to 9.60 mV ns/fC from 4 to
   200 fC), so the loss and the compression are the stretcher's. Not yet diagnosed; the suspects are
   the tails' headroom at ff_cold (S1 = POS - VGS of the pair, the tail unit and its switch under it)
-  and the gate and leak RCs at bcs (20% shorter). Open.
+  and the gate and leak RCs at bcs (20% shorter).
+  Cause: the pair sat in triode. The cascodes held D1 at VCN - VGS = 0.88 V while POS - VGS put
+  the sources at 0.77 V at ff_cold (0.69 V at tt): VDS 0.11 V (0.19 V at tt), and the sources
+  followed only 53% of the tap at ff_cold against 63% at tt (a 200 fC pulse, copies of the deck
+  at both corners on c51107e). Fix: the pair w=40u to 80u and the cascodes w=20u to 60u (lower
+  VGS each) and VCN 0.1 V higher (XRC 49 to 54 kOhm), so VDS is 0.42 V at tt and 0.27 V at
+  ff_cold; XC 0.74 to 1.0 pF with the leak 23 to 18.8 kOhm (tau kept), so the larger swing still
+  leaves Y above VCN - VT. k 2.40 ns/fC at tt and 2.10 at ff_cold (-13%), from 20 and 200 fC in
+  the same copies.
+- **The stretcher armed before its idle level had settled.** The bias-up detector (1.2 pF) let it
+  arm 0.3 us after MODE rose, when XC's idle level was still 150 mV off; a 20 fC pulse there gave
+  227 ns against 99 ns settled (the copy at tt above). Fix: 3.6 pF, ready about 0.9 us after the
+  bias turns on; the level still moves about 11 mV between 0.9 and 1.5 us (cause not found).
+- **The ion tail of a 200 fC pulse moved a 20 fC width 1 us later by two cycles.** The tap sits
+  ahead of the pole-zero ladder, so it carries the tube's tail (about 95 nA 1 us after 200 fC), and
+  the idle leak holds it (XC's idle level follows the tap through 20 ns of leak) besides the gate's
+  integral: +9.5 ns in the model (its own record, "The charge-mode model") and +10.98 ns at tt on
+  the first cut (the charge-mode pile-up bench). Attempts, each a copy of the channel at tt with
+  20 fC alone, 200 fC, 20 fC 1 us later and 20 fC alone again:
+  1. a 200 ns high-pass (1 pF into 200 kOhm to a gate bias VB on the reference string) between the
+     tap and the pair: -11.3 ns. The high-pass's undershoot after the pulse's prompt charge and its
+     tail is larger than the tail itself at 1 us; and the leak's current (the held level's offset
+     over 18.8 kOhm) ran into VREF, a 56 kOhm node on the string, and moved it 20 mV for us.
+  2. VREF from a PMOS follower on the string (about 5 kOhm), VB from a branch of its own, and the
+     high-pass at 350 and at 500 ns: -9.5 ns each; a false hit at MODE's rise besides (below).
+  3. the high-pass at 100 ns (0.5 pF into 200 kOhm), C 0.76 pF with the leak at 26.7 kOhm and the
+     run-down at 1/12 of a unit (k held near 2.1 ns/fC against the window's 25% loss): -1.6 ns at
+     tt, -5.3 ns at ss_cold (a copy with the 1 pF, 100 kOhm rhigh coupler). The coupler's resistor
+     is now an rppd, like the gate timer's, so that the high-pass and the gate scale together.
+- **A false hit as MODE rose.** With VCN driven straight from two PMOS units (0.5 pF on it), the
+  cascodes turned on in about 50 ns as the stretcher's bias came up; the pair's drains, one on XC
+  and one on the mirror's diode, kicked the two couplers unequally and the channel fired 90 ns after
+  MODE rose (an 8.9 ns hit, copies at tt and ff_cold). Fix: 2 pF on VCN (about 200 ns), a soft start
+  on the tails' switches (200 kOhm x 0.3 pF) and 0.5 pF couplers; no hit at MODE's rise in the same
+  copy at tt.
