@@ -5,7 +5,7 @@
 module butrel_ch(in, cmp, hit, mode, gnd);
   inout in, cmp, hit, mode, gnd;
   electrical in, cmp, hit, mode, gnd;
-  electrical p1, p2, p3, h1, h2, h3, d1, z1, z2, a1, a2, l3, s4, bc, ci, hy, eg, vc, sb, sa, sq;
+  electrical p1, p2, p3, h1, h2, h3, d1, z1, z2, a1, a2, l3, s4, bc, ci, hy, eg, vc, sc, sb, sa, sq;
 
   // Defaults: model/fit.py at tt (signoff sim signoff/butrel.toml model --corner tt on the extracted
   // core, 2026-12-22, its params.json); each names the block bench of benches/model/ that measures it.
@@ -51,15 +51,17 @@ module butrel_ch(in, cmp, hit, mode, gnd);
   parameter real rhit = 100 from (0:inf);        // interface: output resistance at hit
   // stretcher (stretch.sp: the tap from a stand-in of the preamp's outputs, a real-edged fire, HIT
   // loaded by its pin and the level-down; model/fit_stretch.py); its state sq in seconds of run-down.
-  // Defaults: model/fit.py at tt (signoff sim signoff/butrel.toml model --corner tt, a808755)
-  parameter real kq = 214.6 from (0:inf);        // integration gain: run-down per volt-second of tap, 1/V
-  parameter real tl = 4.904e-08 from (0:inf);    // leak at idle
-  parameter real tg = 2.266e-08 from (0:inf);    // gate from the fire
-  parameter real tped = 2.02e-08 from [0:inf);   // pedestal: run-down added over the gate
+  // Defaults: model/fit.py at tt (signoff sim signoff/butrel.toml model --corner tt, uncommitted on
+  // top of d0cdfed: the cell's couplers and the bench's two flat taps for thp and tl)
+  parameter real kq = 248.5 from (0:inf);        // integration gain: run-down per volt-second of tap, 1/V
+  parameter real thp = 1.247e-07 from (0:inf);   // couplers' high-pass from the tap
+  parameter real tl = 2.76e-08 from (0:inf);     // leak at idle
+  parameter real tg = 2.213e-08 from (0:inf);    // gate from the fire
+  parameter real tped = 2.722e-08 from [0:inf);  // pedestal: run-down added over the gate
   parameter real ve = 1e-10 from (0:inf);        // run-down's end: smooth edge, fixed
   parameter real tb = 1e-10 from (0:inf);        // busy latch's time constant, fixed
 
-  real iin, vs, vb, g, x, fire, p, u, arm, m, busy, late, gate, run, idle, empty, bx, hs;
+  real iin, vs, vb, g, x, fire, p, u, xt, arm, m, busy, late, gate, run, idle, empty, bx, hs;
 
   analog begin
     // preamp: virtual ground at in, transimpedance rt, two poles, a pole-zero pair;
@@ -123,10 +125,14 @@ module butrel_ch(in, cmp, hit, mode, gnd);
                   + fire * (1 - 0.5 * (1 + tanh((V(eg, gnd) - 0.5) / 0.05))) * V(vc, gnd) / tr;
     I(vc, gnd) <+ ddt(V(vc, gnd));
     p = 0.5 * (1 + tanh((0.5 - V(vc, gnd)) / 0.05));
-    // stretcher, charge mode only: the fire's edge arms the busy latch sb from idle; the gate timer
-    // sa ramps 0 to 1 over tg from the arming; sq leaks to the tap at idle, integrates it with the
-    // pedestal through the gate, then runs down at 1 s/s (input open) until empty, which clears sb;
-    // counting mode holds sb clear and sq empty
+    // stretcher, charge mode only: the couplers pass xt, the tap less its lowpass sc over thp; the
+    // fire's edge arms the busy latch sb from idle; the gate timer sa ramps 0 to 1 over tg from the
+    // arming; sq leaks to xt at idle, integrates it with the pedestal through the gate, then runs
+    // down at 1 s/s (input open) until empty, which clears sb; counting mode holds sb clear and sq
+    // empty
+    I(sc, gnd) <+ V(sc, gnd) - V(p3, gnd);
+    I(sc, gnd) <+ ddt(thp * V(sc, gnd));
+    xt = V(p3, gnd) - V(sc, gnd);
     arm = fire * (1 - 0.5 * (1 + tanh((V(eg, gnd) - 0.5) / 0.05)));
     m = 0.5 * (1 + tanh((V(mode, gnd) / vdd - 0.5) / 0.05));
     busy = 0.5 * (1 + tanh((V(sb, gnd) - 0.5) / 0.05));
@@ -140,7 +146,7 @@ module butrel_ch(in, cmp, hit, mode, gnd);
     I(sb, gnd) <+ ddt(tb * V(sb, gnd));
     I(sa, gnd) <+ -busy * (1 - 0.5 * (1 + tanh((V(sa, gnd) - 2) / 0.01))) / tg + idle * V(sa, gnd) / tb;
     I(sa, gnd) <+ ddt(V(sa, gnd));
-    I(sq, gnd) <+ -idle * (kq * V(p3, gnd) - V(sq, gnd) / tl) - gate * (kq * V(p3, gnd) + tped / tg)
+    I(sq, gnd) <+ -idle * (kq * xt - V(sq, gnd) / tl) - gate * (kq * xt + tped / tg)
                   + run * 0.5 * (1 + tanh((V(sq, gnd) - 2 * ve) / ve)) + (1 - m) * V(sq, gnd) / tb;
     I(sq, gnd) <+ ddt(V(sq, gnd));
     // HIT: the one-shot OR (busy AND charge mode)

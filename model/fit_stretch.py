@@ -3,15 +3,17 @@
 The bench drives the stretcher as the channel does: the tap from a stand-in of the preamp's outputs
 (POS moves, POD idles), a fire with real edges into it and the one-shot, the mode pin's own cell,
 the bias cell, HIT loaded by its pin and the level-down. Columns: time, tap (v(tp) - v(tn)),
-v(fire), v(hit), v(vdd). EVENTS lists its fires in order: one alone, one after a flat tap that ends
-before it (the idle leak), one inside a flat tap longer than the gate (the gate), and five after
-tube-like pulses of known charge (T0 and k).
+v(fire), v(hit), v(vdd). EVENTS lists its fires in order: one alone, one just after a long flat
+tap ends (the couplers' undershoot), one 150 ns into a flat tap longer than the gate (the couplers'
+decay), one 2 ns into such a tap (the gate), one 30 ns after a short flat tap (the idle leak), and
+five after tube-like pulses of known charge (T0 and k).
 
-The model's stretcher, in the limit of its sharp edges: at idle sq' = kq tap - sq / tl; from the
-fire's rise for tg, sq' = kq tap + tped / tg; then sq' = -1 until sq is empty (its smooth end 2 ve
-over zero), and HIT falls. So a fire's width is tg + kq (L + G) + tped - 2 ve, where L is the
-tap's leaky integral at the fire (from the previous HIT's fall, when sq is empty) and G its
-integral over the gate: linear in kq and tped for a given tl and tg, which a log grid searches.
+The model's stretcher, in the limit of its sharp edges, integrates the tap through the couplers'
+high-pass, x = tap - its lowpass over thp: at idle sq' = kq x - sq / tl; from the fire's rise for
+tg, sq' = kq x + tped / tg; then sq' = -1 until sq is empty (its smooth end 2 ve over zero), and
+HIT falls. So a fire's width is tg + kq (L + G) + tped - 2 ve, where L is x's leaky integral at the
+fire (from the previous HIT's fall, when sq is empty) and G its integral over the gate: linear in
+kq and tped for a given thp, tl and tg, which a log grid searches.
 """
 import numpy as np
 
@@ -20,8 +22,8 @@ from model.fit_comp import check_table, crossings, pulses
 
 COLUMNS = ("time", "tap", "v(fire)", "v(hit)", "v(vdd)")
 # (the fire's rise in the template, s; the tube pulse's charge before it, fC, or None)
-EVENTS = ((1.0e-6, None), (2.0e-6, None), (3.0e-6, None), (4.0088e-6, 4.0), (5.007e-6, 20.0),
-          (6.0062e-6, 60.0), (7.0056e-6, 120.0), (8.0054e-6, 200.0))
+EVENTS = ((1.0e-6, None), (2.0e-6, None), (2.5e-6, None), (3.0e-6, None), (3.5e-6, None),
+          (4.0088e-6, 4.0), (5.007e-6, 20.0), (6.0062e-6, 60.0), (7.0056e-6, 120.0), (8.0054e-6, 200.0))
 IDLE = (0.6e-6, 0.95e-6)   # the tap's baseline, before the first fire
 H = 0.1e-9                 # the replica's grid
 VE = 1e-10                 # the model's run-down end (its smooth edge), fixed
@@ -63,39 +65,58 @@ def stretch_figures(table, vdd):
             "tap": tap, "starts": np.array(starts)}
 
 
-def leak_integrals(fig, tl):
-    """L for each fire: the tap's integral weighted by exp(-(fire - s) / tl) from its start."""
-    grid, tap, out = fig["grid"], fig["tap"], []
+def coupled(fig, thp):
+    """The tap through the couplers' high-pass: the tap less its lowpass over thp (trapezoidal)."""
+    tap = fig["tap"]
+    a = np.exp(-H / thp)
+    drive = (1 - a) * 0.5 * (tap[1:] + tap[:-1])
+    low = np.empty_like(tap)
+    low[0], acc = 0.0, 0.0
+    for i, d in enumerate(drive.tolist()):
+        acc = a * acc + d
+        low[i + 1] = acc
+    return tap - low
+
+
+def leak_integrals(fig, tl, tap):
+    """L for each fire: the coupled tap's integral weighted by exp(-(fire - s) / tl) from its start."""
+    grid, out = fig["grid"], []
     for start, fire in zip(fig["starts"], fig["fires"]):
         use = (grid >= start) & (grid < fire)
         out.append(float(np.sum(tap[use] * np.exp(-(fire - grid[use]) / tl))) * H)
     return np.array(out)
 
 
-def gate_integrals(fig, tg):
-    """G for each fire: the tap's integral from the fire's rise over tg."""
-    cum = np.concatenate(([0.0], np.cumsum(0.5 * (fig["tap"][1:] + fig["tap"][:-1]) * H)))
+def cumulative(tap):
+    """The coupled tap's running integral on the grid (trapezoidal)."""
+    return np.concatenate(([0.0], np.cumsum(0.5 * (tap[1:] + tap[:-1]) * H)))
+
+
+def gate_integrals(fig, tg, cum):
+    """G for each fire: the coupled tap's integral from the fire's rise over tg."""
     f = fig["fires"]
     return np.interp(f + tg, fig["grid"], cum) - np.interp(f, fig["grid"], cum)
 
 
 def replica_widths(fig, p):
     """The model's widths for the bench's fires (sq's end held at zero at least)."""
-    vq = p["kq"] * (leak_integrals(fig, p["tl"]) + gate_integrals(fig, p["tg"])) + p["tped"]
+    tap = coupled(fig, p["thp"])
+    vq = p["kq"] * (leak_integrals(fig, p["tl"], tap) + gate_integrals(fig, p["tg"], cumulative(tap))) + p["tped"]
     return p["tg"] + np.maximum(vq - 2 * VE, 0.0)
 
 
-def solve(fig, tl, tg):
-    """kq and tped by least squares for a given tl and tg; (kq, tped, rms residual)."""
-    x = leak_integrals(fig, tl) + gate_integrals(fig, tg)
+def solve(fig, tl, tg, tap, cum):
+    """kq and tped by least squares for a given tl and tg on the tap coupled through a given thp;
+    (kq, tped, rms residual)."""
+    x = leak_integrals(fig, tl, tap) + gate_integrals(fig, tg, cum)
     y = fig["widths"] - tg + 2 * VE
     a = np.column_stack((x, np.ones_like(x)))
     (kq, tped), *_ = np.linalg.lstsq(a, y, rcond=None)
     return float(kq), float(tped), float(np.sqrt(np.mean((a @ (kq, tped) - y) ** 2)))
 
 
-def stretch_params(table, vdd, rounds=5, n=13):
-    """kq, tl, tg, tped (and the fixed ve, tb) from stretch.sp's table, with the bench's own
+def stretch_params(table, vdd, rounds=7, n=9):
+    """kq, thp, tl, tg, tped (and the fixed ve, tb) from stretch.sp's table, with the bench's own
     figures: T0 and k (the widths of the tube pulses against their charge, a line by least
     squares), the largest departure from that line as a share of the 200 fC width, and the
     replica's rms and largest error on the bench's widths."""
@@ -104,24 +125,27 @@ def stretch_params(table, vdd, rounds=5, n=13):
     if not np.all(np.diff(fig["widths"][charged]) > 0):
         raise FitError("widths that do not rise with charge: "
                        + ", ".join(f"{w * 1e9:.4g}" for w in fig["widths"][charged]) + " ns")
-    tl, tg, span = 100e-9, 30e-9, 20.0
+    thp, tl, tg, span = 300e-9, 100e-9, 30e-9, 20.0
     best = None
     for _ in range(rounds):
-        for tli in tl * np.geomspace(1 / span, span, n):
-            for tgi in tg * np.geomspace(1 / span, span, n):
-                if not 1e-9 < tgi < 1e-6:
-                    continue
-                kq, tped, rms = solve(fig, tli, tgi)
-                if kq > 0 and (best is None or rms < best[0]):
-                    best = (rms, tli, tgi, kq, tped)
+        for thpi in thp * np.geomspace(1 / span, span, n):
+            tap = coupled(fig, thpi)
+            cum = cumulative(tap)
+            for tli in tl * np.geomspace(1 / span, span, n):
+                for tgi in tg * np.geomspace(1 / span, span, n):
+                    if not 1e-9 < tgi < 1e-6:
+                        continue
+                    kq, tped, rms = solve(fig, tli, tgi, tap, cum)
+                    if kq > 0 and (best is None or rms < best[0]):
+                        best = (rms, thpi, tli, tgi, kq, tped)
         if best is None:
             raise FitError("no stretcher replica with a positive integration gain")
-        _, tl, tg, _, _ = best
-        span = span ** 0.4
-    _, tl, tg, kq, tped = best
+        _, thp, tl, tg, _, _ = best
+        span = span ** 0.5
+    _, thp, tl, tg, kq, tped = best
     if tped < 0:
         raise FitError(f"a pedestal of {tped * 1e9:.3g} ns: the bench's HIT is shorter than its gate")
-    p = {"kq": kq, "tl": tl, "tg": tg, "tped": tped, "ve": VE, "tb": TB}
+    p = {"kq": float(kq), "thp": float(thp), "tl": float(tl), "tg": float(tg), "tped": float(tped), "ve": VE, "tb": TB}
     err = replica_widths(fig, p) - fig["widths"]
     if np.max(np.abs(err)) > MISFIT[0] * fig["widths"].max() + MISFIT[1]:
         raise FitError(f"the replica misses the bench's widths by up to {np.max(np.abs(err)) * 1e9:.3g} ns")

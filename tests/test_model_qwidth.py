@@ -1,7 +1,8 @@
 """The compiled channel model (model/butrel.va, OpenVAF) in charge mode: HIT's width rises linearly
 with charge, a pulse inside a run-down is lost, and in counting mode HIT is the one-shot's alone.
 The front end's parameters are one model bench run's at tt (tests/cases/model/params_tt.json), the
-stretcher's those of the synthetic tt-like stretcher of tests/test_model_stretch.py."""
+stretcher's those of the synthetic stretcher of tests/test_model_stretch.py without the couplers'
+high-pass, and for the late pulse those of the stretcher bench at tt with it."""
 import json
 import math
 import shutil
@@ -16,7 +17,10 @@ from model.fit import ROOT, read_table
 from model.fit_comp import pulses
 
 CASE = Path(__file__).parent / "cases" / "model" / "params_tt.json"
-STRETCH = {"kq": 200.0, "tl": 80e-9, "tg": 30e-9, "tped": 40e-9}
+STRETCH = {"kq": 200.0, "thp": 1e-3, "tl": 80e-9, "tg": 30e-9, "tped": 40e-9}   # no high-pass
+# the late pulse's stretcher: the stretcher bench's fit at tt with the couplers' high-pass (signoff
+# sim signoff/butrel.toml model --corner tt, uncommitted on top of d0cdfed)
+COUPLED = {"kq": 248.5, "thp": 124.7e-9, "tl": 27.60e-9, "tg": 22.13e-9, "tped": 27.22e-9}
 VDD = 3.3
 CHARGES = ((10, 1e-6), (50, 2.5e-6), (100, 4e-6), (200, 5.5e-6))
 LOST = (20, 5.8e-6)     # 300 ns into the 200 fC pulse's run-down
@@ -37,7 +41,7 @@ rmode modes modep 1k
 pre_osdi {osdi}
 set wr_vecnames
 set wr_singlescale
-tran 0.1n 6.6u 0 0.5n
+tran 0.1n {stop} 0 0.5n
 wrdata {table} v(hitp)
 .endc
 .end
@@ -54,17 +58,16 @@ def osdi(tmp_path_factory):
     return out
 
 
-def run(folder, osdi, mode):
+def run(folder, osdi, mode, pulses_=CHARGES + (LOST,), stretch=STRETCH, stop=6.6e-6):
     p = json.loads(CASE.read_text())
     p.pop("_generated_by")
-    p.update(STRETCH)
-    pulses_ = CHARGES + (LOST,)
+    p.update(stretch)
     tube = " + ".join(f"tubei({q}f, {t:.9g})" for q, t in pulses_)
     brk = " ".join(f"{t:.9g} {0 if i % 2 == 0 else 1e-3:g} {t + 0.2e-9:.9g} {1e-3 if i % 2 == 0 else 0:g}"
                    for i, (_, t) in enumerate(pulses_))
     table = folder / f"mode{mode}.txt"
     deck = folder / f"mode{mode}.sp"
-    deck.write_text(DECK.format(title=f"mode {mode}", tube=tube, brk="0 0 " + brk, mode=mode * VDD, osdi=osdi,
+    deck.write_text(DECK.format(title=f"mode {mode}", tube=tube, brk="0 0 " + brk, mode=mode * VDD, osdi=osdi, stop=stop,
                                 table=table, lines=model_lines(p, node_in="inp", node_cmp="cmpm", node_hit="hitp",
                                                                node_mode="modep")))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
@@ -110,3 +113,21 @@ def test_counting_mode_is_the_one_shot_alone(osdi, tmp_path):
     found = run(tmp_path, osdi, 0)
     assert len(found) == len(CHARGES) + 1
     assert all(b - a < 40e-9 for a, b in found)
+
+
+LATE = ((20, 1e-6), (200, 2.5e-6), (20, 3.5e-6))   # the second 20 fC pulse 1 us after 200 fC
+
+
+def late_shift(folder, osdi, stretch):
+    """The 20 fC width 1 us after 200 fC less its width alone."""
+    found = run(folder, osdi, 1, LATE, stretch, stop=4e-6)
+    assert len(found) == len(LATE), found
+    return (found[2][1] - found[2][0]) - (found[0][1] - found[0][0])
+
+
+def test_the_couplers_keep_the_ion_tail_out_of_a_late_pulse(osdi, tmp_path):
+    """Through the couplers' high-pass the 200 fC pulse's ion tail moves the 20 fC width 1 us later
+    by under one 5 ns clock cycle (the transistors: -1.6 ns at tt, the stretcher's record); the
+    same stretcher without it, by more than one."""
+    assert abs(late_shift(tmp_path, osdi, COUPLED)) < 5e-9
+    assert late_shift(tmp_path, osdi, dict(COUPLED, thp=1e-3)) > 5e-9

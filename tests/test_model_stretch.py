@@ -24,20 +24,33 @@ def template_events():
     return rises, [(float(q), float(t) * 1e-6) for q, t in pulses]
 
 
+def flat_points():
+    """The template's flat inputs (VRL's pwl) as times and levels."""
+    text = (ROOT / "benches" / "model" / "stretch.sp").read_text()
+    words = re.search(r"^VRL rl 0 pwl\((.*?)\)\n", text, re.S | re.M).group(1).replace("\n+", " ").split()
+    unit = {"u": 1e-6, "m": 1e-3}
+    value = [float(w[:-1]) * unit[w[-1]] if w[-1] in unit else float(w) for w in words]
+    return value[0::2], value[1::2]
+
+
 def bench_tap(t):
-    """The template's tap: its five tube pulses (ideal transimpedance) and two flat inputs."""
+    """The template's tap: its five tube pulses (ideal transimpedance) and its flat inputs."""
     _, charged = template_events()
     tap = sum(RT * tube(t, q * 1e-15, t0) for q, t0 in charged)
-    flat = np.interp(t, [0, 1.599e-6, 1.6e-6, 1.998e-6, 1.999e-6, 2.998e-6, 2.999e-6, 3.1e-6, 3.101e-6, 20e-6],
-                     [0, 0, 4e-3, 4e-3, 0, 0, 10e-3, 10e-3, 0, 0])
-    return tap + flat
+    times, levels = flat_points()
+    return tap + np.interp(t, times + [20e-6], levels + [0.0])
 
 
 def stretcher_table(p, t0_tap=0.0):
-    """The bench's table from a stretcher that steps its equations in time: idle leak, gate, a
-    constant run-down; HIT is the 10 ns fire OR busy; t0_tap is an idle offset of the tap."""
+    """The bench's table from a stretcher that steps its equations in time: the couplers'
+    high-pass, idle leak, gate, a constant run-down; HIT is the 10 ns fire OR busy; t0_tap is an
+    idle offset of the tap."""
     t = np.arange(0, 8.9e-6, STEP)
     tap = bench_tap(t) + t0_tap
+    low, a, x = 0.0, np.exp(-STEP / p["thp"]), np.zeros_like(t)
+    for i in range(1, len(t)):
+        low = a * low + (1 - a) * 0.5 * (tap[i] + tap[i - 1] - 2 * t0_tap)
+        x[i] = tap[i] - t0_tap - low
     rises = [f for f, _ in fs.EVENTS]
     fire = np.zeros_like(t)
     for f in rises:
@@ -48,9 +61,9 @@ def stretcher_table(p, t0_tap=0.0):
         if not busy and fire[i] and not fire[i - 1]:
             busy, armed_at = True, t[i]
         if not busy:
-            vq += STEP * (p["kq"] * (tap[i] - t0_tap) - vq / p["tl"])
+            vq += STEP * (p["kq"] * x[i] - vq / p["tl"])
         elif t[i] - armed_at < p["tg"]:
-            vq += STEP * (p["kq"] * (tap[i] - t0_tap) + p["tped"] / p["tg"])
+            vq += STEP * (p["kq"] * x[i] + p["tped"] / p["tg"])
         else:
             vq -= STEP
             if vq <= 2 * fs.VE:
@@ -59,8 +72,9 @@ def stretcher_table(p, t0_tap=0.0):
     return {"time": t, "tap": tap, "v(fire)": VDD * fire, "v(hit)": hit, "v(vdd)": np.full_like(t, VDD)}
 
 
-TT = {"kq": 200.0, "tl": 80e-9, "tg": 30e-9, "tped": 40e-9}
-OTHER = {"kq": 330.0, "tl": 300e-9, "tg": 20e-9, "tped": 10e-9}
+TT = {"kq": 200.0, "thp": 100e-9, "tl": 25e-9, "tg": 20e-9, "tped": 40e-9}
+OTHER = {"kq": 330.0, "thp": 250e-9, "tl": 50e-9, "tg": 30e-9, "tped": 50e-9}
+NONE = {"kq": 200.0, "thp": 1e-3, "tl": 80e-9, "tg": 30e-9, "tped": 40e-9}    # no high-pass
 
 
 def line(p):
@@ -82,6 +96,7 @@ def test_the_template_is_the_fits():
 def test_fit_recovers_known_parameters_and_t0_k(true):
     p, figures = fs.stretch_params(stretcher_table(true), VDD)
     assert p["kq"] == pytest.approx(true["kq"], rel=0.02)
+    assert p["thp"] == pytest.approx(true["thp"], rel=0.1)
     assert p["tg"] == pytest.approx(true["tg"], rel=0.03)
     assert p["tl"] == pytest.approx(true["tl"], rel=0.1)
     assert p["tped"] == pytest.approx(true["tped"], abs=0.5e-9)
@@ -92,13 +107,14 @@ def test_fit_recovers_known_parameters_and_t0_k(true):
 
 
 def test_known_k_is_the_gain_times_the_gated_charge():
-    """k by hand for TT: kq RT times the tube's charge up to the gate's end over its first 8 ns,
-    at the 20 fC pulse's fire delay of 7.0 ns (the leak takes under 5% of the first 7 ns)."""
-    t0, k = line(TT)
+    """k by hand without the high-pass: kq RT times the tube's charge up to the gate's end over
+    its first 8 ns, at the 20 fC pulse's fire delay of 7.0 ns (the leak takes under 5% of the
+    first 7 ns)."""
+    t0, k = line(NONE)
     norm = np.log(7.5) + 1 - 5 * np.log(1.2)
     gated = (1 - 5 * np.log(1.2) + np.log((7.0 + 30 + 1) / 1.2)) / norm
-    assert k == pytest.approx(TT["kq"] * RT * 1e-15 * gated, rel=0.05)
-    assert t0 == pytest.approx(TT["tg"] + TT["tped"], abs=3e-9)
+    assert k == pytest.approx(NONE["kq"] * RT * 1e-15 * gated, rel=0.05)
+    assert t0 == pytest.approx(NONE["tg"] + NONE["tped"], abs=3e-9)
 
 
 def test_an_idle_offset_of_the_tap_is_taken_off():

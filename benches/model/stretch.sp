@@ -32,9 +32,13 @@ csa a1 0 0.5p
 esa a2 0 a1 0 1
 rsb a2 b 1k
 csb b 0 0.5p
-* and two flat ones: 4 mV for 400 ns ending 1 ns before the fire at 2 us (the idle leak), 10 mV
-* from 2 ns before the fire at 3 us to 100 ns after it (the gate)
-VRL rl 0 pwl(0 0 1.599u 0 1.6u 4m 1.998u 4m 1.999u 0 2.998u 0 2.999u 10m 3.1u 10m 3.101u 0)
+* and four flat ones: 4 mV for 400 ns ending 1 ns before the fire at 2 us (the couplers' undershoot
+* into the gate), 10 mV from 150 ns before the fire at 2.5 us to 100 ns after it (the couplers'
+* decay: the held level and the gate see 10 mV e^(-150 ns / thp)), 10 mV from 2 ns before the fire
+* at 3 us to 100 ns after it (the gate), 10 mV for 40 ns ending 30 ns before the fire at 3.5 us
+* (the idle leak)
+VRL rl 0 pwl(0 0 1.599u 0 1.6u 4m 1.998u 4m 1.999u 0 2.349u 0 2.35u 10m 2.6u 10m 2.601u 0
++ 2.998u 0 2.999u 10m 3.1u 10m 3.101u 0 3.429u 0 3.43u 10m 3.47u 10m 3.471u 0)
 * breakpoints at each tube pulse's start (a B source sets none)
 vbrk brk 0 pwl(0 0 4u 0 4.0002u 1m 5u 1m 5.0002u 0 6u 0 6.0002u 1m 7u 1m 7.0002u 0 8u 0 8.0002u 1m)
 rbrk brk 0 1meg
@@ -43,12 +47,14 @@ Btn tns vss v = 1.6
 RTP tps tp 700
 RTN tns tn 700
 * comparator output stand-in: CMOS edges of 0.3 ns through 500 Ohm, 10 ns fires, 1 us apart after
-* 1 us for the bias and the stretcher's ready (about 300 ns): alone at 1 us, after the flat inputs
-* at 2 and 3 us, and 8.8, 7.0, 6.2, 5.6, 5.4 ns after the tube pulses' starts (the channel's fire
-* delays, 4 to 200 fC)
+* 1 us for the bias and the stretcher's ready (about 0.9 us): alone at 1 us, with the flat inputs
+* at 2, 2.5, 3 and 3.5 us, and 8.8, 7.0, 6.2, 5.6, 5.4 ns after the tube pulses' starts (the
+* channel's fire delays, 4 to 200 fC)
 VDRV drv 0 pwl(0 0 1u 0 1.0003u {vdd} 1.01u {vdd} 1.0103u 0
 + 2u 0 2.0003u {vdd} 2.01u {vdd} 2.0103u 0
++ 2.5u 0 2.5003u {vdd} 2.51u {vdd} 2.5103u 0
 + 3u 0 3.0003u {vdd} 3.01u {vdd} 3.0103u 0
++ 3.5u 0 3.5003u {vdd} 3.51u {vdd} 3.5103u 0
 + 4.0088u 0 4.0091u {vdd} 4.0188u {vdd} 4.0191u 0
 + 5.007u 0 5.0073u {vdd} 5.017u {vdd} 5.0173u 0
 + 6.0062u 0 6.0065u {vdd} 6.0162u {vdd} 6.0165u 0

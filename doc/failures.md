@@ -638,3 +638,26 @@ unless named.
   a 20 fC pulse 300 ns after it is lost and leaves the 200 fC width within 0.1 ns (a scratch deck
   of the model with that run's params.json). The transistors' figure is the stretcher's bench to
   give.
+- **The model had no couplers after the cell's 100 ns high-pass went in (3961d2b).** The stretcher
+  now takes its tap through 0.5 pF into 200 kOhm (the stretcher's record above), so the model's
+  kq, tl and tg, fitted to an integrator of the raw tap, no longer described it, and its late
+  pulse kept the tail the cell removes. Fix: one more state, the integrator fed the tap less its
+  lowpass over thp, and thp measured by the stretcher's bench, which has two more flat taps: 10 mV
+  from 150 ns before a fire through its gate (the held level and the gate see 10 mV
+  e^(-150 ns / thp)) and 10 mV for 40 ns ending 30 ns before a fire (the idle leak, which the
+  400 ns flat tap no longer shows: that one now gives the couplers' undershoot into the gate). Fit
+  at tt (model bench, uncommitted on top of d0cdfed): thp 124.7 ns, tl 27.6 ns (the cell's idle
+  tau 21 ns; 49 ns in the fit on the first cut), tg 22.1 ns, kq 248.5 /V, tped 27.2 ns; T0 47.7 ns,
+  k 1.99 ns/fC, INL 0.05% of the 200 fC width; the replica meets the bench's ten widths within
+  0.86 ns (rms 0.42 ns, against 2.0 ns before). Rows: model_qwidth20 0.57 ns (model 89.72 against
+  89.14 ns), model_qwidth200 4.84 ns (447.10 against 451.94 ns): met, with 0.16 ns left at 200 fC.
+  Now that the replica no longer offsets it, the 200 fC error is the channel's k being 1.5% over
+  the bench's (2.016 against 1.986 ns/fC from the two rows): the bench's tap stand-in (an ideal
+  6.4 kOhm with two 0.5 ns poles and 700 Ohm a side) is not the channel's POS - POD. Not yet
+  diagnosed; open.
+- **The late pulse in the model, through the couplers: -2.8 ns.** A 20 fC pulse 1 us after 200 fC is
+  86.95 ns against 89.72 ns alone (a scratch deck of the model with the run's params.json above, the
+  pulses of the late-pulse case in the model's charge-mode tests); the transistors give about -1.6
+  ns at tt (the stretcher's record). With the same fit and no high-pass (thp 1 ms) it is +7.2 ns, so
+  the couplers, not the new tl, take the tail out. The 1.2 ns between model and transistors is not
+  yet compared at other corners or charges.
