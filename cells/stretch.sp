@@ -63,31 +63,38 @@ XCDM DMP VSS cap_cmim w=18.2u l=18.2u               $ 0.5 pF
 XZDM DMP BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ to VSS when off, as the string
 
 * ---- tap V-to-I: degenerated hv-NMOS pair, AC-coupled from POS/POD, equal loads on both
-* gate bias VB, always on (10 uA, so that MODE does not recharge the couplers): 1.5 V at tt
-XRV VDD VB VSS rhigh w=0.5u l=66u                   $ 180 kOhm from VDD
-XRVB VB NDV VSS rppd w=0.5u l=88.5u                 $ 46 kOhm over a unit diode
+* gate bias VB, always on (one unit, so that MODE does not recharge the couplers): 1.51 V at tt,
+* 1.42 V at ff_hot, following VCN (both IREF units into rppd over unit diodes): the pair's VDS is
+* 0.48 V at tt and 0.44 V at ff_hot at idle; from VDD through 180 kOhm rhigh it did not follow, the pair
+* fell into triode at ff_hot and k was 21% under tt with 1.8% INL (copies of qwidth at both corners)
+XVN0 PVB VBN VSS VSS sg13_hv_nmos w=2u l=2u         $ one unit, 9.5 uA
+XVP PVB PVB VDD VDD sg13_hv_pmos w=8u l=2u
+XVM VB PVB VDD VDD sg13_hv_pmos w=8u l=2u
+XRVB VB NDV VSS rppd w=0.5u l=90.5u                 $ 47 kOhm over a unit diode
 XNV NDV NDV VSS VSS sg13_hv_nmos w=2u l=2u
 XCVB VB VSS cap_cmim w=58u l=58u                    $ 5 pF: each gate's resistor feeds VB little signal
 * couplers: 0.5 pF into 200 kOhm, 100 ns high-pass. The ion tail passes the preamp uncancelled; the
 * high-pass turns the tail of a 200 fC pulse 1 us earlier from +9.5 ns of width (the model, leak
 * and gate integrating it) to -1.4 ns, and costs the pulse's own window about 25% of its integral.
 * At 200 ns its undershoot gave -11 ns, at 350 and 500 ns -9.5 ns (copies of the channel at tt)
-XCC1 TP G1 cap_cmim w=18.2u l=18.2u
-XCC2 TN G2 cap_cmim w=18.2u l=18.2u
-XRB1 G1 VB VSS rppd w=0.5u l=384.6u                 $ 200 kOhm, rppd like the gate's: tau tracks it
-XRB2 G2 VB VSS rppd w=0.5u l=384.6u
+XCC1 TP G1 cap_cmim w=26u l=26u
+XCC2 TN G2 cap_cmim w=26u l=26u
+XRB1 G1 VB VSS rppd w=0.5u l=192.3u                 $ 100 kOhm, rppd like the gate's: tau tracks it
+XRB2 G2 VB VSS rppd w=0.5u l=192.3u
 * Tap: POS-POD, ahead of the pole-zero ladder (its first stages limit before 200 fC). Its integral
 * over the first 27 ns is 9.92 mV ns/fC at 4 fC and 9.79 at 200 fC (-1.3%), 0.254 V peak at 200 fC
-* (qwidth, tt). Load: two gates of w=40u l=0.5u, bootstrapped by their sources, tens of fF a side.
+* (qwidth, tt). Load: two 1 pF couplers into gates of w=80u l=0.5u, the same on both sides.
 * Charge before the fire: the fire comes 5.5 (200 fC) to 9.4 ns (4 fC) after the pulse starts, when
 * 79 to 111% of the first-8-ns charge has reached the tap; XC leaks to VREF with tau 19 ns at idle,
-* which keeps 89 to 78% of it (the tap's waveform weighted by exp(-(t_fire - t)/tau), qwidth at tt).
-* The fire opens the leak (S) and starts the gate: pure integration for 20 ns, so the window from the
-* pulse's start is 26 to 30 ns, under 35 ns. The ion tail of a 200 fC pulse 1 us earlier (95 nA) adds
-* about 95 nA x (26 ns + 19 ns x 0.9) = 4.1 fC of input charge, 2.5 fC of the 8-ns charge (the window
-* holds 1.64 of it per fC) or 5.3 ns at k 2.12 ns/fC: about one 5 ns cycle, not under it.
-* k = 2 x (kept tap integral) / (R_eff x I_rd), R_eff = RVI + 2/gm of the pair; measured 2.12 ns/fC
-* (qwidth, tt). RVI is an rppd like the preamp's Rf and I_rd comes from IREF's units.
+* which keeps 89 to 78% of it (the tap's waveform weighted by exp(-(t_fire - t)/tau), qwidth at tt,
+* first cut; the leak is 21 ns now). The fire opens the leak (S) and starts the gate: pure
+* integration for 22 ns, so the window from the pulse's start is about 28 ns, under 35 ns. The ion
+* tail of a 200 fC pulse 1 us earlier (95 nA) would add about 95 nA x (28 ns + 21 ns x 0.9) = 4.5 fC
+* of input charge, 2.7 fC of the 8-ns charge or 6 ns at 2.15 ns/fC: over one 5 ns cycle; the
+* couplers' high-pass takes it down (above).
+* k = 2 x (kept tap integral) / (R_eff x I_rd), R_eff = RVI + 2/gm of the pair: 2.15 ns/fC at tt,
+* 1.92 to 2.22 over the corners (qwidth, every corner). RVI is an rppd like the preamp's Rf, and
+* I_rd comes from IREF's units.
 * 15 units a side (143 uA): the 200 fC peak, 0.255 V at tt, moves 42 uA a side (x = 0.29)
 XT1 T1 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
 XT2 T2 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
@@ -126,10 +133,10 @@ XRDP RDN RUN DMP VDD sg13_hv_pmos w=2u l=0.4u
 
 * ---- integrating capacitor, leak (idle), reset
 XC XC VSS cap_cmim w=22.5u l=22.5u                  $ 0.76 pF (0.8 pF with the switches): 200 fC
-*                                                     takes XC about 0.45 V under VREF, leaving Y 0.5 V
-*                                                     over VCN - VT; run-down 0.93 mV/ns
-* T0: the gate (20 ns), the run-down across delta = VTH - VREF (40 mV at 0.93 mV/ns, 43 ns) less the
-* pair's offset and the switches' charge, and the comparator's delay: 41.6 ns by the fit (qwidth, tt)
+*                                                     takes XC about 0.44 V under VREF, leaving Y
+*                                                     0.5 V over VCN - VT; run-down 1.0 mV/ns
+* T0: the gate (22 ns), the run-down across delta = VTH - VREF (40 mV at 1.0 mV/ns, 40 ns) less the
+* pair's offset and the switches' charge, and the comparator's delay: 47.4 ns by the fit (qwidth, tt)
 XRLK XC LK VSS rppd w=1u l=102u                     $ 26.7 kOhm: tau 21 ns at idle
 XLKN LK LN VREF VSS sg13_hv_nmos w=2u l=0.45u
 XLKP LK LNB VREF VDD sg13_hv_pmos w=4u l=0.4u
@@ -185,12 +192,15 @@ XLDP LQB L VDD VDD sg13_hv_pmos w=4u l=0.4u
 XLIN LNB LN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XLIP LNB LN VDD VDD sg13_hv_pmos w=2u l=0.4u
 
-* ---- gate timer: GC precharged to VDD at idle (no static current), discharged through 70 kOhm
-* into 0.4 pF once L rises; GD when GC passes VDD/2, RC ln 2 = 20 ns
+* ---- gate timer: GC precharged to VDD at idle (no static current), discharged by one VBL unit
+* once L rises; GD when GC passes about VDD/2: C VDD / 2 I = 22 ns at tt. A constant current, so the
+* gate moves only with the MIM and the supply (ff: C -10%, VDD +9%); through 70 kOhm rppd (RC ln 2)
+* the window ended 24.1 ns after the pulse's start at ff_hot against 29.0 at tt, with this timer 26.7
+* against 27.8 ns (copies of the qwidth bench at both corners)
 XGP GC L VDD VDD sg13_hv_pmos w=4u l=0.4u
-XRG GC GR VSS rppd w=0.5u l=134.6u
-XGN GR L VSS VSS sg13_hv_nmos w=2u l=0.45u
-XCG GC VSS cap_cmim w=16.3u l=16.3u
+XGN GC L GS1 VSS sg13_hv_nmos w=2u l=0.45u          $ switch
+XGI GS1 VBL VSS VSS sg13_hv_nmos w=2u l=2u          $ one unit, 9.5 uA
+XCG GC VSS cap_cmim w=8.3u l=8.3u                   $ 0.1 pF and about 15 fF of gates and wire
 XGIN GD GC VSS VSS sg13_hv_nmos w=1u l=0.45u
 XGIP GD GC VDD VDD sg13_hv_pmos w=2u l=0.4u
 XUNA RUNB L UN1 VSS sg13_hv_nmos w=2u l=0.45u       $ RUNB = NAND(L, GD)

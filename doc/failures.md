@@ -606,3 +606,9 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   MODE rose (an 8.9 ns hit, copies at tt and ff_cold). Fix: 2 pF on VCN (about 200 ns), a soft start
   on the tails' switches (200 kOhm x 0.3 pF) and 0.5 pF couplers; no hit at MODE's rise in the same
   copy at tt.
+- **k at ff_hot was 23% under tt** (1.548 against 2.016 ns/fC, with 1.7% INL; qwidth at every
+  corner on 3961d2b, the others within 14%). Two causes, taken one at a time in copies of the
+  qwidth bench at tt and ff_hot: the gate timer's rppd x MIM made the window end at 24.1 ns at ff_hot
+  against 29.0 ns at tt (a constant-current timer: 26.7 against 27.8 ns, k still 21% under); and the
+  gate bias VB, from VDD through 180 kOhm rhigh, did not follow VCN, so the pair came near triode
+  at ff_hot (VB from an IREF unit over an rppd and a unit diode, as VCN: k 11% under, INL 0.13%).
