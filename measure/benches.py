@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from . import enc, loop, noisehits as rice, npn, raw, recovery
+from . import charge, enc, loop, noisehits as rice, npn, raw, recovery
 from .waves import column, mean, peak, pulses, read_table, window
 
 NS = 1e-9
@@ -301,10 +301,119 @@ def walk():
     say("walk_ns", walk_ns(times))
 
 
+# ---- charge mode (architecture, "Time-over-threshold mode") ------------------------------------
+
+def hit_record(name):
+    """(table, HIT pulses over the whole record, HIT high at the record's end)."""
+    table = read_table(folder() / name)
+    v = column(table, "v(hitp)")
+    return table, hits(table), bool(v[-1] > 0.5 * vdd())
+
+
+# benches/qwidth.sp: (charge in fC, start in ns), 1.5 us apart, charge mode from t = 0
+QWIDTH_PLAN = [(4.0, 2000), (10.0, 3500), (20.0, 5000), (50.0, 6500), (100.0, 8000), (200.0, 9500)]
+
+
+def qwidth():
+    """k_ns_fc and t0_ns by least squares of HIT width against charge, inl_pct (largest deviation
+    from that line, in % of k x 200 fC), mono_errors and the six widths."""
+    _, found, _ = hit_record("qwidth.txt")
+    widths = []
+    for q, start in QWIDTH_PLAN:
+        width = charge.width_of(found, start * NS) / NS
+        widths.append(width)
+        say(f"w{q:g}_ns", width)
+    k, t0, inl, mono = charge.line([q for q, _ in QWIDTH_PLAN], widths)
+    say("k_ns_fc", k)
+    say("t0_ns", t0)
+    say("inl_pct", inl)
+    say("mono_errors", mono)
+
+
+# benches/qpile.sp: three transients, each from its own operating point, charge mode from t = 0
+# (start times in ns): qpile_alone.txt 20 fC at 2000; qpile_late.txt 200 fC at 2000 (its width is
+# the 200 fC width alone: it ends before the next pulse) and 20 fC at 3000; qpile_near.txt 200 fC
+# at 2000 and 20 fC at 2300.
+QPILE_T0, QPILE_LATE, QPILE_NEAR = 2000 * NS, 3000 * NS, 2300 * NS
+
+
+def qpile():
+    _, alone, _ = hit_record("qpile_alone.txt")
+    _, late, _ = hit_record("qpile_late.txt")
+    _, near, near_end = hit_record("qpile_near.txt")
+    w20 = charge.width_of(alone, QPILE_T0) / NS
+    w200 = charge.width_of(late, QPILE_T0) / NS
+    w20_late = charge.width_of(late, QPILE_LATE) / NS
+    w200_near = charge.width_of(near, QPILE_T0) / NS
+    say("w20_alone_ns", w20)
+    say("w200_alone_ns", w200)
+    say("w20_late_ns", w20_late)
+    say("w200_near_ns", w200_near)
+    say("late_err_ns", abs(w20_late - w20))
+    say("first_err_ns", abs(w200_near - w200))
+    # every rising edge of the near case's record, a HIT still high at its end included
+    say("pile_hits", len(near))
+    say("pile_stuck", charge.stuck(near, near_end))
+
+
+# benches/qmode.sp: MODE high from t = 0; the tube pulses (fC, ns) and MODE's turns (ns, 2 ns edges)
+QMODE_PULSES = [(200.0, 2000), (20.0, 2600), (200.0, 5500), (20.0, 8700)]
+QMODE_TURNS = [2025, 3200, 5700, 6500]
+
+
+def qmode():
+    """stuck_hit: 1 if HIT is high at the end or longer than the longest legal width; false_hits:
+    HIT rising edges with no pulse start in the 20 ns before them; missed_hits: pulses with no HIT
+    rising edge in the 20 ns after their start."""
+    _, found, end_high = hit_record("qmode.txt")
+    starts = [start * NS for _, start in QMODE_PULSES]
+    rises = [rise for rise, _ in found]
+    for rise, fall in found:
+        print(f"* HIT {rise / NS:.1f} ns to {'the end' if fall is None else f'{fall / NS:.1f} ns'}")
+    false = charge.unexplained(rises, starts)
+    missed = [start for start in starts if not any(start <= rise <= start + 20 * NS for rise in rises)]
+    say("stuck_hit", charge.stuck(found, end_high))
+    say("false_hits", len(false))
+    say("missed_hits", len(missed))
+
+
+# benches/qstress.sp: the stress bench in charge mode, the 120 fC pulse at 2 us and the 1.2 pC pulse
+# at 3 us, under the supply square and under the ground square
+QSTRESS_OVERLOAD_T = 3e-6
+
+
+def qstress():
+    for square, name in (("supply", "qstress_vdd.raw"), ("ground", "qstress_vss.raw")):
+        print(f"* {square} square, charge mode")
+        bench_npn(folder() / name, vbc_stop=QSTRESS_OVERLOAD_T)
+
+
+# benches/qstartup.sp: the startup ramp (0 to vdd in 100 us) with MODE high, a 20 fC pulse at 110 us
+QSTARTUP_T1 = 110e-6
+
+
+def qstartup():
+    """fires: HIT rising edges from 1 us before the pulse; stuck_hit: HIT high 1 us before the
+    pulse (9 us after the supply is up) or at the end, or longer than the longest legal width;
+    ramp_hits: HIT rising edges before that (printed, not judged); vce_max, vbe_rev_max."""
+    table, found, end_high = hit_record("qstartup.txt")
+    t, v = column(table, "time"), column(table, "v(hitp)")
+    judged = QSTARTUP_T1 - 1e-6
+    if t[-1] < QSTARTUP_T1 + 600 * NS:
+        raise MeasureError("the record ends less than 600 ns after the pulse")
+    high_before = bool(np.interp(judged, t, v) > 0.5 * vdd())
+    say("fires", len([rise for rise, _ in found if rise >= judged]))
+    say("ramp_hits", len([rise for rise, _ in found if rise < judged]))
+    say("stuck_hit", max(charge.stuck(found, end_high), int(high_before)))
+    bench_npn(folder() / "qstartup.raw")
+
+
 BENCHES = {"pulse20": pulse20, "noise": noise, "noisehits": noisehits, "recovery": recovery_bench, "double": double,
            "ripple": ripple, "offset": offset, "stress": stress, "startup": startup, "loop": loop_bench, "chain": chain,
            "blr_cmloop": blr_cmloop, "ptat_loop": ptat_loop,
-           "walk": walk, "overload": overload}
+           "walk": walk, "overload": overload,
+           "qwidth": qwidth, "qpile": qpile, "qmode": qmode, "qstartup": qstartup,
+           "qstress": qstress}
 
 
 def main(argv):
