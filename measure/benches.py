@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from . import charge, enc, loop, noisehits as rice, npn, raw, recovery
+from . import charge, enc, jitter, loop, noisehits as rice, npn, raw, recovery
 from .waves import column, mean, peak, pulses, read_table, window
 
 NS = 1e-9
@@ -388,6 +388,51 @@ def qstress():
         bench_npn(folder() / name, vbc_stop=QSTRESS_OVERLOAD_T)
 
 
+# benches/qjitter.sp: a 20 fC pulse at 2 us, charge mode from t = 0
+QJITTER_T1 = 2000 * NS
+
+
+def qjitter():
+    """jitter_ns: the rms voltage at the gate's end (idle noise held plus the gate's integral) and
+    the threshold's noise, over the run-down slope; the idle-only figure beside it."""
+    table = read_table(folder() / "qjitter.txt")
+    t = column(table, "time")
+    xc = column(table, "v(xdut.xstr.xc)")
+    found = hits(table, QJITTER_T1)
+    charge.width_of(found, QJITTER_T1)
+    rise, fall = found[0]
+    latch = pulses(t, column(table, "v(xdut.xstr.l)"), 0.3 * vdd(), 0.7 * vdd(), QJITTER_T1)
+    run = pulses(t, column(table, "v(xdut.xstr.run)"), 0.3 * vdd(), 0.7 * vdd(), QJITTER_T1)
+    if len(latch) != 1 or len(run) != 1 or run[0][1] is None:
+        raise MeasureError(f"{len(latch)} busy pulses and {len(run)} run-downs after the pulse, not one each")
+    gate = run[0][0] - latch[0][0]
+    if not gate > 0:
+        raise MeasureError("the run-down starts before the busy latch is set")
+    start, stop = run[0]
+    rate = jitter.slope(t, xc, start + 0.2 * (stop - start), stop - 0.2 * (stop - start))
+    spectrum = read_table(folder() / "qjitter_xc.txt")
+    freq, density = column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")
+    threshold = read_table(folder() / "qjitter_vth.txt")
+    impedance = read_table(folder() / "qjitter_z.txt")
+    if not all(other.shape == freq.shape and np.allclose(other, freq)
+               for other in (column(threshold, "frequency"), column(impedance, "frequency"))):
+        raise MeasureError("the noise and impedance sweeps differ in frequency")
+    z = column(impedance, "z_re") + 1j * column(impedance, "z_im")
+    c = jitter.capacitance(freq, z, 1e6)
+    idle = enc.rms(freq, density)
+    end = jitter.end_of_gate_rms(freq, density, z, c, gate)
+    vth = enc.rms(freq, column(threshold, "onoise_spectrum"))
+    say("width_ns", (fall - rise) / NS)
+    say("gate_ns", gate / NS)
+    say("slope_mv_ns", rate * 1e-6)
+    say("c_pf", c * 1e12)
+    say("sigma_idle_uv", idle * 1e6)
+    say("sigma_end_uv", end * 1e6)
+    say("sigma_vth_uv", vth * 1e6)
+    say("jitter_idle_ns", np.hypot(idle, vth) / rate / NS)
+    say("jitter_ns", np.hypot(end, vth) / rate / NS)
+
+
 # benches/qstartup.sp: the startup ramp (0 to vdd in 100 us) with MODE high, a 20 fC pulse at 110 us
 QSTARTUP_T1 = 110e-6
 
@@ -413,7 +458,7 @@ BENCHES = {"pulse20": pulse20, "noise": noise, "noisehits": noisehits, "recovery
            "blr_cmloop": blr_cmloop, "ptat_loop": ptat_loop,
            "walk": walk, "overload": overload,
            "qwidth": qwidth, "qpile": qpile, "qmode": qmode, "qstartup": qstartup,
-           "qstress": qstress}
+           "qstress": qstress, "qjitter": qjitter}
 
 
 def main(argv):

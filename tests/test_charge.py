@@ -300,3 +300,130 @@ def test_qstartup_short_record_or_missing_raw_fails(run):
     hit_table(run / "qstartup.txt", [(110007, 110100)], 110800, step=10)
     (run / "qstartup.raw").unlink()
     assert benches.main(["x", "qstartup"]) == 1
+
+
+# ---- jitter ---------------------------------------------------------------------------------------
+
+from measure import jitter  # noqa: E402
+
+R_LEAK, C_NODE, S_I = 23e3, 0.8e-12, 1e-24          # Ohm, F, A^2/Hz of a white Norton current
+
+
+def idle_node(freq):
+    return R_LEAK / (1 + 2j * np.pi * freq * R_LEAK * C_NODE)
+
+
+def test_jitter_capacitance_from_the_admittance():
+    f = np.geomspace(1e3, 5e9, 300)
+    assert jitter.capacitance(f, idle_node(f), 1e6) == pytest.approx(C_NODE, rel=1e-6)
+    with pytest.raises(MeasureError):
+        jitter.capacitance(f, idle_node(f), 1e10)
+    with pytest.raises(MeasureError):
+        jitter.capacitance(f, np.full(f.shape, 1e3 + 0j), 1e6)    # a resistor: no capacitance
+
+
+def test_jitter_idle_part_alone_is_kt_over_c_like():
+    # a gate of (almost) zero length leaves the idle node's own noise: S_i R / (4 C)
+    f = np.geomspace(1e3, 1e12, 400)
+    z = idle_node(f)
+    density = np.sqrt(S_I) * np.abs(z)
+    got = jitter.end_of_gate_rms(f, density, z, C_NODE, 1e-15)
+    assert got == pytest.approx(np.sqrt(S_I * R_LEAK / (4 * C_NODE)), rel=0.01)
+
+
+@pytest.mark.parametrize("gate", [10e-9, 20e-9, 40e-9])
+def test_jitter_gate_part_alone_is_the_integral_of_white_noise(gate):
+    # with a node of (almost) no idle impedance, the gate integrates S_i: S_i T / (2 C^2)
+    f = np.geomspace(1e3, 5e9, 400)
+    z = np.full(f.shape, 1e-6 + 0j)
+    density = np.sqrt(S_I) * np.abs(z)
+    got = jitter.end_of_gate_rms(f, density, z, C_NODE, gate)
+    # the band ends at 5 GHz: the tail above it carries S_i / (C^2 pi^2 f_max) x 1/2 of the variance
+    exact = S_I * gate / (2 * C_NODE ** 2) - S_I / (2 * np.pi ** 2 * C_NODE ** 2 * 5e9)
+    assert got == pytest.approx(np.sqrt(exact), rel=0.01)
+
+
+def test_jitter_idle_and_gate_add_with_their_correlation():
+    # the leak's exponential memory and the gate's integral see the same low frequencies: for a
+    # white current the cross term is S_i tau R / C x (1/2 ... ): check against a direct sum in time
+    f = np.geomspace(1e3, 1e11, 600)
+    z = idle_node(f)
+    gate = 20e-9
+    got = jitter.end_of_gate_rms(f, np.sqrt(S_I) * np.abs(z), z, C_NODE, gate)
+    # in time: v = int w(s) i(s) ds, w = exp(s / tau) / C before 0 and 1 / C over the gate; for
+    # white noise of two-sided density S_I / 2, var = S_I / 2 x int w^2 ds
+    tau = R_LEAK * C_NODE
+    var = S_I / 2 * (tau / 2 + gate) / C_NODE ** 2
+    assert got == pytest.approx(np.sqrt(var), rel=0.01)
+
+
+def test_jitter_garbled_input_fails():
+    f = np.geomspace(1e3, 5e9, 50)
+    z = idle_node(f)
+    d = np.abs(z) * 1e-12
+    for bad in ((f[::-1], d, z, C_NODE, 20e-9), (f, d[:-1], z, C_NODE, 20e-9), (f, -d, z, C_NODE, 20e-9),
+                (f, d, z * 0, C_NODE, 20e-9), (f, d, z, C_NODE, 0.0), (f, d, z, -1.0, 20e-9)):
+        with pytest.raises(MeasureError):
+            jitter.end_of_gate_rms(*bad)
+
+
+def test_jitter_slope_known_and_flat_fails():
+    t = np.linspace(0, 100e-9, 201)
+    v = 2.1 - 1.2e6 * t                                               # 1.2 mV/ns down
+    assert jitter.slope(t, v, 20e-9, 80e-9) == pytest.approx(1.2e6)
+    with pytest.raises(MeasureError):
+        jitter.slope(t, 0 * t + 2.0, 20e-9, 80e-9)
+    with pytest.raises(MeasureError):
+        jitter.slope(t, v, 200e-9, 300e-9)
+
+
+def jitter_folder(run, gate_ns=20.0, white=1e-24, lose_run=False):
+    """qjitter's four tables: a 20 fC HIT from 2007 to 2100 ns, the busy latch from 2007.5 ns, the
+    run-down from 2007.5 + gate_ns to 2098 ns with xc falling 1.2 mV/ns, and an idle node of 23 kOhm
+    || 0.8 pF fed by a white Norton current; the threshold node 100 uV rms of white noise over the sweep."""
+    step = 0.25
+    t = np.arange(0, 2400, step) * NS
+    run_start = 2007.5 + gate_ns
+    xc = np.where(t < run_start * NS, 2.05, 2.05 + 0.05 - 1.2e6 * (t - run_start * NS))
+    xc = np.where(t > 2098 * NS, 2.05, xc)
+    logic_ = lambda a, b: np.where((t > a * NS) & (t < b * NS), 3.3, 0.0)
+    cols = {"v(xdut.xstr.xc)": lambda _: xc, "v(xdut.xstr.l)": lambda _: logic_(2007.5, 2098),
+            "v(xdut.xstr.run)": lambda _: 0 * t if lose_run else logic_(run_start, 2098)}
+    hit_table(run / "qjitter.txt", [(2007, 2100)], 2400, step=step, extra=cols)
+    f = np.geomspace(1e3, 5e9, 135)
+    z = idle_node(f)
+    write = lambda name, names, columns: (run / name).write_text(
+        "\n".join([" ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in zip(*columns)]) + "\n")
+    write("qjitter_xc.txt", ["frequency", "onoise_spectrum"], [f, np.sqrt(white) * np.abs(z)])
+    write("qjitter_vth.txt", ["frequency", "onoise_spectrum"], [f, np.full(f.shape, 100e-6 / np.sqrt(5e9 - 1e3))])
+    write("qjitter_z.txt", ["frequency", "z_re", "z_im"], [f, z.real, z.imag])
+
+
+def test_qjitter_known_answer(run, capsys):
+    jitter_folder(run)
+    assert benches.main(["x", "qjitter"]) == 0
+    got = figures(capsys)
+    tau = R_LEAK * C_NODE
+    end = np.sqrt(1e-24 / 2 * (tau / 2 + 20e-9) / C_NODE ** 2)
+    assert got["gate_ns"] == pytest.approx(20.0, abs=0.3)
+    assert got["slope_mv_ns"] == pytest.approx(1.2, rel=1e-3)
+    assert got["c_pf"] == pytest.approx(0.8, rel=1e-3)
+    assert got["sigma_vth_uv"] == pytest.approx(100, rel=0.02)
+    assert got["sigma_end_uv"] == pytest.approx(end * 1e6, rel=0.02)
+    assert got["jitter_ns"] == pytest.approx(np.hypot(end, 100e-6) / 1.2e6 / NS, rel=0.02)
+    assert got["jitter_idle_ns"] < got["jitter_ns"]
+
+
+@pytest.mark.parametrize("case", ["missing noise", "no run-down", "no hit", "sweeps differ"])
+def test_qjitter_fails(run, case):
+    jitter_folder(run, lose_run=(case == "no run-down"))
+    if case == "missing noise":
+        (run / "qjitter_vth.txt").unlink()
+    elif case == "no hit":
+        text = (run / "qjitter.txt").read_text().splitlines()
+        rows = [text[0]] + [" ".join([r.split()[0], "0"] + r.split()[2:]) for r in text[1:]]
+        (run / "qjitter.txt").write_text("\n".join(rows) + "\n")
+    elif case == "sweeps differ":
+        text = (run / "qjitter_z.txt").read_text().splitlines()
+        (run / "qjitter_z.txt").write_text("\n".join(text[:1] + text[2:]) + "\n")
+    assert benches.main(["x", "qjitter"]) == 1
