@@ -6,7 +6,8 @@
 *       rising to the run-down (xstr.run) rising.
 *   noise: .noise at xstr.xc and at the end comparator's threshold (xstr.vth) at idle, the leak on
 *       (the idle leaky integrator linearised); .ac of a 1 A test current into xstr.xc gives the
-*       node's impedance Z and its capacitance C (Im(1/Z)/w at 1 MHz).
+*       node's impedance Z and its capacitance C (Im(1/Z)/w at 150 MHz, where the leak branch
+*       is a resistor: 0.88 pF at tt, with the switches and Y; 1.5 pF at 1 MHz through VREF's 0.5 pF).
 *   The post (measure/jitter.py) turns the idle noise into one Norton current (v_n / |Z|) and weighs
 *       it by |Z + (exp(jwT) - 1)/(jwC)|^2: the idle value held when the gate opens plus the gate's
 *       integral, with their correlation; the threshold's noise is added in quadrature; over the slope.
@@ -17,7 +18,9 @@
 * are not in the .noise (by hand about 0.05 ns and 0.15 ns at tt: a 1 uA PMOS over 50 ns, and about
 * 17 nV/rtHz over 100 MHz against 1.2 mV/ns); (4) the fire's own jitter at the leading edge is not in
 * it (by hand under 0.1 ns: noise at the decision node over a 20 fC edge of about 80 mV/ns); (5) the
-* band is 1 kHz to 5 GHz: slower noise is a drift of T0 shared by every pulse. A transient noise run
+* band is 1 kHz to 5 GHz: slower noise is a drift of T0 shared by every pulse; (6) the threshold's
+* noise is added in quadrature, though its slow part is VREF's, which the idle node follows too and
+* which then cancels (an overestimate: at tt 1.5 of the 2.0 mV at the gate's end lies below 1 MHz). A transient noise run
 * (seeded trrandom sources sized from this .noise) would measure what this estimates.
 .include benches/stimulus.inc
 .include cells/butrel.sp

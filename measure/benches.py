@@ -414,11 +414,17 @@ def qjitter():
     freq, density = column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")
     threshold = read_table(folder() / "qjitter_vth.txt")
     impedance = read_table(folder() / "qjitter_z.txt")
-    if not all(other.shape == freq.shape and np.allclose(other, freq)
-               for other in (column(threshold, "frequency"), column(impedance, "frequency"))):
-        raise MeasureError("the noise and impedance sweeps differ in frequency")
-    z = column(impedance, "z_re") + 1j * column(impedance, "z_im")
-    c = jitter.capacitance(freq, z, 1e6)
+    # ngspice's .ac and .noise grids of one dec sweep differ near its end: Z (smooth) is
+    # interpolated onto the noise grid, which its sweep must span
+    fz = column(impedance, "frequency")
+    if not (fz[0] <= freq[0] * (1 + 1e-9) and fz[-1] >= freq[-1] * (1 - 1e-9)) or np.any(np.diff(fz) <= 0):
+        raise MeasureError("the impedance sweep does not span the noise sweep")
+    z_own = column(impedance, "z_re") + 1j * column(impedance, "z_im")
+    c = jitter.capacitance(fz, z_own, 150e6)
+    z = np.interp(np.log(freq), np.log(fz), z_own.real) + 1j * np.interp(np.log(freq), np.log(fz), z_own.imag)
+    vth_freq = column(threshold, "frequency")
+    if vth_freq.shape != freq.shape or not np.allclose(vth_freq, freq, rtol=1e-9, atol=0):
+        raise MeasureError("the two noise sweeps differ in frequency")
     idle = enc.rms(freq, density)
     end = jitter.end_of_gate_rms(freq, density, z, c, gate)
     vth = enc.rms(freq, column(threshold, "onoise_spectrum"))

@@ -396,7 +396,10 @@ def jitter_folder(run, gate_ns=20.0, white=1e-24, lose_run=False):
         "\n".join([" ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in zip(*columns)]) + "\n")
     write("qjitter_xc.txt", ["frequency", "onoise_spectrum"], [f, np.sqrt(white) * np.abs(z)])
     write("qjitter_vth.txt", ["frequency", "onoise_spectrum"], [f, np.full(f.shape, 100e-6 / np.sqrt(5e9 - 1e3))])
-    write("qjitter_z.txt", ["frequency", "z_re", "z_im"], [f, z.real, z.imag])
+    # the .ac grid of ngspice differs from the .noise grid near the sweep's end: another grid here
+    fz = np.geomspace(1e3, 5e9, 101)
+    zz = idle_node(fz)
+    write("qjitter_z.txt", ["frequency", "z_re", "z_im"], [fz, zz.real, zz.imag])
 
 
 def test_qjitter_known_answer(run, capsys):
@@ -414,7 +417,7 @@ def test_qjitter_known_answer(run, capsys):
     assert got["jitter_idle_ns"] < got["jitter_ns"]
 
 
-@pytest.mark.parametrize("case", ["missing noise", "no run-down", "no hit", "sweeps differ"])
+@pytest.mark.parametrize("case", ["missing noise", "no run-down", "no hit", "impedance short", "noise sweeps differ"])
 def test_qjitter_fails(run, case):
     jitter_folder(run, lose_run=(case == "no run-down"))
     if case == "missing noise":
@@ -423,7 +426,10 @@ def test_qjitter_fails(run, case):
         text = (run / "qjitter.txt").read_text().splitlines()
         rows = [text[0]] + [" ".join([r.split()[0], "0"] + r.split()[2:]) for r in text[1:]]
         (run / "qjitter.txt").write_text("\n".join(rows) + "\n")
-    elif case == "sweeps differ":
+    elif case == "impedance short":
         text = (run / "qjitter_z.txt").read_text().splitlines()
-        (run / "qjitter_z.txt").write_text("\n".join(text[:1] + text[2:]) + "\n")
+        (run / "qjitter_z.txt").write_text("\n".join(text[:-1]) + "\n")
+    elif case == "noise sweeps differ":
+        text = (run / "qjitter_vth.txt").read_text().splitlines()
+        (run / "qjitter_vth.txt").write_text("\n".join(text[:1] + text[2:]) + "\n")
     assert benches.main(["x", "qjitter"]) == 1
