@@ -1,6 +1,7 @@
 * qjitter: the charge-mode width's rms jitter at 20 fC from the channel's noise, an estimate from
 * .noise and .ac at idle, not a transient noise run (architecture, "Time-over-threshold mode": under
-* one 5 ns clock cycle at 20 fC). MODE high from t = 0.
+* one 5 ns clock cycle at 20 fC). MODE high from t = 0: .noise and .ac need the charge-mode
+* operating point, which fails at ss_cold (the stretcher's open item), so the bench fails there.
 *   slope, gate: a 20 fC pulse at 2 us; the run-down slope of the integrating node (xstr.xc) by least
 *       squares over the middle of the run-down, and the gate's length from the busy latch (xstr.l)
 *       rising to the run-down (xstr.run) rising.
@@ -38,7 +39,7 @@ iinj 0 xdut.xstr.xc dc 0 ac 0
 set wr_vecnames
 set wr_singlescale
 save hitp xdut.xstr.xc xdut.xstr.l xdut.xstr.run
-tran 0.1n 2.4u 0 0.5n
+tran 0.1n 2.4u 0 0.4n
 wrdata qjitter.txt v(hitp) v(xdut.xstr.xc) v(xdut.xstr.l) v(xdut.xstr.run)
 save all
 noise v(xdut.xstr.xc) itube dec 20 1k 5g

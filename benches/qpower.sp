@@ -1,10 +1,11 @@
 * qpower: power at idle in charge mode, from a transient (never from .op), read once the
-* stretcher's bias has settled (2.5 to 3 us): the supply pin, and the VDDD pin and the MODE driver
+* stretcher's bias has settled (2.5 to 3 us; MODE rises at 100 ns, as in the qwidth bench: the
+* charge-mode operating point fails at ss_cold): the supply pin, and the VDDD pin and the MODE driver
 * (the pull-down's current), which counting mode's power bench leaves out
 .include benches/stimulus.inc
 .include cells/butrel.sp
 .include benches/nodeset.inc
-.param mode=1
+.param mode=0 tmode1=100n
 xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f

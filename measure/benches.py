@@ -356,25 +356,30 @@ def qpile():
     say("pile_stuck", charge.stuck(near, near_end))
 
 
-# benches/qmode.sp: MODE high from t = 0; the tube pulses (fC, ns) and MODE's turns (ns, 2 ns edges)
-QMODE_PULSES = [(200.0, 2000), (20.0, 2600), (200.0, 5500), (20.0, 8700)]
-QMODE_TURNS = [2025, 3200, 5700, 6500]
+# benches/qmode.sp: two transients with the same tube pulses (fC, ns); MODE (2 ns edges) rises at
+# 100 ns in both, then falls and rises again at the turns (ns) of each record
+QMODE_PULSES = [(200.0, 2000), (20.0, 2600), (20.0, 5200)]
+QMODE_RUNS = [("qmode_gate.txt", (100, 2025, 3200)), ("qmode_run.txt", (100, 2200, 3000))]
 
 
 def qmode():
-    """stuck_hit: 1 if HIT is high at the end or longer than the longest legal width; false_hits:
-    HIT rising edges with no pulse start in the 20 ns before them; missed_hits: pulses with no HIT
-    rising edge in the 20 ns after their start."""
-    _, found, end_high = hit_record("qmode.txt")
+    """stuck_hit: 1 if HIT is high at the end or longer than the longest legal width in either
+    record; false_hits: HIT rising edges with no pulse start in the 20 ns before them; missed_hits:
+    pulses with no HIT rising edge in the 20 ns after their start (both records)."""
     starts = [start * NS for _, start in QMODE_PULSES]
-    rises = [rise for rise, _ in found]
-    for rise, fall in found:
-        print(f"* HIT {rise / NS:.1f} ns to {'the end' if fall is None else f'{fall / NS:.1f} ns'}")
-    false = charge.unexplained(rises, starts)
-    missed = [start for start in starts if not any(start <= rise <= start + 20 * NS for rise in rises)]
-    say("stuck_hit", charge.stuck(found, end_high))
-    say("false_hits", len(false))
-    say("missed_hits", len(missed))
+    stuck, false, missed = 0, 0, 0
+    for name, turns in QMODE_RUNS:
+        _, found, end_high = hit_record(name)
+        print(f"* {name}: MODE turns at {', '.join(f'{turn} ns' for turn in turns)}")
+        for rise, fall in found:
+            print(f"* HIT {rise / NS:.1f} ns to {'the end' if fall is None else f'{fall / NS:.1f} ns'}")
+        rises = [rise for rise, _ in found]
+        stuck = max(stuck, charge.stuck(found, end_high))
+        false += len(charge.unexplained(rises, starts))
+        missed += len([start for start in starts if not any(start <= rise <= start + 20 * NS for rise in rises)])
+    say("stuck_hit", stuck)
+    say("false_hits", false)
+    say("missed_hits", missed)
 
 
 # benches/qstress.sp: the stress bench in charge mode, the 120 fC pulse at 2 us and the 1.2 pC pulse

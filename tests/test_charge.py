@@ -108,7 +108,7 @@ def test_qwidth_plan_is_the_decks():
     if not deck.is_file():
         pytest.xfail("benches/qwidth.sp is the stretcher's bench and not merged yet")
     p = deck_params("qwidth.sp")
-    assert p["mode"] == 1
+    assert p["mode"] == 0 and p["tmode1"] == pytest.approx(100 * NS)
     for slot, (q, start) in enumerate(benches.QWIDTH_PLAN, 1):
         assert p[f"q{slot}"] == pytest.approx(q * 1e-15) and p[f"t{slot}"] == pytest.approx(start * NS)
 
@@ -197,59 +197,72 @@ def test_qpile_late_pulse_lost_fails(run):
 
 # ---- qmode ----------------------------------------------------------------------------------------
 
-# fires of benches/qmode.sp's four pulses as a working stretcher gives them: the first cut short by
-# MODE falling in its gate, the second a counting-mode one-shot, the third cut short in its run-down
-QMODE_OK = [(2006, 2040), (2607, 2615), (5506, 5712), (8707, 8810)]
+# fires of benches/qmode.sp's three pulses as a working stretcher gives them, in each record: the
+# 200 fC cut short by MODE falling in its gate (gate record) or in its run-down (run record), the
+# 20 fC a counting-mode one-shot, the last 20 fC a charge-mode width
+QMODE_GATE = [(2006, 2033), (2607, 2628), (5207, 5290)]
+QMODE_RUN = [(2006, 2205), (2607, 2628), (5207, 5290)]
+
+
+def qmode_tables(run, gate=QMODE_GATE, rundown=QMODE_RUN):
+    hit_table(run / "qmode_gate.txt", gate, 5500)
+    hit_table(run / "qmode_run.txt", rundown, 5500)
 
 
 def test_qmode_clean(run, capsys):
-    hit_table(run / "qmode.txt", QMODE_OK, 9300)
+    qmode_tables(run)
     assert benches.main(["x", "qmode"]) == 0
     got = figures(capsys)
     assert (got["stuck_hit"], got["false_hits"], got["missed_hits"]) == (0, 0, 0)
 
 
-@pytest.mark.parametrize("spans, stuck, false, missed", [
-    (QMODE_OK + [(6510, 6700)], 0, 1, 0),                           # stale charge at MODE's rise
-    (QMODE_OK[:2] + [(5506, None)], 1, 0, 1),                       # locked high after the run-down
-    (QMODE_OK[:2] + [(5506, 6250)] + QMODE_OK[3:], 1, 0, 0),        # longer than 600 ns
-    ([QMODE_OK[0]] + QMODE_OK[2:], 0, 0, 1),                        # counting mode lost
-    ([(1500, 1520)] + QMODE_OK, 0, 1, 0),                           # a hit during the bias's settling
+@pytest.mark.parametrize("gate, rundown, stuck, false, missed", [
+    (QMODE_GATE, QMODE_RUN + [(3010, 3200)], 0, 1, 0),                    # stale charge at MODE's rise
+    (QMODE_GATE, [(2006, 2205), (2607, None)], 1, 0, 1),                  # locked high from the counting pulse
+    (QMODE_GATE, [(2006, 2700)] + QMODE_RUN[2:], 1, 0, 1),                # run-down never cut: 694 ns
+    (QMODE_GATE[:1] + QMODE_GATE[2:], QMODE_RUN, 0, 0, 1),                # counting mode lost
+    ([(1500, 1520)] + QMODE_GATE, QMODE_RUN, 0, 1, 0),                    # a hit during the bias's settling
 ])
-def test_qmode_faults(run, capsys, spans, stuck, false, missed):
-    hit_table(run / "qmode.txt", spans, 9300)
+def test_qmode_faults_in_either_record(run, capsys, gate, rundown, stuck, false, missed):
+    qmode_tables(run, gate, rundown)
     assert benches.main(["x", "qmode"]) == 0
     got = figures(capsys)
     assert (got["stuck_hit"], got["false_hits"], got["missed_hits"]) == (stuck, false, missed)
 
 
 def test_qmode_high_from_the_start_is_stuck(run, capsys):
-    hit_table(run / "qmode.txt", [(-1, None)], 9300)
+    qmode_tables(run, gate=[(-1, None)])
     assert benches.main(["x", "qmode"]) == 0
     assert figures(capsys)["stuck_hit"] == 1
 
 
-def test_qmode_missing_or_garbled_fails(run):
+@pytest.mark.parametrize("record", ["qmode_gate.txt", "qmode_run.txt"])
+def test_qmode_missing_or_garbled_fails(run, record):
+    qmode_tables(run)
+    (run / record).unlink()
     assert benches.main(["x", "qmode"]) == 1
-    (run / "qmode.txt").write_text("time v(hitp)\n0 0\n1e-9 nan\n2e-9 0\n")
+    (run / record).write_text("time v(hitp)\n0 0\n1e-9 nan\n2e-9 0\n")
     assert benches.main(["x", "qmode"]) == 1
-    (run / "qmode.txt").write_text("time v(modep)\n0 0\n1e-9 0\n2e-9 0\n")
+    (run / record).write_text("time v(modep)\n0 0\n1e-9 0\n2e-9 0\n")
     assert benches.main(["x", "qmode"]) == 1                        # no HIT column
 
 
 def test_qmode_times_are_the_decks():
+    text = (ROOT / "benches/qmode.sp").read_text()
     p = deck_params("qmode.sp")
-    assert p["mode"] == 1
+    assert p["mode"] == 0
     for slot, (q, start) in enumerate(benches.QMODE_PULSES, 1):
         assert p[f"q{slot}"] == pytest.approx(q * 1e-15) and p[f"t{slot}"] == pytest.approx(start * NS)
-    for slot, turn in enumerate(benches.QMODE_TURNS, 1):
+    (_, first), (_, second) = benches.QMODE_RUNS
+    for slot, turn in enumerate(first, 1):
         assert p[f"tmode{slot}"] == pytest.approx(turn * NS)
+    assert f"alterparam tmode2={second[1]}n" in text and f"alterparam tmode3={second[2] / 1000:g}u" in text
 
 
 def test_qpile_times_are_the_decks():
     text = (ROOT / "benches/qpile.sp").read_text()
     p = deck_params("qpile.sp")
-    assert p["mode"] == 1 and p["t1"] == pytest.approx(benches.QPILE_T0)
+    assert p["mode"] == 0 and p["tmode1"] == pytest.approx(100 * NS) and p["t1"] == pytest.approx(benches.QPILE_T0)
     assert p["t2"] == pytest.approx(benches.QPILE_LATE)
     assert "alterparam t2=2.3u" in text and benches.QPILE_NEAR == pytest.approx(2300 * NS)
 
