@@ -572,3 +572,14 @@ of the power, about 5% of ENC, in a drawn block shared with the ripple work): no
   200 fC), so the loss and the compression are the stretcher's. Not yet diagnosed; the suspects are
   the tails' headroom at ff_cold (S1 = POS - VGS of the pair, the tail unit and its switch under it)
   and the gate and leak RCs at bcs (20% shorter). Open.
+- **A 20 fC pulse 1 us after 200 fC reads 11.0 ns long** (row q_late, at most 5 ns: 93.71 against
+  82.73 ns alone; signoff sim qpile, tt, 08b8c93 with the stretcher at c51107e). The tap carries the
+  ion tail uncancelled, as planned, but at idle the integrating node sits on its leak, whose weight
+  for a slow current is 78.6 kOhm (the 23 kOhm leak in series with VREF's source: qjitter's .ac at
+  1 kHz, tt) against the gate's 26 kOhm (23.2 ns over 0.88 pF): the tail had pulled the idle level
+  19 mV under its baseline 900 ns after the 200 fC pulse (qwidth's record at tt on the first cut),
+  and the gate starts from there, so the held level adds about three times what the gate itself
+  integrates of the tail. The 200 fC code with 20 fC 300 ns on is 0.016 ns off and counted once
+  (q_pile_width, q_pile_hits met). Open, the stretcher's: a leak returned to a stiff node, or an idle
+  level that does not follow slow current, leaves the gate's own integral (the plan's arithmetic
+  gives 3.3 fC, about 7 ns, for a 35 ns gate, itself over one cycle).
