@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from . import enc, loop, noisehits as rice, npn, raw, recovery
+from . import charge, enc, jitter, loop, noisehits as rice, npn, raw, recovery
 from .waves import column, mean, peak, pulses, read_table, window
 
 NS = 1e-9
@@ -301,10 +301,175 @@ def walk():
     say("walk_ns", walk_ns(times))
 
 
+# ---- charge mode (architecture, "Time-over-threshold mode") ------------------------------------
+
+def hit_record(name):
+    """(table, HIT pulses over the whole record, HIT high at the record's end)."""
+    table = read_table(folder() / name)
+    v = column(table, "v(hitp)")
+    return table, hits(table), bool(v[-1] > 0.5 * vdd())
+
+
+# benches/qwidth.sp: (charge in fC, start in ns), 1.5 us apart, charge mode from t = 0
+QWIDTH_PLAN = [(4.0, 2000), (10.0, 3500), (20.0, 5000), (50.0, 6500), (100.0, 8000), (200.0, 9500)]
+
+
+def qwidth():
+    """k_ns_fc and t0_ns by least squares of HIT width against charge, inl_pct (largest deviation
+    from that line, in % of k x 200 fC), mono_errors and the six widths."""
+    _, found, _ = hit_record("qwidth.txt")
+    widths = []
+    for q, start in QWIDTH_PLAN:
+        width = charge.width_of(found, start * NS) / NS
+        widths.append(width)
+        say(f"w{q:g}_ns", width)
+    k, t0, inl, mono = charge.line([q for q, _ in QWIDTH_PLAN], widths)
+    say("k_ns_fc", k)
+    say("t0_ns", t0)
+    say("inl_pct", inl)
+    say("mono_errors", mono)
+
+
+# benches/qpile.sp: three transients, each from its own operating point, charge mode from t = 0
+# (start times in ns): qpile_alone.txt 20 fC at 2000; qpile_late.txt 200 fC at 2000 (its width is
+# the 200 fC width alone: it ends before the next pulse) and 20 fC at 3000; qpile_near.txt 200 fC
+# at 2000 and 20 fC at 2300.
+QPILE_T0, QPILE_LATE, QPILE_NEAR = 2000 * NS, 3000 * NS, 2300 * NS
+
+
+def qpile():
+    _, alone, _ = hit_record("qpile_alone.txt")
+    _, late, _ = hit_record("qpile_late.txt")
+    _, near, near_end = hit_record("qpile_near.txt")
+    w20 = charge.width_of(alone, QPILE_T0) / NS
+    w200 = charge.width_of(late, QPILE_T0) / NS
+    w20_late = charge.width_of(late, QPILE_LATE) / NS
+    w200_near = charge.width_of(near, QPILE_T0) / NS
+    say("w20_alone_ns", w20)
+    say("w200_alone_ns", w200)
+    say("w20_late_ns", w20_late)
+    say("w200_near_ns", w200_near)
+    say("late_err_ns", abs(w20_late - w20))
+    say("first_err_ns", abs(w200_near - w200))
+    # every rising edge of the near case's record, a HIT still high at its end included
+    say("pile_hits", len(near))
+    say("pile_stuck", charge.stuck(near, near_end))
+
+
+# benches/qmode.sp: two transients with the same tube pulses (fC, ns); MODE (2 ns edges) rises at
+# 100 ns in both, then falls and rises again at the turns (ns) of each record
+QMODE_PULSES = [(200.0, 2000), (20.0, 2600), (20.0, 5200)]
+QMODE_RUNS = [("qmode_gate.txt", (100, 2025, 3200)), ("qmode_run.txt", (100, 2200, 3000))]
+
+
+def qmode():
+    """stuck_hit: 1 if HIT is high at the end or longer than the longest legal width in either
+    record; false_hits: HIT rising edges with no pulse start in the 20 ns before them; missed_hits:
+    pulses with no HIT rising edge in the 20 ns after their start (both records)."""
+    starts = [start * NS for _, start in QMODE_PULSES]
+    stuck, false, missed = 0, 0, 0
+    for name, turns in QMODE_RUNS:
+        _, found, end_high = hit_record(name)
+        print(f"* {name}: MODE turns at {', '.join(f'{turn} ns' for turn in turns)}")
+        for rise, fall in found:
+            print(f"* HIT {rise / NS:.1f} ns to {'the end' if fall is None else f'{fall / NS:.1f} ns'}")
+        rises = [rise for rise, _ in found]
+        stuck = max(stuck, charge.stuck(found, end_high))
+        false += len(charge.unexplained(rises, starts))
+        missed += len([start for start in starts if not any(start <= rise <= start + 20 * NS for rise in rises)])
+    say("stuck_hit", stuck)
+    say("false_hits", false)
+    say("missed_hits", missed)
+
+
+# benches/qstress.sp: the stress bench in charge mode, the 120 fC pulse at 2 us and the 1.2 pC pulse
+# at 3 us, under the supply square and under the ground square
+QSTRESS_OVERLOAD_T = 3e-6
+
+
+def qstress():
+    for square, name in (("supply", "qstress_vdd.raw"), ("ground", "qstress_vss.raw")):
+        print(f"* {square} square, charge mode")
+        bench_npn(folder() / name, vbc_stop=QSTRESS_OVERLOAD_T)
+
+
+# benches/qjitter.sp: a 20 fC pulse at 2 us, charge mode from t = 0
+QJITTER_T1 = 2000 * NS
+
+
+def qjitter():
+    """jitter_ns: the rms voltage at the gate's end (idle noise held plus the gate's integral) and
+    the threshold's noise, over the run-down slope; the idle-only figure beside it."""
+    table = read_table(folder() / "qjitter.txt")
+    t = column(table, "time")
+    xc = column(table, "v(xdut.xstr.xc)")
+    found = hits(table, QJITTER_T1)
+    charge.width_of(found, QJITTER_T1)
+    rise, fall = found[0]
+    latch = pulses(t, column(table, "v(xdut.xstr.l)"), 0.3 * vdd(), 0.7 * vdd(), QJITTER_T1)
+    run = pulses(t, column(table, "v(xdut.xstr.run)"), 0.3 * vdd(), 0.7 * vdd(), QJITTER_T1)
+    if len(latch) != 1 or len(run) != 1 or run[0][1] is None:
+        raise MeasureError(f"{len(latch)} busy pulses and {len(run)} run-downs after the pulse, not one each")
+    gate = run[0][0] - latch[0][0]
+    if not gate > 0:
+        raise MeasureError("the run-down starts before the busy latch is set")
+    start, stop = run[0]
+    rate = jitter.slope(t, xc, start + 0.2 * (stop - start), stop - 0.2 * (stop - start))
+    spectrum = read_table(folder() / "qjitter_xc.txt")
+    freq, density = column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")
+    threshold = read_table(folder() / "qjitter_vth.txt")
+    impedance = read_table(folder() / "qjitter_z.txt")
+    # ngspice's .ac and .noise grids of one dec sweep differ near its end: Z (smooth) is
+    # interpolated onto the noise grid, which its sweep must span
+    fz = column(impedance, "frequency")
+    if not (fz[0] <= freq[0] * (1 + 1e-9) and fz[-1] >= freq[-1] * (1 - 1e-9)) or np.any(np.diff(fz) <= 0):
+        raise MeasureError("the impedance sweep does not span the noise sweep")
+    z_own = column(impedance, "z_re") + 1j * column(impedance, "z_im")
+    c = jitter.capacitance(fz, z_own, 150e6)
+    z = np.interp(np.log(freq), np.log(fz), z_own.real) + 1j * np.interp(np.log(freq), np.log(fz), z_own.imag)
+    vth_freq = column(threshold, "frequency")
+    if vth_freq.shape != freq.shape or not np.allclose(vth_freq, freq, rtol=1e-9, atol=0):
+        raise MeasureError("the two noise sweeps differ in frequency")
+    idle = enc.rms(freq, density)
+    end = jitter.end_of_gate_rms(freq, density, z, c, gate)
+    vth = enc.rms(freq, column(threshold, "onoise_spectrum"))
+    say("width_ns", (fall - rise) / NS)
+    say("gate_ns", gate / NS)
+    say("slope_mv_ns", rate * 1e-6)
+    say("c_pf", c * 1e12)
+    say("sigma_idle_uv", idle * 1e6)
+    say("sigma_end_uv", end * 1e6)
+    say("sigma_vth_uv", vth * 1e6)
+    say("jitter_idle_ns", np.hypot(idle, vth) / rate / NS)
+    say("jitter_ns", np.hypot(end, vth) / rate / NS)
+
+
+# benches/qstartup.sp: the startup ramp (0 to vdd in 100 us) with MODE high, a 20 fC pulse at 110 us
+QSTARTUP_T1 = 110e-6
+
+
+def qstartup():
+    """fires: HIT rising edges from 1 us before the pulse; stuck_hit: HIT high 1 us before the
+    pulse (9 us after the supply is up) or at the end, or longer than the longest legal width;
+    ramp_hits: HIT rising edges before that (printed, not judged); vce_max, vbe_rev_max."""
+    table, found, end_high = hit_record("qstartup.txt")
+    t, v = column(table, "time"), column(table, "v(hitp)")
+    judged = QSTARTUP_T1 - 1e-6
+    if t[-1] < QSTARTUP_T1 + 600 * NS:
+        raise MeasureError("the record ends less than 600 ns after the pulse")
+    high_before = bool(np.interp(judged, t, v) > 0.5 * vdd())
+    say("fires", len([rise for rise, _ in found if rise >= judged]))
+    say("ramp_hits", len([rise for rise, _ in found if rise < judged]))
+    say("stuck_hit", max(charge.stuck(found, end_high), int(high_before)))
+    bench_npn(folder() / "qstartup.raw")
+
+
 BENCHES = {"pulse20": pulse20, "noise": noise, "noisehits": noisehits, "recovery": recovery_bench, "double": double,
            "ripple": ripple, "offset": offset, "stress": stress, "startup": startup, "loop": loop_bench, "chain": chain,
            "blr_cmloop": blr_cmloop, "ptat_loop": ptat_loop,
-           "walk": walk, "overload": overload}
+           "walk": walk, "overload": overload,
+           "qwidth": qwidth, "qpile": qpile, "qmode": qmode, "qstartup": qstartup,
+           "qstress": qstress, "qjitter": qjitter}
 
 
 def main(argv):
