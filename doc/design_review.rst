@@ -265,37 +265,51 @@ design failures record (doc/failures.md).
      - A change of MODE during a run-down locks HIT high or leaves a stale charge
      - MODE falling 200 ns into a 200 fC run-down leaves about 120 fC-equivalent
      - serious
-     - none yet: the charge mode (stretcher and logic) is not built; the rule goes into its
-       description
-     - none yet (signoff/pending: tot-mode)
+     - cells/stretch.sp: in counting mode and until its bias-up detector says ready (about 0.9 us
+       after the bias turns on) a reset switch holds the capacitor at VREF, arming is off and the
+       busy state is gated out of HIT; the bias stays on about 20 ns after MODE falls (the reset
+       empties 0.8 pF in about 1 ns); arming only on the fire's rising edge from idle; the tails start
+       soft and VCN ramps over 200 ns, so MODE's rise fires nothing (a false hit at MODE's rise in
+       an earlier cut: doc/failures.md). The logic's synchroniser and dropped first code are the
+       next issue's
+     - rows q_mode_stuck, q_mode_false and q_mode_missed (benches/qmode.sp: MODE cut in the gate
+       and in the run-down, raised again at idle) and q_startup, q_startup_stuck and q_vce_startup
+       (benches/qstartup.sp: the supply ramp with MODE high), every corner (whole run)
    * - T2
      - A pulse during the run-down corrupts the previous code
      - 20 fC 300 ns after 200 fC gives one code for about 226 fC
      - serious
-     - none yet: not built
-     - none yet (signoff/pending: tot-mode)
+     - arming only from idle; the input is steered off the capacitor from the gate's end until the
+       run-down ends, so a pulse then is lost (the dead time, in the datasheet's charge-mode curve)
+       and adds no hit; the tap's ion tail, which moved a 20 fC width 1 us after 200 fC by 11 ns on
+       the first cut, is taken down by the couplers' 100 ns high-pass (doc/failures.md)
+     - rows q_pile_width, q_pile_hits and q_late (benches/qpile.sp), every corner (whole run)
    * - T3
      - The example logic fault cannot fail
      - a synchroniser short of a stage only moves tot_valid a cycle earlier
      - serious
-     - none yet: the logic is not built
-     - none yet (signoff/pending: logic_bench)
+     - none yet: the logic is not built (the next issue)
+     - none yet (signoff/pending: charge-logic, logic_bench)
    * - T4
      - The project cannot add vddd to the corners
      - signoff refuses params on an included corner
      - minor
-     - the locked corners carry vddd (the lock copied here)
+     - the locked corners carry vddd (the lock copied here); benches/stimulus.inc drives VDDD from
+       it, MODE through 1 kOhm and HITD into 20 fF, and every deck's xdut line has the pins
      - signoff's lock check (whole run)
    * - T5
      - The power budget was stale
      - 26.0 mW at tt against the plan's 24 mW
      - minor
-     - none yet: charge mode's current lines come with the stretcher
-     - power at tt (whole run); charge-mode power not built (signoff/pending: tot-mode)
+     - the stretcher's own current lines (its tails 2 x 143 uA, references, comparator, run-down;
+       about 0.5 mA in charge mode) and its always-on gate bias (two units, 19 uA) in cells/stretch.sp;
+       the level-down and the MODE pin's pull-down draw no static current from VDD
+     - rows power (counting mode) and q_power (charge mode), tt (whole run)
    * - T6
      - Nothing compares the model's charge-mode width with the transistors'
      - the model's comparator and one-shot were unfitted
      - serious
-     - the comparator and one-shot now come from their own benches (E7); the width row comes with
-       the stretcher
-     - none yet (signoff/pending: tot-mode)
+     - the comparator and one-shot come from their own benches (E7); the model's stretcher (a busy
+       state, the couplers' high-pass, a leaky-then-pure integrator, a gate and a run-down) from the
+       stretcher's own bench (benches/model/stretch.sp, model/fit_stretch.py)
+     - rows model_qwidth20 and model_qwidth200, tt (whole run)

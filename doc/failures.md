@@ -667,3 +667,14 @@ unless named.
   ns at tt (the stretcher's record). With the same fit and no high-pass (thp 1 ms) it is +7.2 ns, so
   the couplers, not the new tl, take the tail out. The 1.2 ns between model and transistors is not
   yet compared at other corners or charges.
+
+## The charge mode on the final stretcher (runs named in signoff/pending)
+
+- **False hits after MODE falls (q_mode_false, q_mode_stuck).** On the stretcher at 4aa528e a MODE
+  fall in the gate or the run-down ends the HIT, then a second HIT of about 31 ns follows some 60 ns
+  later with no pulse (2 at every corner, 3 and one stuck HIT at ss_cold); none on the first cut.
+  Suspected cause, not yet checked: the bias turns off without the soft start its rise has, and the
+  tap's couplers are kicked as they were at MODE's rise. Open, one attempt.
+- **The supply ramp with MODE high stopped at tt and ss_cold** ("timestep too small" in an npn13G2
+  of the comparator at 42 us, of the PTAT cell at 51 us); it ran through at the other three corners
+  and at every corner on the first cut. Open, not yet tried.
