@@ -33,6 +33,30 @@ multi-finger MOS merged into one instance by layout/merge.py), the other blocks 
 
 ![the drawn core](doc/plots/core.png)
 
+## Charge mode
+
+With MODE high (pins MODE, VDDD and HITD follow HIT) each hit's width encodes the pulse's charge,
+T0 + k Q, as a Wilkinson converter does: cells/stretch.sp integrates the preamps' output (ahead of
+the pole-zero ladder, through a 100 ns high-pass that takes the tube's ion tail out) from the
+pulse's start, a leaky integrator at idle that the fire switches to pure integration for a 22 ns
+gate, then runs its 0.76 pF down with 1/12 of an IREF unit; HIT stays high from the fire to the
+run-down's end. HITD is HIT on VDDD for the logic (cells/leveldown.sp). Figures, each from
+`signoff sim signoff/butrel.toml BENCH` at every corner unless named (qwidth on the stretcher at
+4aa528e; the others on 7945c30, which holds it; model at tt on d2e2b88):
+
+- k 2.151 ns/fC at tt, 1.915 (ff_hot) to 2.345 (ss_cold): within -11% and +9% of tt; T0 47.4 ns at
+  tt, 26.6 to 74.3 ns; INL at most 0.14% of full scale; monotonic 4 to 200 fC at every corner.
+  200 fC ends 478 ns after its fire at tt (544 ns at ss_cold): the dead time.
+- A 20 fC pulse 1 us after 200 fC: within 0.76 to 2.19 ns of its width alone; 20 fC 300 ns after
+  200 fC moves the first width by at most 0.02 ns and adds no hit.
+- Width jitter at 20 fC, an estimate from .noise at idle (benches/qjitter.sp names its limits):
+  1.80 ns at tt, at most 2.04 ns (ss_hot).
+- Power in charge mode 28.0 mW at tt (counting mode 26.4 mW).
+- The model against the transistors at tt: 1.23 ns at 20 fC, 0.44 ns at 200 fC.
+- Open (signoff/pending): after MODE falls in the gate or the run-down a false hit follows (2 a run
+  at every corner, 3 and one stuck HIT at ss_cold), and the supply ramp with MODE high stops at tt
+  and ss_cold in the simulator. The logic that counts the width is the next issue.
+
 ## Results
 
 <!-- results: written by doc/readme_table.py -->
@@ -125,7 +149,8 @@ tests' shared fixture into tests/conftest.py (pytest: 156 passed, 4 xfail) and w
 ## Layout of the repository
 
 - cells/: one subcircuit a file (bias, ptat, railfilt, dualpre, diffstage, shaper, blr, comp,
-  oneshot) and cells/butrel.sp, the level above. doc/interfaces.md gives the ports, levels and
+  oneshot, and for the charge mode stretch, modein and leveldown) and cells/butrel.sp, the level
+  above. doc/interfaces.md gives the ports, levels and
   polarities.
 - layout/core.py: the drawn core (railfilt, diffstage, dualpre), one klayout.db script with the
   kit's PCells; GDS only under build/. layout/merge.py: parallel MOS fingers of an extracted
