@@ -7,7 +7,6 @@ whole `signoff run signoff/butrel.toml` folder: the qwidth bench's figures at ea
 
 No simulation is run here. A missing folder, log or figure stops the script with an error.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -18,24 +17,21 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+from curves import CurveError, figures as named_figures  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CHARGES_FC = [4, 10, 20, 50, 100, 200]
 RESOLUTION_AT_FC = [5, 20, 60, 150]
 CLOCK_NS = 5.0
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 def figures(log):
-    """{name: value} of a post's or command bench's 'name = value' lines."""
+    """{name: value} of a post's or command bench's 'name = value' lines (doc/curves.py's reader)."""
     log = Path(log)
     if not log.is_file():
         raise FileNotFoundError(f"{log}: no log (the bench did not run in this folder)")
-    out = {}
-    for line in log.read_text().splitlines():
-        m = FIGURE.match(line.strip())
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    return named_figures(log.read_text(), log)
 
 
 def need(figs, name, where):
@@ -66,7 +62,7 @@ def main(run, which):
         curves = {c: curve(run, c) for c in CORNERS}
         model = figures(run / "spec/model/tt/command.log")
         mq = {q: need(model, f"model_qwidth{q}_ns", "model at tt") for q in (20, 200)}
-    except (OSError, ValueError) as e:
+    except (OSError, ValueError, CurveError) as e:
         sys.exit(str(e))
     fig, ax = plt.subplots(figsize=(6, 4))
     for c in CORNERS:
