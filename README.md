@@ -56,6 +56,14 @@ run-down's end. HITD is HIT on VDDD for the logic (cells/leveldown.sp). Figures,
 - Open (signoff/pending): after MODE falls in the gate or the run-down a false hit follows (2 a run
   at every corner, 3 and one stuck HIT at ss_cold), and the supply ramp with MODE high stops at tt
   and ss_cold in the simulator. The logic that counts the width is the next issue.
+- **CI on a clean clone of a24e11f (2026-12-23) failed: SIGNOFF FAIL**, spec check 5878 s. Not on
+  signoff/pending, and not yet mended: the loop bench (benches/loop.sp, a partial channel with no
+  butrel instance) leaves the stimulus's HITD load alone on its node, so pm_signal, pm_dummy and
+  both loop_vm rows ran nothing (nor does that bench load POS/POD with the stretcher's couplers);
+  operating points failed in mismatch samples of offset (2 of 30) and ripple (5 of 50), at ss_hot in
+  the restorer's common-mode loop bench, and the model's shaper block bench at ss_hot and one more
+  corner. The counting rows that ran were met but for those already on signoff/pending. README's
+  results table below and doc/datasheet.md are still those of b3d42ca.
 
 ## Results
 
