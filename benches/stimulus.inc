@@ -61,8 +61,10 @@ vmlev mlev 0 dc {mode} pwl(0 {mode} {tmode1} {mode} {tmode1 + 2n} {1 - mode} {tm
 + {tmode2 + 2n} {mode} {tmode3} {mode} {tmode3 + 2n} {1 - mode} {tmode4} {1 - mode} {tmode4 + 2n} {mode})
 bmode modes 0 v = v(mlev) * max(0, v(vsup0))
 rmode modes modep 1k
-* HITD: the logic's input pin, 20 fF
+* HITD: the logic's input pin, 20 fF; 10 MOhm, a DC path where a bench holds no butrel (the model's
+* block benches: ngspice found the node singular at ss_hot), 0.12 uA from the 1.2 V driver
 chitd hitdp vss 20f
+rhitd hitdp vss 10meg
 
 * ---- reference and threshold currents -----------------------------------------------------------
 * IREF: 20 uA into the pin from a source of 1 MOhm || 1 pF on bench ground; it rises with the bench

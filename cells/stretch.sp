@@ -2,8 +2,12 @@
 * ---- mode, bias enable and ready
 XMIN MIB MODEI VSS VSS sg13_hv_nmos w=1u l=0.45u    $ MIB = NOT MODEI
 XMIP MIB MODEI VDD VDD sg13_hv_pmos w=2u l=0.4u
-XRMD MODEI MD VSS rhigh w=0.5u l=37u                $ 100 kOhm x 0.3 pF: bias stays on about 20 ns
-XCMD MD VSS cap_cmim w=14.1u l=14.1u                $ after MODE falls, while the reset empties XC
+XRMD MODEI MD VSS rhigh w=0.5u l=185u               $ 500 kOhm x 0.6 pF: bias stays on about 280 ns
+XCMD MD VSS cap_cmim w=20u l=20u                    $ after MODE falls (tt): the reset empties XC and
+*                                                     the tails fade out first (soft stop, BENS);
+*                                                     at 20 ns the tails and the cascodes dropped at
+*                                                     once, Y pulled D1 down, and the couplers' kick
+*                                                     fired the channel 60 ns later (doc/failures.md)
 XMDN MDB MD VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMDP MDB MD VDD VDD sg13_hv_pmos w=2u l=0.4u
 XBEA BEN MIB BE1 VSS sg13_hv_nmos w=2u l=0.45u      $ BEN = NAND(MIB, MDB): MODEI or MD high
@@ -52,6 +56,8 @@ XCRF VREF VSS cap_cmim w=18.2u l=18.2u              $ 0.5 pF, leak and reset ret
 XCCN VCN VSS cap_cmim w=36.5u l=36.5u               $ 2 pF: VCN rises over about 200 ns; at 0.5 pF the
 *                                                     cascodes' fast start kicked the tap and fired
 *                                                     the channel as MODE rose
+XZCN VCN BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ cascodes off with the bias: D1, D2 float, so Y
+*                                                     (falling with VREF) no longer pulls one side
 XZTH VTH BENB VSS VSS sg13_hv_nmos w=1u l=0.45u     $ string to VSS when off: counting mode's operating
 *                                                     point failed with it floating (doc/failures.md)
 * dump node for the input's current during the run-down: 2 PMOS units into two stacked 2-unit diodes,
@@ -100,7 +106,8 @@ XT1 T1 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
 XT2 T2 VBL VSS VSS sg13_hv_nmos w=2u l=2u m=15
 XE1 S1 BENS T1 VSS sg13_hv_nmos w=16u l=0.45u       $ bias switches, 30 mV at 143 uA
 XE2 S2 BENS T2 VSS sg13_hv_nmos w=16u l=0.45u
-XRSS BEN BENS VSS rhigh w=0.5u l=74u                $ soft start: 200 kOhm x 0.3 pF
+XRSS MODEI BENS VSS rhigh w=0.5u l=74u              $ soft start and stop: 200 kOhm x 0.3 pF from
+*                                                     MODEI, so the tails fade while the bias holds
 XCSS BENS VSS cap_cmim w=14.1u l=14.1u
 XM1 D1 G1 S1 VSS sg13_hv_nmos w=80u l=0.5u ng=8     $ wide: low VGS, 1/gm a small share of RVI
 XM2 D2 G2 S2 VSS sg13_hv_nmos w=80u l=0.5u ng=8

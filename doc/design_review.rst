@@ -267,10 +267,11 @@ design failures record (doc/failures.md).
      - serious
      - cells/stretch.sp: in counting mode and until its bias-up detector says ready (about 0.9 us
        after the bias turns on) a reset switch holds the capacitor at VREF, arming is off and the
-       busy state is gated out of HIT; the bias stays on about 20 ns after MODE falls (the reset
-       empties 0.8 pF in about 1 ns); arming only on the fire's rising edge from idle; the tails start
+       busy state is gated out of HIT; arming only on the fire's rising edge from idle; the tails start
        soft and VCN ramps over 200 ns, so MODE's rise fires nothing (a false hit at MODE's rise in
-       an earlier cut: doc/failures.md). The logic's synchroniser and dropped first code are the
+       an earlier cut: doc/failures.md); when MODE falls the tails fade first, the bias holds about
+       280 ns (the reset empties 0.8 pF in about 1 ns) and then VCN is pulled down with it, so MODE's
+       fall fires nothing (a false hit 60 ns after MODE fell in an earlier cut: doc/failures.md). The logic's synchroniser and dropped first code are the
        next issue's
      - rows q_mode_stuck, q_mode_false and q_mode_missed (benches/qmode.sp: MODE cut in the gate
        and in the run-down, raised again at idle) and q_startup, q_startup_stuck and q_vce_startup

@@ -673,8 +673,37 @@ unless named.
 - **False hits after MODE falls (q_mode_false, q_mode_stuck).** On the stretcher at 4aa528e a MODE
   fall in the gate or the run-down ends the HIT, then a second HIT of about 31 ns follows some 60 ns
   later with no pulse (2 at every corner, 3 and one stuck HIT at ss_cold); none on the first cut.
-  Suspected cause, not yet checked: the bias turns off without the soft start its rise has, and the
-  tap's couplers are kicked as they were at MODE's rise. Open, one attempt.
+  First guess (attempt 1, not checked then): the bias turns off without the soft start its rise has.
+  Attempt 2, diagnosed on a copy of the qmode bench at tt with the stretcher's nodes saved: the
+  second HIT is the one-shot's, a real fire of the channel. 33 ns after MODE fell the bias hold
+  ended and VBL, VCN and VREF dropped together; with the cascodes still on, Y (tied to XC, which the
+  reset holds at the falling VREF) pulled D1 to 0.3 V while D2 stayed at 0.9 V, the pair's gates
+  moved 57 mV apart, and through the couplers POS and POD took the kick that fired the channel.
+  Fix: the tails fade first (BENS from MODEI through its 60 ns RC, a soft stop to match the soft
+  start), the bias holds about 280 ns after MODE falls (500 kOhm x 0.6 pF), and VCN is pulled to
+  VSS with the bias so that D1 and D2 float. The tails' fade moved the comparator input by under
+  5 mV; 0 false hits and no stuck HIT at tt and ss_cold (signoff sim qmode on the working tree after
+  ebd3424; the other corners in the closing CI).
 - **The supply ramp with MODE high stopped at tt and ss_cold** ("timestep too small" in an npn13G2
   of the comparator at 42 us, of the PTAT cell at 51 us); it ran through at the other three corners
-  and at every corner on the first cut. Open, not yet tried.
+  and at every corner on the first cut. The record up to the stop shows the comparator's first
+  inverter (N1) turning as the supply passes 1.39 V (tt) or 1.7 V (ss_cold). At tt, method=trap and maxord=2 stopped
+  as well; gmin 1e-10 or 10 GOhm from every node to ground (rshunt) ran through, and the bench now
+  sets rshunt=1e10 (0.3 nA a node at 3.3 V): one fire, no hit in the ramp, at tt, ss_hot, ff_cold
+  and ff_hot (signoff sim qstartup at each). At ss_cold it still stops at 51.5 us; by hand, with
+  rshunt and gmin 1e-10, or with 10 ns steps, it ran past the ramp and stopped at 110.1 us in the
+  20 fC pulse's run-down; trap with rshunt ran through at ss_cold but stopped at the four other
+  corners. Open at ss_cold (attempt 2); the cause in the circuit, if any, is not found.
+- **Operating points lost after the stretcher and its pins came in** (CI on a clean clone of
+  a24e11f). (1) The model's block benches and the loop bench hold no butrel, so the new HITD load
+  (20 fF) sat alone on its node; ngspice found it singular and at ss_hot the shaper's block bench
+  lost its operating point (model_peak, model_peaking, model_gain2 and the rate bench gave no value).
+  Fix: 10 MOhm beside the 20 fF in the bench conventions' HITD load. (2) The loop bench was a partial
+  channel; it now holds the whole channel with only the preamps' joins opened, so POS and POD carry
+  the stretcher's couplers as in butrel (tt: 87.8 and 91.4 deg, signoff sim loop). (3) The restorer's
+  common-mode loop bench at ss_hot, and samples 13 and 20 of the offset bench at tt, lost their
+  operating point or stopped ("The temperature limiting function received NaN"). In counting mode
+  the stretcher holds islands that only off devices join (its tails, pair and cascodes between
+  their switches); an op with gmin 1e-10 puts them within 50 mV of VSS. Fix: starting guesses at VSS
+  for them in the benches' nodeset (ss_hot blr_cmloop: 91.9 deg), and the VCN pull-down of the
+  MODE-fall fix, with which samples 13 and 20 ran through (copies of their decks, by hand).
