@@ -41,56 +41,55 @@ the pole-zero ladder, through a 100 ns high-pass that takes the tube's ion tail 
 pulse's start, a leaky integrator at idle that the fire switches to pure integration for a 22 ns
 gate, then runs its 0.76 pF down with 1/12 of an IREF unit; HIT stays high from the fire to the
 run-down's end. HITD is HIT on VDDD for the logic (cells/leveldown.sp). Figures, each from
-`signoff sim signoff/butrel.toml BENCH` at every corner unless named (qwidth on the stretcher at
-4aa528e; the others on 7945c30, which holds it; model at tt on d2e2b88):
+the whole signoff run inside CI on a clean clone of 80095f6 (2026-12-23), at every corner unless
+named:
 
 - k 2.151 ns/fC at tt, 1.915 (ff_hot) to 2.345 (ss_cold): within -11% and +9% of tt; T0 47.4 ns at
-  tt, 26.6 to 74.3 ns; INL at most 0.14% of full scale; monotonic 4 to 200 fC at every corner.
-  200 fC ends 478 ns after its fire at tt (544 ns at ss_cold): the dead time.
-- A 20 fC pulse 1 us after 200 fC: within 0.76 to 2.19 ns of its width alone; 20 fC 300 ns after
+  tt, 26.6 to 74.3 ns; INL 0.094% of full scale at tt; monotonic 4 to 200 fC at every corner.
+  200 fC ends 478 ns after its fire at tt (qwidth at tt, signoff sim on the stretcher at 4aa528e):
+  the dead time.
+- A 20 fC pulse 1 us after 200 fC: within 0.75 to 2.19 ns of its width alone; 20 fC 300 ns after
   200 fC moves the first width by at most 0.02 ns and adds no hit.
-- Width jitter at 20 fC, an estimate from .noise at idle (benches/qjitter.sp names its limits):
-  1.80 ns at tt, at most 2.04 ns (ss_hot).
+- MODE turned over in the gate, in the run-down and at idle: no false, stuck or missed hit at any
+  corner (the tails fade before the bias turns off: doc/failures.md).
+- Width jitter at 20 fC, an estimate from .noise at idle (benches/qjitter.sp names its limits): at
+  most 2.04 ns (ss_hot), 1.54 ns at best (ff_cold).
 - Power in charge mode 28.0 mW at tt (counting mode 26.4 mW).
-- The model against the transistors at tt: 1.23 ns at 20 fC, 0.44 ns at 200 fC.
-- Open (signoff/pending): after MODE falls in the gate or the run-down a false hit follows (2 a run
-  at every corner, 3 and one stuck HIT at ss_cold), and the supply ramp with MODE high stops at tt
-  and ss_cold in the simulator. The logic that counts the width is the next issue.
-- **CI on a clean clone of a24e11f (2026-12-23) failed: SIGNOFF FAIL**, spec check 5878 s. Not on
-  signoff/pending, and not yet mended: the loop bench (benches/loop.sp, a partial channel with no
-  butrel instance) leaves the stimulus's HITD load alone on its node, so pm_signal, pm_dummy and
-  both loop_vm rows ran nothing (nor does that bench load POS/POD with the stretcher's couplers);
-  operating points failed in mismatch samples of offset (2 of 30) and ripple (5 of 50), at ss_hot in
-  the restorer's common-mode loop bench, and the model's shaper block bench at ss_hot and one more
-  corner. The counting rows that ran were met but for those already on signoff/pending. README's
-  results table below and doc/datasheet.md are still those of b3d42ca.
+- The model against the transistors at tt: 1.20 ns at 20 fC, 2.65 ns at 200 fC (limit 5 ns).
+- Open (signoff/pending): the supply ramp with MODE high gives one hit at four corners and stops in
+  the simulator at ss_cold; the logic that counts the width is the next issue.
+- That CI run ended **SIGNOFF FAIL**, spec check 2885 s and faults 384 s: 4 of 30 offset samples
+  (tt) and 5 of 50 ripple samples (ff_cold, ss_cold) lost their operating point. The next commit
+  sets gmin 1e-10 in those two benches, and 10 GOhm from every node to ground in the ripple bench;
+  copies of the nine decks with these ran through, by hand (doc/failures.md). Every other row that ran was met, but for those on
+  signoff/pending.
 
 ## Results
 
 <!-- results: written by doc/readme_table.py -->
-From the whole signoff run of 2026-12-23 inside CI (.ci/run) on a clean clone of commit b3d42ca (its spec check complete; the run ended SIGNOFF FAIL only because two rows met by it still stood on signoff/pending, removed since). The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, oneshot, ptat, shaper as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
+From the whole signoff run of 2026-12-23 inside CI (.ci/run) on a clean clone of commit 80095f6 (it ended SIGNOFF FAIL: mismatch samples of offset and ripple lost their operating point, mended in the next commit; see Charge mode below). The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, leveldown, modein, oneshot, ptat, shaper, stretch as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core in its run |
 |---|---|---|---|---|---|---|---|---|
-| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.46601 | fC | ff_hot | 0.26793 | 0.46601 | met on the schematic | extracted |
-| Gain at the comparator input for a 20 fC pulse | at least 15 | 22.616 | mV/fC | ss_cold | 22.616 | 28.289 | met on the schematic | extracted |
-| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2339 | fC | ff_hot | 0.85259 | 1.2339 | met on the schematic | extracted |
-| Undershoot after a 120 fC pulse | at most 3 | 1.727 | fC | ss_hot | 0.93958 | 1.727 | met on the schematic | extracted |
+| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.46391 | fC | ff_hot | 0.26845 | 0.46391 | met on the schematic | extracted |
+| Gain at the comparator input for a 20 fC pulse | at least 15 | 22.473 | mV/fC | ss_cold | 22.473 | 27.835 | met on the schematic | extracted |
+| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2735 | fC | ff_hot | 0.8814 | 1.2735 | met on the schematic | extracted |
+| Undershoot after a 120 fC pulse | at most 3 | 1.7127 | fC | ss_hot | 0.9623 | 1.7127 | met on the schematic | extracted |
 | Fires by a 4 fC pulse 30 ns after a 20 fC pulse (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
 | False hits under 50 mVpp 25 MHz square on the supply pin and on the ground pin | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.057749 | fC | ss_hot | 0.015318 | 0.057749 | met on the schematic | extracted |
-| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.089455 | fC | tt, sigma of 30 samples | 0.089455 | 0.089455 | met on the schematic | extracted |
-| Power at typical | at most 30 | 26.371 | mW | tt | 26.371 | 26.371 | met on the schematic | extracted |
-| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3261 | V | ss_hot | 1.1757 | 1.3261 | met on the schematic | extracted |
-| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1529 | V | ss_hot | 1.0038 | 1.1529 | met on the schematic | extracted |
-| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 87.405 | deg | ff_cold | 87.405 | 91.052 | met on the schematic | extracted |
-| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 80.261 | deg | ss_cold | 80.261 | 105.72 | met on the schematic | extracted |
+| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.058734 | fC | ss_hot | 0.015606 | 0.058734 | met on the schematic | extracted |
+| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 |  | fC |  |  |  | not measured | no run |
+| Power at typical | at most 30 | 26.436 | mW | tt | 26.436 | 26.436 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3261 | V | ss_hot | 1.175 | 1.3261 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1566 | V | ss_hot | 1.0076 | 1.1566 | met on the schematic | extracted |
+| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 87.191 | deg | ff_cold | 87.191 | 90.816 | met on the schematic | extracted |
+| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 78.252 | deg | ss_cold | 78.252 | 104.97 | met on the schematic | extracted |
 | Fires for a 20 fC pulse after a slow supply ramp (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
-| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 1.961 | fC | tt | 1.961 | 1.961 | met on the schematic | extracted |
-| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.6333 | ns | tt | 7.6333 | 7.6333 | met on the schematic | extracted |
+| Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 2.008 | fC | tt | 2.008 | 2.008 | met on the schematic | extracted |
+| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.7985 | ns | tt | 7.7985 | 7.7985 | met on the schematic | extracted |
 | Wrong fire counts for 1, 4, 20 and 120 fC pulses (none, one, one, one) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Narrowest fire of the one-shot | at least 5 | 6.3864 | ns | ff_cold | 6.3864 | 10.777 | met on the schematic | extracted |
-| Model's 20 fC peak at the comparator input against the transistors | at most 10 | 8.439 | % | ff_cold | 3.046 | 8.439 | met on the schematic | extracted |
+| Narrowest fire of the one-shot | at least 5 | 6.385 | ns | ff_cold | 6.385 | 10.787 | met on the schematic | extracted |
+| Model's 20 fC peak at the comparator input against the transistors | at most 10 | 8.034 | % | ff_cold | 1.756 | 8.034 | met on the schematic | extracted |
 | Failures of the charge-mode logic's self-checking bench around the channel model | at most 0 |  |  |  |  |  | not measured | no run |
 | Unknown outputs of the charge-mode logic after reset (Icarus) | at most 0 |  |  |  |  |  | not measured | no run |
 | Routing and DRC violations of the charge-mode logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | no run |
@@ -98,23 +97,43 @@ From the whole signoff run of 2026-12-23 inside CI (.ci/run) on a clean clone of
 | Worst hold slack of the charge-mode logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
 | Worst setup slack of the charge-mode logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
 | Worst hold slack of the charge-mode logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
-| Time walk from 4 to 120 fC | at most 3 | 4.6494 | ns | ss_hot | 2.8046 | 4.6494 | missed on the schematic (stretch) | extracted |
-| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 | 1.1068 | fC | ss_hot | 0.68967 | 1.1068 | missed on the schematic (stretch) | extracted |
-| Largest reverse base-emitter voltage of any npn13G2 under pulses and overload, with the supply square and with the ground square (design review D7) | at most 1.5 | 0.30498 | V | ff_hot | 0 | 0.30498 | met on the schematic | extracted |
-| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC, with the supply square and with the ground square (review of the first cut, C2 and C4) | at most 0.4 | 0.33541 | V | ff_cold | 0.16042 | 0.33541 | met on the schematic | extracted |
+| Time walk from 4 to 120 fC | at most 3 | 4.7759 | ns | ss_hot | 2.8744 | 4.7759 | missed on the schematic (stretch) | extracted |
+| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 | 1.1069 | fC | ss_hot | 0.68968 | 1.1069 | missed on the schematic (stretch) | extracted |
+| Largest reverse base-emitter voltage of any npn13G2 under pulses and overload, with the supply square and with the ground square (design review D7) | at most 1.5 | 0.30503 | V | ff_hot | 0 | 0.30503 | met on the schematic | extracted |
+| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC, with the supply square and with the ground square (review of the first cut, C2 and C4) | at most 0.4 | 0.33041 | V | ff_cold | 0.16073 | 0.33041 | met on the schematic | extracted |
 | Fires by a 4 fC pulse 300 ns after a 1.2 pC pulse (exactly one; review of the first cut, C4) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
 | Other wrong fire counts around a 1.2 pC pulse: before it, its own fire other than one, any after the 4 fC pulse's | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Threshold at the nominal threshold current at every corner (design review D5; review of the first cut, C3: 1.7 to 2.3 fC once the gain is flat over temperature) | at least 1.7, at most 2.3 | 2.242 | fC | ss_hot | 1.867 | 2.242 | met on the schematic | extracted |
-| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at every corner | at most 0.25 | 0.2064 | fC | ss_hot sample 3 | 0.011496 | 0.2064 | met on the schematic | extracted |
-| False hits under the supply and ground squares, every mismatch sample at every corner | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | extracted |
-| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 499.21 | Hz | ff_hot | 6.0196e-06 | 499.21 | met on the schematic | extracted |
-| Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.87967 |  | ss_hot | 0.87967 | 1.1339 | met on the schematic | extracted |
-| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.79832 |  | ss_cold | 0.79832 | 0.94376 | met on the schematic | extracted |
-| Phase margin of the restorer's common-mode loop, broken at the CM pair's gates in the whole channel (review of the core, E4) | at least 50 | 88.101 | deg | tt | 88.101 | 91.857 | met on the schematic | extracted |
+| Threshold at the nominal threshold current at every corner (design review D5; review of the first cut, C3: 1.7 to 2.3 fC once the gain is flat over temperature) | at least 1.7, at most 2.3 | 2.289 | fC | ss_hot | 1.914 | 2.289 | met on the schematic | extracted |
+| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at every corner | at most 0.25 |  | fC |  |  |  | not measured | no run |
+| False hits under the supply and ground squares, every mismatch sample at every corner | at most 0 |  |  |  |  |  | not measured | no run |
+| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 322.12 | Hz | ff_hot | 2.2839e-06 | 322.12 | met on the schematic | extracted |
+| Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 1.1061 |  | ss_cold | 1.1061 | 1.1341 | met on the schematic | extracted |
+| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.75121 |  | ff_cold | 0.75121 | 0.9206 | met on the schematic | extracted |
+| Phase margin of the restorer's common-mode loop, broken at the CM pair's gates in the whole channel (review of the core, E4) | at least 50 | 88.102 | deg | tt | 88.102 | 91.858 | met on the schematic | extracted |
 | Loop gain of the PTAT cell's positive-feedback loop at DC (1 Hz): the share returned in phase, under 1 (review of the core, E4) | at most 1 | 0.60111 |  | ff_cold | 0.57365 | 0.60111 | met on the schematic | extracted |
-| The channel model's 20 fC peaking time at the comparator input against the transistors (review of the core, E3) | at most 10 | 3.443 | % | ss_hot | 0.5469 | 3.443 | met on the schematic | extracted |
-| The channel model's 2 fC peak at the comparator input against the transistors (review of the core, E3) | at most 10 | 7.882 | % | ff_cold | 4.604 | 7.882 | met on the schematic | extracted |
+| The channel model's 20 fC peaking time at the comparator input against the transistors (review of the core, E3) | at most 10 | 3.017 | % | ss_cold | 0.08658 | 3.017 | met on the schematic | extracted |
+| The channel model's 2 fC peak at the comparator input against the transistors (review of the core, E3) | at most 10 | 5.491 | % | ff_cold | 2.037 | 5.491 | met on the schematic | extracted |
+| The channel model's charge-mode HIT width for 20 fC against the transistors (review of the charge-mode plan, T6) | at most 5 | 1.201 | ns | tt | 1.201 | 1.201 | met on the schematic | extracted |
+| The channel model's charge-mode HIT width for 200 fC against the transistors (review of the charge-mode plan, T6) | at most 5 | 2.654 | ns | tt | 2.654 | 2.654 | met on the schematic | extracted |
 | The channel model's 2 fC gain over its 20 fC gain at the comparator input (review of the first cut, C1) | at least 0.79 | 0.7704 |  | ss_hot | 0.7704 | 0.9254 | missed on the schematic | extracted |
+| Charge-mode HIT width rising with charge at every step from 4 to 200 fC (architecture, "Time-over-threshold mode": monotonic at every corner) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| Charge-mode slope k of HIT width against charge by least squares over 4 to 200 fC, within 20% of typical's 2.1507 ns/fC (signoff sim qwidth, tt, the stretcher at 4aa528e, its post) at every corner (architecture, "Time-over-threshold mode") | at least 1.7206, at most 2.5809 | 1.9154 | ns/fC | ff_hot | 1.9154 | 2.3449 | met on the schematic | extracted |
+| Charge-mode width at zero charge, T0, by least squares over 4 to 200 fC (architecture, "Time-over-threshold mode": T0 at most 100 ns) | at most 100 | 74.268 | ns | ss_cold | 26.593 | 74.268 | met on the schematic | extracted |
+| Charge-mode integral nonlinearity: the largest deviation of the width from its least-squares line, 4 to 200 fC, in % of k x 200 fC (architecture, "Time-over-threshold mode": 3% at tt) | at most 3 | 0.094062 | % | tt | 0.094062 | 0.094062 | met on the schematic | extracted |
+| Width error of a 20 fC pulse 1 us after 200 fC against its width alone (architecture, "Time-over-threshold mode": within one 5 ns cycle) | at most 5 | 2.1894 | ns | ss_hot | 0.75469 | 2.1894 | met on the schematic | extracted |
+| Width error of a 200 fC pulse with 20 fC 300 ns after it, in its run-down, against its width alone (review of the charge-mode plan, T2: within one 5 ns cycle) | at most 5 | 0.021008 | ns | ff_hot | 0.00031747 | 0.021008 | met on the schematic | extracted |
+| HIT rising edges of 200 fC with 20 fC 300 ns after it (review of the charge-mode plan, T2: exactly one, the second pulse not counted) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
+| HIT high at the end or longer than the longest legal width (600 ns) with MODE turned over in the gate, in the run-down and at idle (review of the charge-mode plan, T1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| HIT rising edges with no tube pulse in the 20 ns before them, MODE turned over in the gate, in the run-down and at idle (review of the charge-mode plan, T1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| Tube pulses of the MODE bench with no HIT rising edge in the 20 ns after them, in counting mode after a gate cut short and in charge mode after a run-down cut short (review of the charge-mode plan, T1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| HITs of a 20 fC pulse after a 100 us supply ramp with MODE high (review of the charge-mode plan, T1: exactly one) | at least 1, at most 1 |  |  |  |  |  | not measured | no run |
+| HIT high 9 us after the supply ramp with MODE high, at the end, or longer than 600 ns (review of the charge-mode plan, T1) | at most 0 |  |  |  |  |  | not measured | no run |
+| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp with MODE high (architecture, "Time-over-threshold mode": the startup bench in both modes) | at most 1.5 |  | V |  |  |  | not measured | no run |
+| Power at idle in charge mode: supply, VDDD and MODE pins, after the stretcher's bias has settled (architecture, "Time-over-threshold mode": at most 30 mW at tt) | at most 30 | 27.996 | mW | tt | 27.996 | 27.996 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage under pulses, overload and the supply and ground squares, in charge mode (architecture, "Time-over-threshold mode": the stress bench in both modes) | at most 1.5 | 1.3289 | V | ss_hot | 1.176 | 1.3289 | met on the schematic | extracted |
+| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC, supply and ground squares, in charge mode (architecture, "Time-over-threshold mode"; review of the first cut, C2 and C4) | at most 0.4 | 0.33299 | V | ff_cold | 0.16193 | 0.33299 | met on the schematic | extracted |
+| Largest reverse base-emitter voltage of any npn13G2 under pulses and overload, supply and ground squares, in charge mode (architecture, "Time-over-threshold mode"; design review D7) | at most 1.5 | 0.30532 | V | ff_hot | 0 | 0.30532 | met on the schematic | extracted |
+| rms jitter of the charge-mode width at 20 fC, estimated from .noise at the integrating node at idle and the run-down slope (architecture, "Time-over-threshold mode": under one 5 ns cycle); an estimate, not a transient noise run | at most 5 | 2.0408 | ns | ss_hot | 1.5399 | 2.0408 | met on the schematic | extracted |
 <!-- end of results -->
 
 ## Commands

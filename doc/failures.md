@@ -707,3 +707,10 @@ unless named.
   their switches); an op with gmin 1e-10 puts them within 50 mV of VSS. Fix: starting guesses at VSS
   for them in the benches' nodeset (ss_hot blr_cmloop: 91.9 deg), and the VCN pull-down of the
   MODE-fall fix, with which samples 13 and 20 ran through (copies of their decks, by hand).
+- **Mismatch samples still lost their operating point** (CI on a clean clone of 80095f6): offset
+  samples 11, 13, 24 and 25 at tt, ripple samples 2, 4, 6 and 7 at ff_cold and 2 at ss_cold ("The
+  temperature limiting function received NaN", then every fallback failed), with or without the
+  islands' starting guesses (sample 11 by hand). With gmin 1e-10 (0.1 nA a junction at 1 V) eight
+  of the nine decks ran through by hand; ripple ff_cold sample 2 failed at gmin 1e-10 and at 1e-9, and
+  ran through with gmin 1e-10 and 10 GOhm from every node to ground (rshunt), which the ripple bench
+  now sets; the offset bench sets gmin alone.
