@@ -61,7 +61,11 @@ named:
 - That CI run ended **SIGNOFF FAIL**, spec check 2885 s and faults 384 s: 4 of 30 offset samples
   (tt) and 5 of 50 ripple samples (ff_cold, ss_cold) lost their operating point. The next commit
   sets gmin 1e-10 in those two benches, and 10 GOhm from every node to ground in the ripple bench;
-  copies of the nine decks with these ran through, by hand (doc/failures.md). Every other row that ran was met, but for those on
+  copies of the nine decks with these ran through, by hand (doc/failures.md). CI on a clean clone
+  of that commit, 437a7b2, then lost the operating point in other samples (offset 2 of 30 at tt,
+  ripple 2 of 50) and ended SIGNOFF FAIL (spec check 3675 s). The options only move the failure, so
+  offset_sigma and both ripple mismatch rows now stand on signoff/pending, not judged, until the
+  channel's operating point has a robust start. Every other row that ran was met, but for those on
   signoff/pending.
 
 ## Results

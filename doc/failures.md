@@ -714,3 +714,8 @@ unless named.
   of the nine decks ran through by hand; ripple ff_cold sample 2 failed at gmin 1e-10 and at 1e-9, and
   ran through with gmin 1e-10 and 10 GOhm from every node to ground (rshunt), which the ripple bench
   now sets; the offset bench sets gmin alone.
+  In CI on a clean clone of 437a7b2, with these options, other samples lost their operating point
+  the same way: offset samples 3 and 6 at tt, and ripple samples 8 at ff_cold and 5 at tt. Each
+  change of options moves the failure to other samples, so the options are no fix. The rows
+  offset_sigma and ripple_*_mismatch stay on signoff/pending until the channel's operating point
+  has a robust start (three attempts: the islands' guesses, gmin, gmin with rshunt).
