@@ -1,6 +1,7 @@
 * Written by benches/loop_cells.py from cells/blr.sp, cells/ptat.sp and cells/butrel.sp
 * (make loop-cells); do not edit. Each cell with one gate moved to open a loop for Tian's
-* method (benches/blr_cmloop.sp, benches/ptat_loop.sp); every other device is the cell's own.
+* method (benches/blr_cmloop.sp, benches/ptat_loop.sp; the preamps' joins for benches/loop.sp);
+* every other device is the cell's own.
 
 * blr_cmbreak: blr of cells/blr.sp, XC1 OUTP -> GP; XC2 OUTN -> GN
 .subckt blr_cmbreak INP INN OUTP OUTN VBN VBP VDD VSS GP GN
@@ -161,3 +162,34 @@ cw12 vcd VSS 50f
 cw13 vbt VSS 50f
 cw14 hos VSS 20f
 .ends butrel_ptatloop
+
+* butrel_preloop: butrel of cells/butrel.sp, xpre sos -> fbs, sod -> fbd
+.subckt butrel_preloop IN IND VDD VSS IREF ITHP ITHN HIT MODE VDDD HITD sos sod fbs fbd
+xbias   IREF vbn vbp vcp vcd VDD VSS bias
+xptat   vbt VDD VSS ptat
+xrfs    VDD vrs VSS railfilt
+xrfd    VDD vrd VSS railfilt
+xpre IN IND sos sod fbs fbd pos pod vrs vrd vbn vbp vcp VDD VSS dualpre
+xdiff   pos pod dp dn vbt vcd VDD VSS diffstage
+xshp    dp dn shp shn vbt vcd VDD VSS shaper
+xblr    shp shn cmp_p cmp_n vbn vbp VDD VSS blr
+xcmp    cmp_p cmp_n ITHP ITHN fire vbn vbp VDD VSS comp
+xos     fire hos VDD VSS oneshot
+xstr    fire hos pos pod modei vbn VDD VSS HIT stretch
+xmode   MODE modei modeb VDD VSS modein
+xld     HIT HITD VDDD VSS leveldown
+cw1 pos VSS 20f
+cw2 pod VSS 20f
+cw3 dp VSS 20f
+cw4 dn VSS 20f
+cw5 shp VSS 20f
+cw6 shn VSS 20f
+cw7 cmp_p VSS 20f
+cw8 cmp_n VSS 20f
+cw9 fire VSS 20f
+cw10 vbn VSS 50f
+cw11 vbp VDD 50f
+cw12 vcd VSS 50f
+cw13 vbt VSS 50f
+cw14 hos VSS 20f
+.ends butrel_preloop

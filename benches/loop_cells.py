@@ -36,6 +36,9 @@ EDITS = [
      {"xblr": [(9, "blr", "blr_cmbreak"), ("+", None, "gp"), ("+", None, "gn")]}),
     ("cells/butrel.sp", "butrel", "butrel_ptatloop", ["ptd", "ptdb"],
      {"xptat": [(4, "ptat", "ptat_break"), ("+", None, "ptd"), ("+", None, "ptdb")]}),
+    # the channel with the preamps' joins opened: dualpre's FBS and FBD on ports of their own
+    ("cells/butrel.sp", "butrel", "butrel_preloop", ["sos", "sod", "fbs", "fbd"],
+     {"xpre": [(5, "sos", "fbs"), (6, "sod", "fbd")]}),
 ]
 
 
@@ -100,7 +103,8 @@ def rewire(text, name, new_name, ports, edits):
 def build(root=ROOT):
     parts = ["* Written by benches/loop_cells.py from cells/blr.sp, cells/ptat.sp and cells/butrel.sp",
              "* (make loop-cells); do not edit. Each cell with one gate moved to open a loop for Tian's",
-             "* method (benches/blr_cmloop.sp, benches/ptat_loop.sp); every other device is the cell's own."]
+             "* method (benches/blr_cmloop.sp, benches/ptat_loop.sp; the preamps' joins for benches/loop.sp);",
+             "* every other device is the cell's own."]
     for source, name, new_name, ports, edits in EDITS:
         parts.append("")
         parts.append(f"* {new_name}: {name} of {source}, " + "; ".join(
