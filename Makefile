@@ -63,6 +63,12 @@ extract: layout
 core-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r doc/plot_core.py
 
+# benches/nodeset.inc, the channel's levels at tt as starting guesses for every channel bench's
+# operating point (benches/nodeset.py: an .op of the power bench at tt on the extracted core).
+.PHONY: nodeset
+nodeset: extract
+	$(PYTHON) benches/nodeset.py
+
 # The loop benches' cells (benches/loop_cells.inc, written by benches/loop_cells.py): the restorer,
 # the PTAT cell and the channel, each with one gate moved for Tian's break (review of the core, E4);
 # tests/test_loops.py fails while the file differs from cells/.

@@ -23,10 +23,7 @@ irn rmpn 0 pwl(0 0 300n 0 {tsw0} {-isw} {tsw0 + tsw} {isw} {tsw0 + 2 * tsw} {-is
 rrn rmpn 0 100meg
 crn rmpn 0 0.1p
 vrn xdut.cmp_n rmpn dc 0
-.options method=gear reltol=1e-4 gmin=1e-10
-* gmin 1e-10 (0.1 nA a junction at 1 V, under a thousandth of the least bias current): at the
-* default 1e-12 the operating point of mismatch samples 11, 13, 24 and 25 at tt was lost ("The
-* temperature limiting function received NaN"; CI on a clean clone of 80095f6)
+.options method=gear reltol=1e-4
 * steps of 2 ns at most on the 2 us sweeps (the fire's edges set their own)
 .control
 set wr_vecnames

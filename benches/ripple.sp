@@ -15,11 +15,7 @@
 xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
-.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10
-* gmin 1e-10 (0.1 nA a junction at 1 V) and 10 GOhm from every node to bench ground (0.3 nA at
-* 3.3 V), each under a thousandth of the least bias current: at the defaults the operating point
-* of mismatch samples 2, 4, 6 and 7 at ff_cold and 2 at ss_cold was lost ("The temperature
-* limiting function received NaN"; CI on a clean clone of 80095f6); ff_cold sample 2 needed both
+.options method=gear reltol=1e-4
 * steps of 0.25 ns at most: ss_hot's worst sample 0.2064 fC against 0.207 with 0.1 ns steps, nominal
 * 0.0577 / 0.0498 fC against 0.0568 / 0.0484 (signoff sim ripple, ss_hot, after the merge of 52c3a4c), 41 s a run
 .control

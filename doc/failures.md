@@ -694,6 +694,11 @@ unless named.
   rshunt and gmin 1e-10, or with 10 ns steps, it ran past the ramp and stopped at 110.1 us in the
   20 fC pulse's run-down; trap with rshunt ran through at ss_cold but stopped at the four other
   corners. Open at ss_cold (attempt 2); the cause in the circuit, if any, is not found.
+  Attempt 3: with the channel's generated start (benches/nodeset.inc, all guesses at 0 V in a ramp)
+  and the 10 GOhm node shunts in signoff/butrel.toml's spice options, the ramp at ss_cold still
+  stops at 51.45 us ("timestep too small", in the comparator's npn13G2 XQDX; signoff sim qstartup
+  ss_cold, working tree after 0080f5c). After three attempts the rows stay on signoff/pending
+  with their figures at the four other corners.
 - **Operating points lost after the stretcher and its pins came in** (CI on a clean clone of
   a24e11f). (1) The model's block benches and the loop bench hold no butrel, so the new HITD load
   (20 fF) sat alone on its node; ngspice found it singular and at ss_hot the shaper's block bench
@@ -719,3 +724,25 @@ unless named.
   change of options moves the failure to other samples, so the options are no fix. The rows
   offset_sigma and ripple_*_mismatch stay on signoff/pending until the channel's operating point
   has a robust start (three attempts: the islands' guesses, gmin, gmin with rshunt).
+- **A defined start for the channel's operating point (attempt 4, after the three above).** Cause,
+  found in copies of offset samples 3 and 6 (tt, on 0080f5c) and of the power bench: from ngspice's
+  own start, every node at 0 V, the first Newton step went to NaN in every channel bench, nominal
+  ones too: the npn13G2 thermal nodes of diffstage, shaper and comparator (each block alone, with
+  the bias cell, showed it after one iteration), and, with self-heating off in a copy, the
+  stretcher's stacked diodes on DM1 and its logic, whose stack nodes only off devices join. ngspice
+  catches a NaN in a thermal node once a run (its limiting function resets the value the first
+  time only), so one more NaN in gmin or source stepping lost the sample. An op transient with a
+  10 us supply ramp (ngspice's optran) rescued both samples but failed on the nominal ff_cold
+  ripple deck. Fix: benches/nodeset.inc is now written by benches/nodeset.py from an .op of the
+  power bench at tt, ss_cold and ff_cold, a guess for each of the channel's 241 named nodes (the
+  cold corner's level at 3.0 and 3.6 V: a deck knows its supply, not its temperature), held at 0
+  in benches that ramp the supply; and signoff/butrel.toml's spice options add 10 GOhm from every
+  node to ground, which gives the stack nodes a level (they sat 1.3 V apart between ss_cold and
+  ss_hot on leakage alone). The offset and ripple benches' own gmin and rshunt are gone. From the
+  guesses plain Newton converges with no NaN at tt, ss_cold and ff_cold, and gmin stepping at the
+  hot corners. Runs (signoff sim, working tree after 0080f5c): offset at tt, all 30 samples,
+  offset_sigma 0.0919 fC (tt guesses, before the shunts); ripple at ss_cold, all 10 samples (tt
+  guesses with the shunts); ripple at ff_cold, ss_hot and ff_hot, all 30 samples and the three
+  nominal runs, with the committed guesses (ff_cold with no NaN; ff_cold sample 2, lost with the tt
+  or the mean guesses, ran), ripple_charge_mismatch 0.2100 fC at ss_hot sample 3 and no false hit.
+  offset_sigma and both ripple mismatch rows leave signoff/pending; the whole CI judges them.
