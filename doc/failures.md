@@ -698,7 +698,8 @@ unless named.
   and the 10 GOhm node shunts in signoff/butrel.toml's spice options, the ramp at ss_cold still
   stops at 51.45 us ("timestep too small", in the comparator's npn13G2 XQDX; signoff sim qstartup
   ss_cold, working tree after 0080f5c). After three attempts the rows stay on signoff/pending
-  with their figures at the four other corners.
+  with their figures at the four other corners. With XQDX's thermal node gone (the counting-mode
+  startup at ss_cold then ran through) the stop stays at 51.45 us and moves to the pair's XQ2H.
 - **Operating points lost after the stretcher and its pins came in** (CI on a clean clone of
   a24e11f). (1) The model's block benches and the loop bench hold no butrel, so the new HITD load
   (20 fF) sat alone on its node; ngspice found it singular and at ss_hot the shaper's block bench
@@ -746,3 +747,17 @@ unless named.
   nominal runs, with the committed guesses (ff_cold with no NaN; ff_cold sample 2, lost with the tt
   or the mean guesses, ran), ripple_charge_mismatch 0.2100 fC at ss_hot sample 3 and no false hit.
   offset_sigma and both ripple mismatch rows leave signoff/pending; the whole CI judges them.
+  CI on a clean clone of that commit (a392b99, stopped by hand after the offset, ripple, loop and
+  startup benches had run) found three faults of it. (1) Guesses written as expressions of vdd
+  stop ngspice with ".nodeset syntax error" in a deck that lacks the node (the restorer's and the
+  PTAT cell's loop benches, the model's shaper block bench); plain numbers only warn. Fix: the
+  generator writes three sections of plain numbers, picked with .if on tramp and vdd. (2) Offset
+  sample 27 at tt stopped in its transient at 3.95 us, and startup at ss_cold at 51.4 us, each
+  "timestep too small" in the comparator's XQDX, the diode-connected replica on the pair's tail
+  node T (the tool notes: HBT self-heating stalls at zero current or cold). Fix: XQDX without its
+  thermal node (selft=0; 8.5 uW, 0.1 K); sample 27 then ran through (its deck by hand), startup at
+  ss_cold fired once with vce_max 1.101 V, offset_sigma 0.0919 fC over all 30 samples, the loop
+  benches met (blr_cm_pm 88.2 deg, ptat_loop_gain 0.583) and the model bench at tt ran
+  (model_small_gain 0.801, model_qwidth20/200 0.98/2.92 ns) (signoff sim at each, working tree
+  after a392b99). (3) qstartup at ss_cold still stops at 51.45 us, now in the pair's XQ2H: see the
+  supply ramp with MODE high above.
