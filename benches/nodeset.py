@@ -10,7 +10,7 @@ devices' inner nodes (thermal and junction nodes) have no names to set. A deck k
 not its temperature: .if picks the cold corner's levels at the run's supply (ss_cold at 3.0 V,
 ff_cold at 3.6 V; tt at 3.3 V). From these plain Newton converges at tt, ss_cold and ff_cold; at
 the hot corners, 145 K away, ngspice's gmin stepping starts from them. A bench that ramps the
-supply from 0 (tramp > 0) gets none: its operating point at t = 0 has every node at 0 V.
+supply from 0 (tramp > 0) gets the few guesses that the startup benches have always run with.
 """
 import pathlib
 import re
@@ -33,7 +33,8 @@ HEADER = """\
 * corner of the run's supply (vdd 3.0: ss_cold; 3.3: tt; 3.6: ff_cold): plain Newton converges from
 * them there, and gmin stepping starts from them at the hot corners. They are starting guesses only:
 * the operating point found is the circuit's own at each corner and sample.
-* None where the bench ramps the supply from 0 (tramp > 0): its start has every node at 0 V.
+* A bench that ramps the supply from 0 (tramp > 0) gets the few guesses the startup benches have
+* always run with.
 """
 
 
@@ -70,6 +71,19 @@ def named(node):
 CORNERS = ("tt", "ss_cold", "ff_cold")
 
 
+# A bench that ramps the supply from 0: the few guesses that the startup benches have always run
+# with (the preamps' levels at tt, the stretcher's islands at VSS), so that their transients stay
+# as they were; with none, or with the node shunts, the ramp stopped in the simulator at ss_cold or
+# ff_cold (doc/failures.md)
+RAMP = """\
+.nodeset v(inp)=0.78 v(indp)=0.78 v(xdut.sos)=0.79 v(xdut.sod)=0.79 v(xdut.pos)=1.58 v(xdut.pod)=1.58
+.nodeset v(xdut.xpre.xs.c)=0.65 v(xdut.xpre.xd.c)=0.65 v(xdut.xpre.xs.l)=1.72 v(xdut.xpre.xd.l)=1.72
+.nodeset v(xdut.xpre.xs_c)=0.65 v(xdut.xpre.xd_c)=0.65 v(xdut.xpre.xs_l)=1.72 v(xdut.xpre.xd_l)=1.72
+.nodeset v(xdut.xstr.s1)=0 v(xdut.xstr.s2)=0 v(xdut.xstr.t1)=0 v(xdut.xstr.t2)=0 v(xdut.xstr.d1)=0
+.nodeset v(xdut.xstr.d2)=0 v(xdut.xstr.rn0)=0 v(xdut.xstr.qs)=0 v(xdut.xstr.qt)=0 v(xdut.xstr.dm1)=0
+""".splitlines()
+
+
 def section(ops, nodes, corner):
     """One corner's guesses as plain numbers (ngspice stops on a guess written as an expression
     for a node that its deck does not have, as the loop and block benches)."""
@@ -88,7 +102,10 @@ def op(corner):
     if not (folder / "run.sp").is_file():
         sys.exit(f"nodeset: signoff sim power at {corner} wrote no run.sp")
     deck = (folder / "run.sp").read_text()
-    new, n = re.subn(r"\.control\n.*?\.endc", ".control\nop\nprint all > op.txt\n.endc", deck,
+    # the op with the offset and ripple benches' 10 GOhm node shunts, so that the guesses for the
+    # nodes only off devices join are the levels those benches find
+    new, n = re.subn(r"\.control\n.*?\.endc",
+                     ".options rshunt=1e10\n.control\nop\nprint all > op.txt\n.endc", deck,
                      count=1, flags=re.S)
     if n != 1:
         sys.exit("nodeset: no control block in the power bench's run.sp")
@@ -105,7 +122,7 @@ def main():
     with ThreadPoolExecutor(max_workers=3) as pool:
         ops = dict(zip(CORNERS, pool.map(op, CORNERS)))
     nodes = sorted(set.intersection(*(set(v) for v in ops.values())))
-    lines = [".if (tramp > 0)", "* a supply ramp starts from 0 V everywhere: no guesses"]
+    lines = [".if (tramp > 0)"] + RAMP
     for test, corner in (("vdd < 3.15", "ss_cold"), ("vdd > 3.45", "ff_cold")):
         lines += [f".elseif ({test})", f"* {corner}"] + section(ops, nodes, corner)
     lines += [".else", "* tt"] + section(ops, nodes, "tt") + [".endif"]

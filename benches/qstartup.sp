@@ -11,9 +11,11 @@ xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4
-* the 10 GOhm node shunts of signoff/butrel.toml's spice options: without them the ramp's transient
-* stopped at tt (42 us, "timestep too small" as the comparator's first inverter turned at 1.39 V);
-* trap or maxord=2 stopped there too, and trap with them stopped at four corners (doc/failures.md)
+* 10 GOhm from every node to bench ground (0.3 nA at 3.3 V, under a thousandth of the least bias
+* current): without it the ramp's transient stopped at tt (42 us, "timestep too small" as the
+* comparator's first inverter turned at 1.39 V); trap or maxord=2 stopped there too, and trap with
+* rshunt stopped at four corners (doc/failures.md)
+.options rshunt=1e10
 * steps of 20 ns at most, as the startup bench's: the ramp waits on nothing faster
 .control
 set wr_vecnames

@@ -15,7 +15,11 @@
 xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e10
+* 10 GOhm from every node to ground (0.33 nA at 3.3 V, under a thousandth of the least bias current,
+* 0.82 uA): the nodes that only off devices join (the stretcher's and logic's stacks in counting
+* mode) get a level, where leakage alone put them 1.3 V apart between ss_cold and ss_hot; with it and
+* benches/nodeset.inc every mismatch sample found its operating point (doc/failures.md)
 * steps of 0.25 ns at most: ss_hot's worst sample 0.2064 fC against 0.207 with 0.1 ns steps, nominal
 * 0.0577 / 0.0498 fC against 0.0568 / 0.0484 (signoff sim ripple, ss_hot, after the merge of 52c3a4c), 41 s a run
 .control

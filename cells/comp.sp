@@ -98,9 +98,7 @@ XMPG PG PG VDD VDD sg13_hv_pmos w=32u l=2u      $ 4 x a VBP unit's width: overdr
 XMPB GC PG VDD VDD sg13_hv_pmos w=32u l=2u      $ 10 uA for the GC stack; stays a source up to GC = VDD - 0.2 V
 XRSH GC GX VSS rppd w=0.5u l=48.4u     $ 25 kOhm: 0.25 V; 35 kOhm left GC no room at ss_cold
 XMDX GX GX GQ VSS sg13_hv_nmos w=6u l=0.5u      $ replica of the cascode VGS at the cascode's 1.7 uA/um
-XQDX GQ GQ T VSS npn13G2 Nx=1 selft=0  $ diode-connected replica of the input VBE (VCE = VBE)
-*                                         no self-heating node (8.5 uW, 0.1 K): its thermal node
-*                                         stalled transients as T jumped (doc/failures.md)
+XQDX GQ GQ T VSS npn13G2 Nx=1          $ diode-connected replica of the input VBE (VCE = VBE)
 XCGC GC T cap_cmim w=14u l=14u         $ 0.3 pF: GC follows T at signal speed
 XMC1 O1 GC C1 VSS sg13_hv_nmos w=42u l=0.5u     $ cascode, 70 uA at balance (1.7 uA/um): low VGS
 XMC2 O2 GC C2 VSS sg13_hv_nmos w=42u l=0.5u     $ cascode, matched

@@ -275,7 +275,9 @@ design failures record (doc/failures.md).
        next issue's
      - rows q_mode_stuck, q_mode_false and q_mode_missed (benches/qmode.sp: MODE cut in the gate
        and in the run-down, raised again at idle) and q_startup, q_startup_stuck and q_vce_startup
-       (benches/qstartup.sp: the supply ramp with MODE high), every corner (whole run)
+       (benches/qstartup.sp: the supply ramp with MODE high), every corner (whole run); the ramp
+       stops in the simulator at ss_cold after three recorded attempts, so the q_startup rows are
+       on signoff/pending with their figures at the four other corners
    * - T2
      - A pulse during the run-down corrupts the previous code
      - 20 fC 300 ns after 200 fC gives one code for about 226 fC

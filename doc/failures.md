@@ -698,8 +698,8 @@ unless named.
   and the 10 GOhm node shunts in signoff/butrel.toml's spice options, the ramp at ss_cold still
   stops at 51.45 us ("timestep too small", in the comparator's npn13G2 XQDX; signoff sim qstartup
   ss_cold, working tree after 0080f5c). After three attempts the rows stay on signoff/pending
-  with their figures at the four other corners. With XQDX's thermal node gone (the counting-mode
-  startup at ss_cold then ran through) the stop stays at 51.45 us and moves to the pair's XQ2H.
+  with their figures at the four other corners. With XQDX's thermal node gone the stop stayed at
+  51.45 us and moved to the pair's XQ2H.
 - **Operating points lost after the stretcher and its pins came in** (CI on a clean clone of
   a24e11f). (1) The model's block benches and the loop bench hold no butrel, so the new HITD load
   (20 fF) sat alone on its node; ngspice found it singular and at ss_hot the shaper's block bench
@@ -737,9 +737,10 @@ unless named.
   ripple deck. Fix: benches/nodeset.inc is now written by benches/nodeset.py from an .op of the
   power bench at tt, ss_cold and ff_cold, a guess for each of the channel's 241 named nodes (the
   cold corner's level at 3.0 and 3.6 V: a deck knows its supply, not its temperature), held at 0
-  in benches that ramp the supply; and signoff/butrel.toml's spice options add 10 GOhm from every
-  node to ground, which gives the stack nodes a level (they sat 1.3 V apart between ss_cold and
-  ss_hot on leakage alone). The offset and ripple benches' own gmin and rshunt are gone. From the
+  in benches that ramp the supply; and 10 GOhm from every node to ground (rshunt), first in
+  signoff/butrel.toml's spice options, gives the stack nodes a level (they sat 1.3 V apart between
+  ss_cold and ss_hot on leakage alone); where it stayed is below. The offset and ripple benches'
+  own gmin is gone. From the
   guesses plain Newton converges with no NaN at tt, ss_cold and ff_cold, and gmin stepping at the
   hot corners. Runs (signoff sim, working tree after 0080f5c): offset at tt, all 30 samples,
   offset_sigma 0.0919 fC (tt guesses, before the shunts); ripple at ss_cold, all 10 samples (tt
@@ -748,16 +749,20 @@ unless named.
   or the mean guesses, ran), ripple_charge_mismatch 0.2100 fC at ss_hot sample 3 and no false hit.
   offset_sigma and both ripple mismatch rows leave signoff/pending; the whole CI judges them.
   CI on a clean clone of that commit (a392b99, stopped by hand after the offset, ripple, loop and
-  startup benches had run) found three faults of it. (1) Guesses written as expressions of vdd
-  stop ngspice with ".nodeset syntax error" in a deck that lacks the node (the restorer's and the
-  PTAT cell's loop benches, the model's shaper block bench); plain numbers only warn. Fix: the
-  generator writes three sections of plain numbers, picked with .if on tramp and vdd. (2) Offset
-  sample 27 at tt stopped in its transient at 3.95 us, and startup at ss_cold at 51.4 us, each
-  "timestep too small" in the comparator's XQDX, the diode-connected replica on the pair's tail
-  node T (the tool notes: HBT self-heating stalls at zero current or cold). Fix: XQDX without its
-  thermal node (selft=0; 8.5 uW, 0.1 K); sample 27 then ran through (its deck by hand), startup at
-  ss_cold fired once with vce_max 1.101 V, offset_sigma 0.0919 fC over all 30 samples, the loop
-  benches met (blr_cm_pm 88.2 deg, ptat_loop_gain 0.583) and the model bench at tt ran
-  (model_small_gain 0.801, model_qwidth20/200 0.98/2.92 ns) (signoff sim at each, working tree
-  after a392b99). (3) qstartup at ss_cold still stops at 51.45 us, now in the pair's XQ2H: see the
-  supply ramp with MODE high above.
+  startup benches had run) found two faults of it. (1) Guesses written as expressions of vdd stop
+  ngspice with ".nodeset syntax error" in a deck that lacks the node (the restorer's and the PTAT
+  cell's loop benches, the model's shaper block bench); plain numbers only warn. Fix: the generator
+  writes sections of plain numbers, picked with .if on tramp and vdd. (2) With the node shunts in
+  every bench, offset sample 27 at tt stopped in its transient at 3.95 us, and startup at ss_cold
+  at 51.4 us, each "timestep too small" in the comparator's XQDX (its diode-connected replica on
+  the pair's tail node). XQDX without its thermal node ran both through by hand, but the next CI
+  (5189821, stopped by hand) stopped startup at ff_cold at 42.7 us in the PTAT cell's XQA1; a copy
+  without the shunts, or with XQDX's thermal node back, ran through, and without the shunts
+  startup stopped at ss_cold and qstartup at ff_cold instead (signoff sim at each). The supply
+  ramps are as sensitive to the start as the mismatch samples were. Fix, keeping what had run:
+  XQDX keeps its thermal node; the node shunts are only in the ripple bench (every sample ran with
+  them) and in qstartup (as before); the offset bench has none (all 30 samples ran without them);
+  and a bench that ramps the supply gets, from the .if, the few guesses the startup benches have
+  always run with. Runs (signoff sim, working tree after 5189821): startup fires once at ss_cold
+  and ff_cold (vce_max 1.100 and 1.045 V), offset_sigma 0.0919 fC over all 30 samples, ripple at tt
+  and ss_cold all 10 samples each (worst 0.169 fC, ss_cold sample 3), no false hit.
