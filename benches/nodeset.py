@@ -10,7 +10,8 @@ devices' inner nodes (thermal and junction nodes) have no names to set. A deck k
 not its temperature: .if picks the cold corner's levels at the run's supply (ss_cold at 3.0 V,
 ff_cold at 3.6 V; tt at 3.3 V). From these plain Newton converges at tt, ss_cold and ff_cold; at
 the hot corners, 145 K away, ngspice's gmin stepping starts from them. A bench that ramps the
-supply from 0 (tramp > 0) gets the few guesses that the startup benches have always run with.
+supply from 0 (tramp > 0) or opens a loop (opguess = 0) gets the few guesses that the startup and
+loop benches have always run with.
 """
 import pathlib
 import re
@@ -33,8 +34,8 @@ HEADER = """\
 * corner of the run's supply (vdd 3.0: ss_cold; 3.3: tt; 3.6: ff_cold): plain Newton converges from
 * them there, and gmin stepping starts from them at the hot corners. They are starting guesses only:
 * the operating point found is the circuit's own at each corner and sample.
-* A bench that ramps the supply from 0 (tramp > 0) gets the few guesses the startup benches have
-* always run with.
+* A bench that ramps the supply from 0 (tramp > 0) or opens a loop (opguess = 0) gets the few
+* guesses the startup and loop benches have always run with.
 """
 
 
@@ -71,10 +72,11 @@ def named(node):
 CORNERS = ("tt", "ss_cold", "ff_cold")
 
 
-# A bench that ramps the supply from 0: the few guesses that the startup benches have always run
-# with (the preamps' levels at tt, the stretcher's islands at VSS), so that their transients stay
-# as they were; with none, or with the node shunts, the ramp stopped in the simulator at ss_cold or
-# ff_cold (doc/failures.md)
+# A bench that ramps the supply from 0, or opens a loop (opguess = 0): the few guesses that the
+# startup and loop benches have always run with (the preamps' levels at tt, the stretcher's islands
+# at VSS). With none, or with the node shunts, the ramp stopped in the simulator at ss_cold or
+# ff_cold; with the channel's levels the restorer's loop bench lost its operating point at ff_hot
+# (doc/failures.md)
 RAMP = """\
 .nodeset v(inp)=0.78 v(indp)=0.78 v(xdut.sos)=0.79 v(xdut.sod)=0.79 v(xdut.pos)=1.58 v(xdut.pod)=1.58
 .nodeset v(xdut.xpre.xs.c)=0.65 v(xdut.xpre.xd.c)=0.65 v(xdut.xpre.xs.l)=1.72 v(xdut.xpre.xd.l)=1.72
@@ -122,7 +124,7 @@ def main():
     with ThreadPoolExecutor(max_workers=3) as pool:
         ops = dict(zip(CORNERS, pool.map(op, CORNERS)))
     nodes = sorted(set.intersection(*(set(v) for v in ops.values())))
-    lines = [".if (tramp > 0)"] + RAMP
+    lines = [".if (tramp + 1 - opguess > 0)"] + RAMP
     for test, corner in (("vdd < 3.15", "ss_cold"), ("vdd > 3.45", "ff_cold")):
         lines += [f".elseif ({test})", f"* {corner}"] + section(ops, nodes, corner)
     lines += [".else", "* tt"] + section(ops, nodes, "tt") + [".endif"]

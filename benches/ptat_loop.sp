@@ -6,6 +6,9 @@
 .include benches/stimulus.inc
 .include benches/loop_cells.inc
 .include benches/nodeset.inc
+* a loop opened: the few starting guesses (with the channel's levels the operating point at ff_hot
+* was lost, CI on c47afa5)
+.param opguess=0
 xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp ptd ptdb butrel_ptatloop
 * HIT pin load
 chit hitp vss 100f

@@ -21,6 +21,9 @@
 .param cinp=12p
 * Supply ramp (startup bench): 0 for a supply that is up from the start.
 .param tramp=0
+* Starting guesses (benches/nodeset.inc): 1 takes the channel's levels; 0, for a bench whose circuit
+* is not the channel as it stands (a loop opened for Tian's break), takes the few a supply ramp takes.
+.param opguess=1
 * Square wave on the supply pin and on the ground pin (ripple and stress benches): peak-to-peak
 * amplitudes, their starts and how many periods each runs; 25 MHz with 1 ns edges. Each square is
 * centred on its pin's nominal level by a step of minus half its amplitude, tcen before the square

@@ -766,3 +766,10 @@ unless named.
   always run with. Runs (signoff sim, working tree after 5189821): startup fires once at ss_cold
   and ff_cold (vce_max 1.100 and 1.045 V), offset_sigma 0.0919 fC over all 30 samples, ripple at tt
   and ss_cold all 10 samples each (worst 0.169 fC, ss_cold sample 3), no false hit.
+  CI on a clean clone of that commit (c47afa5) lost the restorer's loop bench at ff_hot: from the
+  channel's levels (ff_cold's, at 3.6 V) its opened loop found no operating point (gmin, source
+  and transient stepping failed, "trouble with" the PTAT cell's XQA1). A copy of the deck with the
+  few guesses of a supply ramp converged in 14 s. Fix: stimulus.inc's opguess (1); the two loop
+  benches set 0, and nodeset.inc's .if gives them the few guesses. blr_cm_pm 88.1 to 91.9 deg and
+  ptat_loop_gain 0.574 to 0.601 at the five corners (signoff sim blr_cmloop and ptat_loop, working
+  tree after c47afa5); not yet in a whole CI run.
