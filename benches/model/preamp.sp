@@ -23,6 +23,9 @@ cw12 vcd VSS 50f
 cw13 vbt VSS 50f
 .ends modelpre
 .include @ROOT@/benches/nodeset.inc
+* not the whole channel: the few starting guesses (with the channel's levels the shaper's bench
+* lost its operating point at ff_hot, CI on c47afa5)
+.param opguess=0
 xdut inp indp vdd vss irefp modelpre
 .options method=gear reltol=1e-4
 .control

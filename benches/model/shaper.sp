@@ -41,6 +41,9 @@ est a 0 st 0 6600
 rsa a b 1k
 csa b 0 0.5p
 .include @ROOT@/benches/nodeset.inc
+* not the whole channel: the few starting guesses (with the channel's levels the shaper's bench
+* lost its operating point at ff_hot, CI on c47afa5)
+.param opguess=0
 xdut inp indp vdd vss irefp ithpp ithnp firep b modelshp
 .options method=gear reltol=1e-4
 .control

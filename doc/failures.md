@@ -772,4 +772,9 @@ unless named.
   few guesses of a supply ramp converged in 14 s. Fix: stimulus.inc's opguess (1); the two loop
   benches set 0, and nodeset.inc's .if gives them the few guesses. blr_cm_pm 88.1 to 91.9 deg and
   ptat_loop_gain 0.574 to 0.601 at the five corners (signoff sim blr_cmloop and ptat_loop, working
-  tree after c47afa5); not yet in a whole CI run.
+  tree after c47afa5); not yet in a whole CI run. The same run lost the model's shaper block
+  bench at ff_hot (model_peak, model_peaking, model_gain2 and rate_shift gave no value there): it
+  holds a partial channel, and the channel's levels were wrong for it. Fix: the model's preamp and
+  shaper block benches set opguess 0 too; the model bench at ff_hot then gave model_peak 2.48%,
+  model_peaking 0.09%, model_gain2 2.50% and model_small_gain 0.798 (signoff sim model ff_hot,
+  working tree after 11d08b3).
