@@ -166,7 +166,8 @@ packages and runs `make test`) ran last on a clean clone of commit c47afa5 with 
 faults 391 s) for the four rows at ff_hot named under Charge mode; signoff/core.toml did not run,
 since `make test` stops at the first configuration that fails. signoff/core.toml's two benches,
 whose decks had stopped on an undefined vddd until its corners gave it (CI at the landing of
-62c355c), met at tt by signoff sim (railfilt_att 20.60 dB, dualpre_pm 87.98 deg). The last green
+62c355c), met at tt by signoff sim (railfilt_att 20.60 dB, dualpre_pm 87.98 deg), and `signoff run
+signoff/core.toml` on ea1c0fd (in the working tree, not a clean clone) ended SIGNOFF PASS. The last green
 CI was on c57ce36 (2026-12-23, `make test` 2948 s), against the specification's aim of 30 minutes
 (signoff/pending, ci-time).
 
