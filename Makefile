@@ -63,8 +63,9 @@ extract: layout
 core-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r doc/plot_core.py
 
-# benches/nodeset.inc, the channel's levels at tt as starting guesses for every channel bench's
-# operating point (benches/nodeset.py: an .op of the power bench at tt on the extracted core).
+# benches/nodeset.inc, the channel's levels at tt, ss_cold and ff_cold as starting guesses for every
+# channel bench's operating point (benches/nodeset.py: an .op of the power bench at each, on the
+# extracted core).
 .PHONY: nodeset
 nodeset: extract
 	$(PYTHON) benches/nodeset.py

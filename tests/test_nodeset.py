@@ -1,43 +1,16 @@
 """benches/nodeset.inc, written by benches/nodeset.py: it says so, and every node it names is a
-node of the channel as cells/ describes it. railfilt, dualpre and diffstage are simulated from their
-extraction, whose node names (xs_c for the schematic's xs.c) come from the layout; their guesses
-are checked only for belonging to an instance of butrel, not by name."""
+node of the channel as cells/ describes it (read by measure.npn's netlist reader). railfilt,
+dualpre and diffstage are simulated from their extraction, whose node names (xs_c for the
+schematic's xs.c) come from the layout; their guesses are checked only for belonging to an
+instance of butrel, not by name."""
 import re
 from pathlib import Path
+
+from measure.npn import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 INC = ROOT / "benches" / "nodeset.inc"
 EXTRACTED = {"railfilt", "dualpre", "diffstage"}
-
-
-def subckt(cell):
-    text = (ROOT / "cells" / f"{cell}.sp").read_text()
-    m = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    assert m, f"no .subckt {cell} in cells/{cell}.sp"
-    return m.group(0)
-
-
-def nets(body):
-    """Every net of a subcircuit: its ports and the nodes of its device lines."""
-    lines = [line for line in body.splitlines() if line and line[0] not in "*+$"]
-    out = set(lines[0].split()[2:])
-    for line in lines[1:]:
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("."):
-            continue
-        out.update(w for w in words[1:] if "=" not in w)
-    return {n.lower() for n in out}
-
-
-def instances(body):
-    """instance name -> cell, for the subcircuit's X lines."""
-    out = {}
-    for line in body.splitlines():
-        words = line.split()
-        if words and words[0][0] in "xX":
-            cell = [w for w in words[1:] if "=" not in w][-1]
-            out[words[0].lower()] = cell
-    return out
 
 
 def guessed():
@@ -53,20 +26,21 @@ def test_says_it_is_generated():
 def test_every_guess_is_a_node_of_the_channel():
     _, nodes = guessed()
     assert len(nodes) > 100
-    top = subckt("butrel")
-    cells = instances(top)
+    cells = subcircuits("\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp"))))
+    # {cell: its ports and the nets of its instances}
+    nets = {name: set(ports).union(*(inner for _, inner, _ in body))
+            for name, (ports, body) in cells.items()}
+    top = {inst: cell for inst, _, cell in cells["butrel"][1]}
     missing = []
     for node in nodes:
         parts = node.lower().split(".")
         if parts[0] != "xdut":
             continue
         if len(parts) == 2:
-            if parts[1] not in nets(top):
-                missing.append(node)
-            continue
-        cell = cells.get(parts[1])
-        if cell is None:
-            missing.append(node)
-        elif cell not in EXTRACTED and parts[2] not in nets(subckt(cell)):
+            known = parts[1] in nets["butrel"]
+        else:
+            cell = top.get(parts[1])
+            known = cell is not None and (cell in EXTRACTED or parts[2] in nets[cell])
+        if not known:
             missing.append(node)
     assert not missing, f"nodeset.inc names nodes that cells/ does not have: {missing}"
