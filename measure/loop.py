@@ -4,7 +4,7 @@ At the break, a voltage source v_z runs from the amplifier's output o to the fee
 (v_f = v_o + v_z), and a current source i_z can push current into o.
 
     voltage injection (v_z = 1, i_z = 0):  T_v = -v_o / v_f
-    current injection (v_z = 0, i_z = 1):  T_i = -i_y / i_x,  i_x = current from o into f,
+    current injection (v_z = 0, i_z = 1):  T_i = i_y / i_x,   i_x = current from o into f,
                                                                 i_y = i_z - i_x (into the amplifier)
     T = (T_v T_i - 1) / (T_v + T_i + 2)
 
@@ -22,7 +22,7 @@ def loop_gain(v_o, v_f, i_x, i_z=1.0):
     if np.any(v_f == 0) or np.any(i_x == 0):
         raise MeasureError("a zero at the break: the loop is not closed through it")
     t_v = -v_o / v_f
-    t_i = -(i_z - i_x) / i_x
+    t_i = (i_z - i_x) / i_x
     return (t_v * t_i - 1) / (t_v + t_i + 2)
 
 

@@ -193,6 +193,36 @@ def test_tian_recovers_the_loop_gain_of_an_ideal_amplifier():
     assert np.allclose(loop.loop_gain(v_o, v_f, i_x), t, rtol=1e-6)
 
 
+def finite_break(f, gain=100.0, r_out=1e3, r_load=1e3, p1=1e6, p2=10e6):
+    """Tian's three readings at a break with finite impedances on both sides, from the circuit's own
+    nodal equations: an amplifier e = -gain H(s) v_f behind r_out drives o; f is loaded by r_load
+    to ground; H has poles at p1 and p2. The loop's return ratio is gain H r_load / (r_out + r_load)."""
+    s = 2j * np.pi * f
+    h = 1 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+    # voltage injection, v_z = 1: (e - v_o) / r_out = v_f / r_load, v_o = v_f - 1
+    v_f = 1 / (1 + r_out / r_load + gain * h)
+    v_o = v_f - 1
+    # current injection, i_z = 1 into o, v_o = v_f = v: 1 = v / r_load + (v - e) / r_out
+    v = 1 / (1 / r_load + (1 + gain * h) / r_out)
+    i_x = v / r_load
+    return v_o, v_f, i_x, gain * h * r_load / (r_out + r_load)
+
+
+def test_tian_known_answer_with_finite_output_and_load():
+    # -100 into 1 kOhm with a 1 kOhm load, poles at 1 and 10 MHz: T = 50 at DC; an unequal pair
+    # too, so that a swapped sign or a factor of 2 in the current injection's ratio fails
+    f = np.logspace(3, 9, 241)
+    for r_out, r_load, t_dc in ((1e3, 1e3, 50.0), (2e3, 500.0, 20.0), (100.0, 10e3, 99.0099)):
+        v_o, v_f, i_x, t = finite_break(f, r_out=r_out, r_load=r_load)
+        gain = loop.loop_gain(v_o, v_f, i_x)
+        assert np.allclose(gain, t, rtol=1e-8, atol=0)
+        assert gain[0].real == pytest.approx(t_dc, rel=1e-4)
+    # the ratio with its sign swapped gives |T| = 5101 at DC for the equal pair
+    v_o, v_f, i_x, t = finite_break(f)
+    t_v, t_i = -v_o / v_f, -(1 - i_x) / i_x
+    assert abs((t_v * t_i - 1) / (t_v + t_i + 2))[0] == pytest.approx(5101, rel=1e-3)
+
+
 def test_phase_margin_refuses_positive_feedback_and_no_crossover():
     f = np.logspace(4, 10, 601)
     with pytest.raises(MeasureError):
