@@ -197,8 +197,7 @@ def finite_break(f, gain=100.0, r_out=1e3, r_load=1e3, p1=1e6, p2=10e6):
     """Tian's three readings at a break with finite impedances on both sides, from the circuit's own
     nodal equations: an amplifier e = -gain H(s) v_f behind r_out drives o; f is loaded by r_load
     to ground; H has poles at p1 and p2. The loop's return ratio is gain H r_load / (r_out + r_load)."""
-    s = 2j * np.pi * f
-    h = 1 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+    h = two_pole_loop(f, a0=1.0, p1=p1, p2=p2)
     # voltage injection, v_z = 1: (e - v_o) / r_out = v_f / r_load, v_o = v_f - 1
     v_f = 1 / (1 + r_out / r_load + gain * h)
     v_o = v_f - 1
