@@ -125,7 +125,8 @@ def main(run, which):
           "| IN | signal input (tube) |", "| IND | dummy input (7 pF) |",
           "| VDD | supply, 3.0 to 3.6 V |", "| VSS | analog ground |",
           "| IREF | 20 uA reference current in |", "| ITHP, ITHN | differential threshold current |",
-          "| HIT | hit output |",
+          "| HIT | hit output; HIT can pulse while the supply rises, so counting starts once the "
+          "supply has settled |",
           "| MODE | 0 counting, 1 charge (3.3 V CMOS; a weak pull-down, so an open pin counts) |",
           "| VDDD | the charge-mode logic's 1.2 V supply |", "| HITD | HIT on VDDD, for the logic |", "",
           "## Operating conditions", "",
@@ -133,7 +134,9 @@ def main(run, which):
           "(signoff/butrel.limits.toml). IREF 20 uA from the bench; threshold set by the ITH "
           "differential pin current. The tube is a current A/(t + 1 ns) into the signal input through "
           "24 Ohm with 10 pF; the signal input carries 22 pF in all and the dummy input 7 pF, both "
-          "returned to analog ground.", "",
+          "returned to analog ground. VDD must rise from zero over 100 us or longer, as in the startup "
+          "bench. A ramp of 1 us, or a power-down and return with 1 us edges, takes shaper pair 2 above "
+          "the 1.5 V collector-emitter limit.", "",
           f"## Rows ({which})", "",
           f"Figures from {run}/spec/values.csv. 'extracted': the run simulated "
           f"{', '.join(drawn) or 'no block'} from their layout's extraction (capacitance only) and "

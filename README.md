@@ -14,10 +14,13 @@ as common mode.
        railfilt ×2 ◄─ VDD        bias ◄─ IREF: tails, cascode gates, bridge current
 ```
 
-Supply 3.0 to 3.6 V, -40 to 105 C. Devices: sg13_hv MOS, npn13G2, rppd, rhigh, rsil and cap_cmim only.
+Supply 3.0 to 3.6 V, -40 to 105 C. VDD must rise from zero over 100 us or longer, as in the startup
+bench. A ramp of 1 us, or a power-down and return with 1 us edges, takes shaper pair 2 above the
+1.5 V collector-emitter limit. Devices: sg13_hv MOS, npn13G2, rppd, rhigh, rsil and cap_cmim only.
 Pins: IN (tube anode), IND (dummy input, 7 pF on the board), VDD, VSS, IREF (20 uA in), ITHP/ITHN
-(differential threshold current), HIT (CMOS, at least 5 ns a fire). The nominal threshold current
-is **ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **1.961 fC at tt** by charge bisection,
+(differential threshold current), HIT (CMOS, at least 5 ns a fire). HIT can pulse while the supply
+rises, so counting starts once the supply has settled. The nominal threshold current is
+**ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **1.961 fC at tt** by charge bisection,
 1.867 fC (ff_cold) to 2.242 fC (ss_hot) over the corners (the whole run below, extracted core). The gain after
 the preamps holds over temperature because the degenerated pairs are biased from a current
 proportional to absolute temperature (cells/ptat.sp). The comparator's threshold scale is 2.9 mV
