@@ -24,6 +24,9 @@ rrn rmpn 0 100meg
 crn rmpn 0 0.1p
 vrn xdut.cmp_n rmpn dc 0
 .options method=gear reltol=1e-4
+* 10 pA a junction at 1 V (gmin 1e-11): without it sample 22 stopped at the comparator's release
+* ("timestep too small" in XQDX; doc/failures.md)
+.options gmin=1e-11
 * steps of 2 ns at most on the 2 us sweeps (the fire's edges set their own)
 .control
 set wr_vecnames

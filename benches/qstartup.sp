@@ -16,7 +16,7 @@ chit hitp vss 100f
 * comparator's first inverter turned at 1.39 V); trap or maxord=2 stopped there too, and trap with
 * rshunt stopped at four corners (doc/failures.md)
 .options rshunt=1e10
-* steps of 20 ns at most, as the startup bench's: the ramp waits on nothing faster
+* steps of 20 ns at most: the ramp waits on nothing faster
 .control
 set wr_vecnames
 set wr_singlescale

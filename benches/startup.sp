@@ -9,10 +9,12 @@ xdut inp indp vdd vss irefp ithpp ithnp hitp modep vdddp hitdp butrel
 * HIT pin load
 chit hitp vss 100f
 .options method=gear reltol=1e-4
+* steps of 10 ns at most: at 20 ns the ramp stopped at ss_cold ("timestep too small" near VDD =
+* 1.54 V, the comparator's first inverter turning; doc/failures.md)
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10n 110.4u 0 20n
+tran 10n 110.4u 0 10n
 wrdata startup.txt v(hitp)
 linearize
 write startup.raw

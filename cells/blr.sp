@@ -24,7 +24,8 @@
 * and B (7.9 uS, XNS 5.9 of it, at ff_hot) loads the outputs' common mode against about 25 uS from
 * the pair, so the outputs sit 35 to 90 mV under the reference (1.519 V against 1.554 V at tt). Unity
 * gain at 0.18 to 0.30 MHz, under the 200 ns poles: 88 to 92 deg of phase margin, least |1 + T|
-* 0.86 (benches/blr_cmloop.sp at every corner, c001590; review of the core, E4).
+* 0.85 to 0.86 (benches/blr_cmloop.sp at every corner, working tree after e9f1fec; review of the
+* core, E4).
 * A dummy sense pair mirrors the sense pair's gate loads, so OUTP and OUTN carry equal capacitance.
 * Ports: INP/INN from the shaper (any DC level, low impedance), OUTP/OUTN the comparator inputs
 * (cmp_p, cmp_n) at 1.6 V, baseline OUTP - OUTN = 0; VBN, VBP bias gates (unit 10 uA each).

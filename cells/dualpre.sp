@@ -64,9 +64,10 @@ XMpd PG PG VR VR sg13_hv_pmos w=4u l=2u
 XMnd1 PG VBN VSS VSS sg13_hv_nmos w=2u l=2u
 XMnd2 PG VBN VSS VSS sg13_hv_nmos w=2u l=2u
 XMp L PG VR VR sg13_hv_pmos w=544u l=2u ng=136
-* 2.4 pF holds PG to the rail. In the first cut (Mp at l=0.5u, no Cf) Mp's Cgd moved PG with L
-* above 10 MHz and halved the load impedance there (crossover 84 MHz, phase dip to -114 deg); with
-* l=2u and Cf it is still worth 3 deg of margin, so it stays
+* 2.4 pF holds PG to the rail: in the first cut (Mp at l=0.5u) Mp's Cgd moved PG with L above
+* 10 MHz and halved the load impedance there. At l=2u it costs margin: 74.1 deg for the signal loop
+* at tt against 78.3 without it, 63.2 against 65.7 for the dummy (copies of the loop bench,
+* extracted core)
 XCpg PG VR cap_cmim w=40u l=40u
 * source follower to SO, 140 uA from 15 VBN units; drain on the rail
 XMsf VR L SO VSS sg13_hv_nmos w=40u l=0.5u ng=4
@@ -102,8 +103,8 @@ XCpb4 PB VDD cap_cmim w=57.5u l=57.5u
 
 .subckt dualpre_tiad IN SO FB PO VR VBN VCP VDD VSS
 * the dummy preamp: dualpre_tia device for device, the same sizes (keep the two equal), but for its
-* feedback (Rf 3.5 kOhm above 5 MHz, 7 kOhm at DC; XRc in series with Cf) and the ripple injector XRX, XCX from its rail
-* into its load node L (below, and in dualpre)
+* feedback (Rf 3.5 kOhm above 5 MHz, 7 kOhm at DC; XRc in series with Cf) and the ripple injector
+* XRX, XCX from its rail into its load node L (below, and in dualpre)
 XQa1 C IN VSS VSS npn13G2 Nx=10
 XQa2 C IN VSS VSS npn13G2 Nx=10
 XQa3 C IN VSS VSS npn13G2 Nx=10
@@ -125,26 +126,23 @@ XCpg PG VR cap_cmim w=40u l=40u
 XMsf VR L SO VSS sg13_hv_nmos w=40u l=0.5u ng=4
 XMss SO VBN VSS VSS sg13_hv_nmos w=2u l=2u m=15
 * feedback: 3.5 kOhm (XRf) in series with 3.5 kOhm (XRf2) that 8.9 pF (XCf2) bypasses above 5 MHz,
-* with 0.11 pF (XCf, with XRc in series) across (Rf Cf = 0.4 ns, as in the signal preamp). The dummy's output noise from
-* its own Rf and its series noise both scale with its Rf in band: at 3.5 kOhm against 7 the dummy
-* carries a third of the output noise power it did (ENC 0.377 -> 0.359 fC at tt, 0.510 -> 0.488 at
-* ff_hot, copy of the noise bench). At DC it is 7 kOhm like the signal's, so the base current drops
-* the same 73 mV on both and POD stays POS's level (load nodes within 0.2 mV at tt).
+* with 0.075 pF (XCf, with XRc in series) across. The dummy's output noise from its own Rf and its
+* series noise both scale with its Rf in band: at 3.5 kOhm against 7 the dummy carries a third of
+* the output noise power it did (ENC 0.377 -> 0.359 fC at tt, 0.510 -> 0.488 at ff_hot, copy of the
+* noise bench). At DC it is 7 kOhm like the signal's, so the base current drops the same 73 mV on
+* both and POD stays POS's level (load nodes within 0.2 mV at tt).
 XRf FB FM VSS rppd w=2u l=26.9u
 XRf2 FM IN VSS rppd w=2u l=26.9u
 * XCf2: 2 x 54.45 um squares, 8.9 pF in all (one 77 um square is over the kit's largest MIM)
 XCf2a FM IN cap_cmim w=54.45u l=54.45u
 XCf2b FM IN cap_cmim w=54.45u l=54.45u
-XCf FB FC cap_cmim w=8.6u l=8.6u
-* XRc, 2 kOhm (rppd) in series with XCf (review of the first cut, C6): above 0.7 GHz the loop's
-* feedback is Rf with XRc, not Cf straight onto IN's 7 pF. With Cf alone the loop's least |1 + T|
-* was 0.23 at 12 GHz (tt); with XRc it is 1.10 or more at every corner to 20 GHz (signoff sim loop,
-* schematic, five corners; 0.95 or more on the extraction, whole run on 75d60d6), 125 deg of phase
-* margin at tt against 136. 500 Ohm gave 0.17 at 2.2 GHz, 1 kOhm 0.48 at 1.7 GHz, 4 kOhm 1.16 with
-* 112 deg (signoff sim loop at tt, schematic). In band Cf is 72 kOhm at 20 MHz: XRc's noise and the
-* ripple match at 25 and 75 MHz do not see it (ENC 0.468 fC at ff_hot, unchanged: signoff sim noise,
-* schematic; 0.463 fC on the extraction in that whole run).
-XRc FC IN VSS rppd w=2u l=15.4u
+XCf FB FC cap_cmim w=7u l=7u
+* XRc, 1 kOhm (rppd), with XCf: a lead at the loop's crossover. 7 pF on IND against 3.5 kOhm is a
+* larger feedback factor than the signal's, so this loop crosses at 260 to 460 MHz, where the input
+* npn13G2, cascode and follower cost phase: 59.2 deg at the worst crossing (ss, 3.6 V, -40 C; a copy
+* of the loop bench on the extracted core), against 46.0 with 0.11 pF and 2 kOhm (attempts in the
+* failures record). In band XCf is over 80 kOhm at 25 MHz, beside 3.5 kOhm.
+XRc FC IN VSS rppd w=2u l=7.7u
 XMpf VSS SO PO PO sg13_hv_pmos w=80u l=0.5u ng=8
 XRps VR PO VSS rppd w=1u l=50u
 XMbd PB PB VDD VDD sg13_hv_pmos w=40u l=1u

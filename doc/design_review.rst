@@ -159,8 +159,8 @@ design failures record (doc/failures.md).
      - Loop gain returns above 1 at 2.5 to 20 GHz
      - the phase margin reads only the first crossover
      - serious
-     - the path is Cf; the loop bench prints the least abs(1 + T) to 20 GHz; a 2 kOhm rppd in
-       series with the dummy's Cf
+     - the loop bench prints the least abs(1 + T) to 20 GHz; with Tian's current ratio corrected
+       (row P1) no return above 1 remains
      - the project's rows loop_vm_signal and loop_vm_dummy (at least 0.5; whole run)
    * - C7
      - Noise is read before the comparator's own filter
@@ -223,9 +223,9 @@ design failures record (doc/failures.md).
        loop); their cells with one gate moved are written by benches/loop_cells.py. Found on the
        way: the common-mode loop's gain is only 2.7 to 3.3 at DC (the steering mirrors' output
        conductance), so the outputs sit 35 to 91 mV under their reference; recorded, not changed
-     - the project's rows blr_cm_pm (at least 50 deg: 88.1 to 91.8 deg) and ptat_loop_gain (the share
+     - the project's rows blr_cm_pm (at least 50 deg: 87.9 to 91.7 deg) and ptat_loop_gain (the share
        returned in phase at DC, under 1: 0.574 to 0.601), every corner (signoff sim of each bench at
-       each corner, c001590); tests/test_loops.py
+       each corner, working tree after e9f1fec); tests/test_loops.py
    * - E5
      - The supply and ground squares only rise
      - the supply never dips under 3.0 V; the stress bench applied only the supply square
@@ -316,3 +316,9 @@ design failures record (doc/failures.md).
        state, the couplers' high-pass, a leaky-then-pure integrator, a gate and a run-down) from the
        stretcher's own bench (benches/model/stretch.sp, model/fit_stretch.py)
      - rows model_qwidth20 and model_qwidth200, tt (whole run)
+   * - P1
+     - Tian's current ratio had its sign swapped
+     - dummy loop 47.8 deg at ss_cold
+     - minor
+     - sign corrected, with a known-answer test; the dummy's Cf 0.075 pF with 1 kOhm
+     - pm_dummy and dualpre_pm, every corner (whole run); tests/test_measure.py

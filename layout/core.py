@@ -470,8 +470,8 @@ PRE_CF = {"w": "6.1u", "l": "6.1u"}     # XCf FB IN: 0.057 pF
 # feedback and ripple injector, dummy preamp (dualpre_tiad); XCf2 and XCX are over MIM.g too and
 # are drawn as two in parallel of the same area each
 PRED_RF = {"w": "2u", "l": "26.9u"}     # XRf FB FM and XRf2 FM IN: 3.5 kOhm each
-PRED_CF = {"w": "8.6u", "l": "8.6u"}    # XCf FB FC: 0.11 pF
-PRED_RC = {"w": "2u", "l": "15.4u"}     # XRc FC IN: 2 kOhm in series with XCf
+PRED_CF = {"w": "7u", "l": "7u"}        # XCf FB FC: 0.075 pF
+PRED_RC = {"w": "2u", "l": "7.7u"}      # XRc FC IN: 1 kOhm in series with XCf
 PRED_CF2, PRED_CF2_N = {"w": "54.45u", "l": "54.45u"}, 2   # XCf2 FM IN w=l=77u: 8.9 pF
 PRED_RX = {"w": "2u", "l": "15.4u"}     # XRX VR XX: 2.0 kOhm
 PRED_CX, PRED_CX_N = {"w": "57.7u", "l": "57.7u"}, 2       # XCX XX L w=l=81.6u: 10 pF

@@ -4,9 +4,7 @@
 * as the load on POS and POD. The breaks at each SO-FB join (made in butrel.sp) and the runs are
 * the channel's loop bench's (benches/loop_breaks.inc), and so is the post (measure.benches loop):
 * it prints pm_signal_deg, pm_dummy_deg and the smaller, pm_min_deg (specification section 4: at
-* least 50), at the first unity crossing, and the least |1 + T| of each loop. (Until 2026-12-22
-* this bench took Tian's formula in ngspice, with the test current into FB and the formula of an
-* injection at SO: 14 to 38 deg under the channel's loop bench; doc/failures.md.)
+* least 50), at the first unity crossing, and the least |1 + T| of each loop.
 .include benches/stimulus.inc
 .include cells/bias.sp
 .include cells/shaper.sp

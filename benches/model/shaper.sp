@@ -46,6 +46,9 @@ csa b 0 0.5p
 .param opguess=0
 xdut inp indp vdd vss irefp ithpp ithnp firep b modelshp
 .options method=gear reltol=1e-4
+* 10 pA a junction at 1 V (gmin 1e-11): without it the operating point failed at ss_cold
+* (doc/failures.md)
+.options gmin=1e-11
 .control
 set wr_vecnames
 set wr_singlescale

@@ -779,17 +779,77 @@ unless named.
   model_peaking 0.09%, model_gain2 2.50% and model_small_gain 0.798 (signoff sim model ff_hot,
   working tree after 11d08b3).
 
-## Preamp loop margins (locked row pm_dummy)
+## Preamp loop margins (locked rows pm_signal and pm_dummy, core row dualpre_pm)
 
-- Tian's current ratio had its sign swapped in measure/loop.py (fixed in 27e24d6, with a
-  known-answer test); with it right the dummy loop holds 47.83 deg at ss_cold (pending).
-- Attempt 1 (865ebd4, reverted): the dummy's XCf 0.11 -> 0.075 pF and XRc 2 -> 1 kOhm, drawn and
-  extracted, chosen from copies of the loop bench (0.057 / 0.075 / 0.11 / 0.22 pF against 0.5 / 1 /
-  1.5 / 2 / 4 kOhm; the table is in that commit). signoff sim on that tree: pm_dummy 59.7 to 67.8
-  deg at the five corners, 59.2 to 66.5 at the eight other crossings, dualpre_pm 61.1 to 68.7, ENC,
-  gain, recovery and ripple rows within 0.2% or better. CI on a clean clone of it ended SIGNOFF
-  FAIL: startup and vce_startup at ss_cold stopped at 51.44 us ("timestep too small" in the signal
-  preamp's input npn13G2), offset sample 22 at tt at 3.80 us (the comparator's XQDX), and the
-  model's shaper block bench found no operating point at ss_cold (model_peak, model_peaking,
-  model_gain2). Not yet diagnosed: the change moves only AC paths, so these look like the
-  simulator's start and step fragility seen with q_startup. Reverted to keep the check green.
+- **Tian's current ratio had its sign swapped.** measure/loop.py took T_i = -(i_z - i_x) / i_x,
+  where i_x is the current from the amplifier's output into the feedback return and i_z - i_x the
+  current into the amplifier; Tian's combination needs T_i = +(i_z - i_x) / i_x. With -100 through
+  1 kOhm into a 1 kOhm load (T = 50 at DC) the old formula gave |T| = 5101 at 180 deg. Its only test
+  had an ideal output (i_x = 1e-9), where the sign has no effect. Fix: the sign, and a known-answer
+  test from a break's nodal equations with finite output and load impedances (three pairs). Every
+  figure loop_gain made was wrong wherever the break carries current: pm_signal 87.2 to 90.8 deg
+  and pm_dummy 78.3 to 105.0 deg in CI on c47afa5 were in truth 72.1 to 77.7 and 47.8 (ss_cold) to
+  64.3 deg (signoff sim loop, each corner, working tree after b58d196, the corrected formula). Breaks
+  at a gate carry almost no i_x: blr_cm_pm moved by 0.2 deg, ptat_loop_gain not at all. Two records
+  above rest on the old formula: the GHz return of the review of the first cut, C6 (with the sign
+  right |T| stays under 0.12 above 1.5 GHz in both loops, tt and ss_cold), and the XRc table beside
+  it; and "the drawn dual preamp's phase-margin bench read 14 to 38 deg low" had it the wrong way
+  round: that bench's own formula, for a test current into FB, was right, and the channel's loop
+  bench read high.
+- **The dummy loop then held 47.8 deg at ss_cold** (46.0 at ss, 3.6 V, -40 C; 49.8 at tt, 3.0 V,
+  -40 C; the drawn dual preamp's own bench 49.99 deg at ss_cold). Cause: 7 pF on IND against
+  3.5 kOhm of feedback above 5 MHz is a far larger feedback factor than the signal loop's (7 kOhm
+  against 22 pF), so the dummy loop crosses at 300 to 530 MHz, where the input npn13G2, the cascode
+  and the follower cost phase; the signal loop crosses at 110 to 210 MHz. Attempts, each in copies
+  of the loop bench on the extracted core with the dummy's devices changed in its netlist (dummy
+  loop only; ss_cold, and ss at 3.6 V and -40 C, the worst crossing):
+
+  | dummy's XCf | XRc | ss_cold | ss, 3.6 V, -40 C |
+  |---|---|---|---|
+  | 0.11 pF (before) | 2 kOhm | 47.8 deg | 46.0 deg |
+  | none | - | 41.5 | |
+  | 0.22 pF | 2 kOhm | 36.5 | |
+  | 0.11 pF | 1 kOhm | 56.5 | 54.7 |
+  | 0.11 pF | 4 kOhm | 41.0 | |
+  | 0.057 pF | 2 kOhm | 55.0 | 53.8 |
+  | 0.037 pF | 2 kOhm | | 52.7 |
+  | 0.037 pF | 1 kOhm | | 54.7 |
+  | 0.057 pF | 1 kOhm | | 58.3 |
+  | 0.057 pF | 1.5 kOhm | | 56.1 |
+  | 0.075 pF | 1.5 kOhm | | 55.5 |
+  | 0.075 pF | 1 kOhm | 60.4 | 59.2 |
+  | 0.075 pF | 500 Ohm | | 63.2 |
+  | 0.057 pF | 500 Ohm | | 60.5 |
+  | 0.11 pF, XRL 1.8 kOhm | 2 kOhm | 58.9 | 57.2 |
+  | 0.11 pF, Rf 7 kOhm above 5 MHz (no XCf2) | 2 kOhm | 64.1 | |
+
+  XCf with XRc is a lead at the crossover: less Cf gives up the lead, more Cf raises the loop gain
+  there. Halving the dummy's load resistance XRL or dropping XCf2 would change its in-band gain,
+  its noise and the ripple balance; kept: XCf 0.075 pF (w = l = 7 um) with XRc 1 kOhm (l = 7.7 um),
+  the middle of the good range, drawn and extracted (DRC and LVS pass, signoff run
+  signoff/core.toml, working tree after 27e24d6). pm_dummy 59.7 (ff_cold) to 67.8 deg (ss_hot) at
+  the five corners, and 59.2 to 66.5 deg at the eight other crossings of 3.0 / 3.6 V, -40 / 105 C
+  and tt / ss / ff (copies of the loop bench, extracted core); dualpre_pm 61.1 to 68.7 deg; the
+  signal loop unchanged, 72.1 to 77.7 deg. The other rows at each corner, signoff sim on the same
+  tree: ENC 0.4648 fC at ff_hot (0.4639 in CI on c47afa5), gain and tt peaking as before (26.01
+  mV/fC, 7.78 ns), recovery and undershoot within 0.001 fC of before, ripple_charge 0.0559 fC at
+  ss_hot (0.0585) and 0.2065 fC over the mismatch samples (0.2100), no false hit, noise_hits 332 Hz
+  at ff_hot, walk 4.78 ns at ss_hot (4.78 in CI on c47afa5).
+- Found on the way, not changed: XCpg (2.4 pF from PG to the rail) costs the loops margin, 74.1 deg
+  for the signal loop at tt against 78.3 without it, and 63.2 against 65.7 for the dummy.
+- **CI on a clean clone of that change (865ebd4) ended SIGNOFF FAIL** with no figure missed: three
+  benches stopped in ngspice. The startup bench at ss_cold stopped at 51.44 us ("timestep too
+  small" in the signal preamp's input npn13G2, with VDD at 1.54 V), offset sample 22 at tt at
+  3.80 us (in the comparator's XQDX, at its release), and the model's shaper block bench found no
+  operating point at ss_cold ("trouble with" the PTAT cell's XQA1), so model_peak, model_peaking
+  and model_gain2 had no value there. The change was reverted (9032c9b) and then restored. Copies
+  of the decks on the restored tree: 10 GOhm from every node to ground (rshunt), gmin 1e-11,
+  chgtol 1e-15 or vntol 1e-5 each ran offset sample 22; rshunt or gmin 1e-11 ran the shaper bench
+  at ss_cold (chgtol and vntol did not); in the startup bench at the five corners rshunt, gmin
+  1e-11 and chgtol 1e-15 ran ss_cold but stopped at ff_cold at 42.7 us (again VDD at 1.54 V, the
+  comparator's first inverter turning), while steps of at most 10 ns (20 ns before), 5 ns, or vntol
+  1e-5 ran all five. Fix: the startup bench's steps at most 10 ns; gmin 1e-11 (10 pA a junction at
+  1 V) in the offset bench and in the model's shaper block bench. Runs (signoff sim, working tree
+  after e9f1fec): startup fires once at each corner, vce_startup 1.0076 to 1.1565 V; offset_sigma
+  0.0919 fC over all 30 samples; the model bench at all five corners (model_peak 8.05% at ff_cold,
+  model_peaking 3.01% at ss_cold, model_gain2 5.53% at ff_cold).
