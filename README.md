@@ -20,12 +20,12 @@ bench. A ramp of 1 us, or a power-down and return with 1 us edges, takes shaper 
 Pins: IN (tube anode), IND (dummy input, 7 pF on the board), VDD, VSS, IREF (20 uA in), ITHP/ITHN
 (differential threshold current), HIT (CMOS, at least 5 ns a fire). HIT can pulse while the supply
 rises, so counting starts once the supply has settled. The nominal threshold current is
-**ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **1.961 fC at tt** by charge bisection,
-1.867 fC (ff_cold) to 2.242 fC (ss_hot) over the corners (the whole run below, extracted core). The gain after
+**ITH = 8.2 uA** pushed into ITHP and drawn out of ITHN: **2.008 fC at tt** by charge bisection,
+1.914 fC (ff_cold) to 2.289 fC (ss_hot) over the corners (the whole run below, extracted core). The gain after
 the preamps holds over temperature because the degenerated pairs are biased from a current
 proportional to absolute temperature (cells/ptat.sp). The comparator's threshold scale is 2.9 mV
 per uA at its input at tt; half of it goes as (rppd/rhigh)^2, so that the threshold in charge holds
-where the passives make the gain rise, and noise crossings stay under 1 kHz at every corner (499 Hz
+where the passives make the gain rise, and noise crossings stay under 1 kHz at every corner (332 Hz
 at ff_hot, the worst; the binding row noise_hits in the whole run below).
 
 The core (railfilt, dualpre with its sixteen input devices in one common-centroid array, diffstage
@@ -44,63 +44,59 @@ the pole-zero ladder, through a 100 ns high-pass that takes the tube's ion tail 
 pulse's start, a leaky integrator at idle that the fire switches to pure integration for a 22 ns
 gate, then runs its 0.76 pF down with 1/12 of an IREF unit; HIT stays high from the fire to the
 run-down's end. HITD is HIT on VDDD for the logic (cells/leveldown.sp). Figures, each from
-the whole signoff run inside CI on a clean clone of c47afa5 (2026-12-24; the same figures as on
-80095f6), at every corner unless named:
+the whole signoff run inside CI on a clean clone of 49762c5 (2026-12-24), at every corner unless
+named:
 
 - k 2.151 ns/fC at tt, 1.915 (ff_hot) to 2.345 (ss_cold): within -11% and +9% of tt; T0 47.4 ns at
-  tt, 26.6 to 74.3 ns; INL 0.094% of full scale at tt; monotonic 4 to 200 fC at every corner.
+  tt, 26.6 to 74.2 ns; INL 0.070% of full scale at tt; monotonic 4 to 200 fC at every corner.
   200 fC ends 478 ns after its fire at tt (qwidth at tt, signoff sim on the stretcher at 4aa528e):
   the dead time.
-- A 20 fC pulse 1 us after 200 fC: within 0.75 to 2.19 ns of its width alone; 20 fC 300 ns after
+- A 20 fC pulse 1 us after 200 fC: within 0.76 to 2.20 ns of its width alone; 20 fC 300 ns after
   200 fC moves the first width by at most 0.02 ns and adds no hit.
 - MODE turned over in the gate, in the run-down and at idle: no false, stuck or missed hit at any
   corner (the tails fade before the bias turns off: doc/failures.md).
 - Width jitter at 20 fC, an estimate from .noise at idle (benches/qjitter.sp names its limits): at
   most 2.04 ns (ss_hot), 1.54 ns at best (ff_cold).
 - Power in charge mode 28.0 mW at tt (counting mode 26.4 mW).
-- The model against the transistors at tt: 1.20 ns at 20 fC, 2.65 ns at 200 fC (limit 5 ns).
+- The model against the transistors at tt: 1.20 ns at 20 fC, 2.96 ns at 200 fC (limit 5 ns).
 - Open (signoff/pending): the supply ramp with MODE high gives one hit, no hit in the ramp and no
   stuck HIT at tt, ss_hot, ff_cold and ff_hot, and stops in the simulator at ss_cold after three
   recorded attempts (doc/failures.md); the logic that counts the width is the next issue.
 - The channel's operating point now starts from benches/nodeset.inc, the channel's levels at tt,
   ss_cold and ff_cold written by benches/nodeset.py: from ngspice's own start the first Newton step
   went to NaN in every channel bench, and some mismatch samples then lost their operating point.
-  In CI on c47afa5 every mismatch sample ran: offset_sigma 0.0919 fC (30 samples at tt), the ripple
-  mismatch rows 0.2100 fC at worst (ss_hot sample 3) with no false hit in 50 samples. That run
-  ended **SIGNOFF FAIL** (spec check 2761 s): at ff_hot the restorer's loop bench and the model's
-  shaper block bench, neither of them the whole channel, lost their operating point from the
-  channel's levels (blr_cm_pm, model_peak, model_peaking, model_gain2 and rate_shift gave no value
-  there). The commits after it give the loop and block benches the few guesses they had always run
-  with; by signoff sim at the five corners blr_cm_pm is 88.1 to 91.9 deg and ptat_loop_gain 0.574
-  to 0.601, and the model bench at ff_hot gives model_peak 2.48%, model_peaking 0.09%, model_gain2
-  2.50% and model_small_gain 0.798. No whole CI has run on them yet.
+  A bench whose circuit is not the channel as it stands (the loop benches, the model's block
+  benches) takes the few guesses of a supply ramp. In CI on 49762c5 every mismatch sample ran:
+  offset_sigma 0.0919 fC (30 samples at tt), the ripple mismatch rows 0.2065 fC at worst (ss_hot
+  sample 3) with no false hit in 50 samples; blr_cm_pm 87.9 to 91.7 deg and ptat_loop_gain 0.574 to
+  0.601 at the five corners.
 
 ## Results
 
 <!-- results: written by doc/readme_table.py -->
-From the whole signoff run of 2026-12-24 inside CI (.ci/run) on a clean clone of commit c47afa5 (it ended SIGNOFF FAIL: at ff_hot the restorer's loop bench and the model's shaper block bench lost their operating point, mended in the commits after it; see Charge mode above). The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, leveldown, modein, oneshot, ptat, shaper, stretch as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
+From the whole signoff run of 2026-12-24 inside CI (.ci/run) on a clean clone of commit 49762c5 (it ended SIGNOFF OPEN: every row it did not meet is on signoff/pending). The column 'Core in its run' says whether the row's run simulated the drawn core from its extraction: diffstage, dualpre, railfilt from their layout (`make extract`: Magic's netlists, capacitance only, multi-finger MOS merged by layout/merge.py), bias, blr, comp, leveldown, modein, oneshot, ptat, shaper, stretch as schematics with their estimated wire loads. In this run signoff's status column says 'on the schematic' for every row all the same (its notes name the blocks simulated from their SPICE netlists). Each row's limit, its worst figure and where, the least and greatest over the corners and samples, and its status as signoff printed it. Rows on signoff/pending are open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core in its run |
 |---|---|---|---|---|---|---|---|---|
-| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.46391 | fC | ff_hot | 0.26845 | 0.46391 | met on the schematic | extracted |
-| Gain at the comparator input for a 20 fC pulse | at least 15 | 22.473 | mV/fC | ss_cold | 22.473 | 27.835 | met on the schematic | extracted |
-| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2735 | fC | ff_hot | 0.8814 | 1.2735 | met on the schematic | extracted |
-| Undershoot after a 120 fC pulse | at most 3 | 1.7127 | fC | ss_hot | 0.9623 | 1.7127 | met on the schematic | extracted |
+| ENC at the comparator input, .noise with the restorer linearised at baseline | at most 0.5 | 0.46481 | fC | ff_hot | 0.26902 | 0.46481 | met on the schematic | extracted |
+| Gain at the comparator input for a 20 fC pulse | at least 15 | 22.472 | mV/fC | ss_cold | 22.472 | 27.833 | met on the schematic | extracted |
+| Largest distance from baseline from 40 ns after a 120 fC pulse on | at most 3 | 1.2736 | fC | ff_hot | 0.88281 | 1.2736 | met on the schematic | extracted |
+| Undershoot after a 120 fC pulse | at most 3 | 1.7122 | fC | ss_hot | 0.96269 | 1.7122 | met on the schematic | extracted |
 | Fires by a 4 fC pulse 30 ns after a 20 fC pulse (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
 | False hits under 50 mVpp 25 MHz square on the supply pin and on the ground pin | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.058504 | fC | ss_hot | 0.01559 | 0.058504 | met on the schematic | extracted |
-| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.091873 | fC | tt, sigma of 30 samples | 0.091873 | 0.091873 | met on the schematic | extracted |
+| Peak input-referred disturbance under the same supply and ground square waves | at most 0.25 | 0.055852 | fC | ss_hot | 0.015512 | 0.055852 | met on the schematic | extracted |
+| Threshold offset sigma before trim, DC trip point, fixed-seed mismatch at typical | at most 0.35 | 0.091888 | fC | tt, sigma of 30 samples | 0.091888 | 0.091888 | met on the schematic | extracted |
 | Power at typical | at most 30 | 26.436 | mW | tt | 26.436 | 26.436 | met on the schematic | extracted |
-| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3261 | V | ss_hot | 1.1751 | 1.3261 | met on the schematic | extracted |
-| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1566 | V | ss_hot | 1.0076 | 1.1566 | met on the schematic | extracted |
-| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 87.191 | deg | ff_cold | 87.191 | 90.816 | met on the schematic | extracted |
-| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 78.252 | deg | ss_cold | 78.252 | 104.97 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage under pulses, overload and supply square wave | at most 1.5 | 1.3261 | V | ss_hot | 1.1761 | 1.3261 | met on the schematic | extracted |
+| Highest npn13G2 collector-emitter voltage during and after a slow supply ramp | at most 1.5 | 1.1565 | V | ss_hot | 1.0076 | 1.1565 | met on the schematic | extracted |
+| Phase margin of the signal preamp loop with its tube and 22 pF | at least 50 | 72.104 | deg | ff_hot | 72.104 | 77.675 | met on the schematic | extracted |
+| Phase margin of the dummy preamp loop with its 7 pF | at least 50 | 59.654 | deg | ff_cold | 59.654 | 67.753 | met on the schematic | extracted |
 | Fires for a 20 fC pulse after a slow supply ramp (exactly one) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
 | Threshold by charge bisection at the nominal threshold current | at least 1.7, at most 2.3 | 2.008 | fC | tt | 2.008 | 2.008 | met on the schematic | extracted |
-| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.7985 | ns | tt | 7.7985 | 7.7985 | met on the schematic | extracted |
+| Peaking time at the comparator input for a 20 fC pulse | at least 6, at most 8 | 7.785 | ns | tt | 7.785 | 7.785 | met on the schematic | extracted |
 | Wrong fire counts for 1, 4, 20 and 120 fC pulses (none, one, one, one) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Narrowest fire of the one-shot | at least 5 | 6.385 | ns | ff_cold | 6.385 | 10.787 | met on the schematic | extracted |
-| Model's 20 fC peak at the comparator input against the transistors | at most 10 |  | % |  |  |  | not measured | no run |
+| Narrowest fire of the one-shot | at least 5 | 6.3844 | ns | ff_cold | 6.3844 | 10.788 | met on the schematic | extracted |
+| Model's 20 fC peak at the comparator input against the transistors | at most 10 | 8.048 | % | ff_cold | 1.745 | 8.048 | met on the schematic | extracted |
 | Failures of the charge-mode logic's self-checking bench around the channel model | at most 0 |  |  |  |  |  | not measured | no run |
 | Unknown outputs of the charge-mode logic after reset (Icarus) | at most 0 |  |  |  |  |  | not measured | no run |
 | Routing and DRC violations of the charge-mode logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | no run |
@@ -108,31 +104,31 @@ From the whole signoff run of 2026-12-24 inside CI (.ci/run) on a clean clone of
 | Worst hold slack of the charge-mode logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
 | Worst setup slack of the charge-mode logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
 | Worst hold slack of the charge-mode logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | no run |
-| Time walk from 4 to 120 fC | at most 3 | 4.7759 | ns | ss_hot | 2.8744 | 4.7759 | missed on the schematic (stretch) | extracted |
-| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 |  | fC |  |  |  | not measured (stretch) | no run |
+| Time walk from 4 to 120 fC | at most 3 | 4.7756 | ns | ss_hot | 2.874 | 4.7756 | missed on the schematic (stretch) | extracted |
+| Baseline shift at a 5 MHz Poisson rate (model) | at most 0.5 | 1.1032 | fC | ss_hot | 0.69005 | 1.1032 | missed on the schematic (stretch) | extracted |
 | Largest reverse base-emitter voltage of any npn13G2 under pulses and overload, with the supply square and with the ground square (design review D7) | at most 1.5 | 0.30503 | V | ff_hot | 0 | 0.30503 | met on the schematic | extracted |
-| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC, with the supply square and with the ground square (review of the first cut, C2 and C4) | at most 0.4 | 0.33041 | V | ff_cold | 0.16073 | 0.33041 | met on the schematic | extracted |
+| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC, with the supply square and with the ground square (review of the first cut, C2 and C4) | at most 0.4 | 0.33043 | V | ff_cold | 0.16073 | 0.33043 | met on the schematic | extracted |
 | Fires by a 4 fC pulse 300 ns after a 1.2 pC pulse (exactly one; review of the first cut, C4) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
 | Other wrong fire counts around a 1.2 pC pulse: before it, its own fire other than one, any after the 4 fC pulse's | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
 | Threshold at the nominal threshold current at every corner (design review D5; review of the first cut, C3: 1.7 to 2.3 fC once the gain is flat over temperature) | at least 1.7, at most 2.3 | 2.289 | fC | ss_hot | 1.914 | 2.289 | met on the schematic | extracted |
-| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at every corner | at most 0.25 | 0.20999 | fC | ss_hot sample 3 | 0.011535 | 0.20999 | met on the schematic | extracted |
+| Peak input-referred disturbance under the supply and ground squares, every mismatch sample at every corner | at most 0.25 | 0.20645 | fC | ss_hot sample 3 | 0.0098983 | 0.20645 | met on the schematic | extracted |
 | False hits under the supply and ground squares, every mismatch sample at every corner | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | extracted |
-| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 322.12 | Hz | ff_hot | 2.2839e-06 | 322.12 | met on the schematic | extracted |
-| Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 1.1061 |  | ss_cold | 1.1061 | 1.1341 | met on the schematic | extracted |
-| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.75121 |  | ff_cold | 0.75121 | 0.9206 | met on the schematic | extracted |
-| Phase margin of the restorer's common-mode loop, broken at the CM pair's gates in the whole channel (review of the core, E4) | at least 50 |  | deg |  |  |  | not measured | no run |
+| Noise crossings of the threshold at the nominal threshold current, Rice's formula at the comparator's decision node (review of the first cut, C1) | at most 1000 | 331.93 | Hz | ff_hot | 2.4903e-06 | 331.93 | met on the schematic | extracted |
+| Least \|1 + T\| of the signal preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.91475 |  | ff_hot | 0.91475 | 0.94436 | met on the schematic | extracted |
+| Least \|1 + T\| of the dummy preamp loop over the whole sweep to 20 GHz (review of the first cut, C6) | at least 0.5 | 0.69284 |  | ss_cold | 0.69284 | 0.76373 | met on the schematic | extracted |
+| Phase margin of the restorer's common-mode loop, broken at the CM pair's gates in the whole channel (review of the core, E4) | at least 50 | 87.888 | deg | tt | 87.888 | 91.661 | met on the schematic | extracted |
 | Loop gain of the PTAT cell's positive-feedback loop at DC (1 Hz): the share returned in phase, under 1 (review of the core, E4) | at most 1 | 0.60111 |  | ff_cold | 0.57365 | 0.60111 | met on the schematic | extracted |
-| The channel model's 20 fC peaking time at the comparator input against the transistors (review of the core, E3) | at most 10 |  | % |  |  |  | not measured | no run |
-| The channel model's 2 fC peak at the comparator input against the transistors (review of the core, E3) | at most 10 |  | % |  |  |  | not measured | no run |
-| The channel model's charge-mode HIT width for 20 fC against the transistors (review of the charge-mode plan, T6) | at most 5 | 1.201 | ns | tt | 1.201 | 1.201 | met on the schematic | extracted |
-| The channel model's charge-mode HIT width for 200 fC against the transistors (review of the charge-mode plan, T6) | at most 5 | 2.655 | ns | tt | 2.655 | 2.655 | met on the schematic | extracted |
-| The channel model's 2 fC gain over its 20 fC gain at the comparator input (review of the first cut, C1) | at least 0.79 |  |  |  |  |  | not measured | no run |
+| The channel model's 20 fC peaking time at the comparator input against the transistors (review of the core, E3) | at most 10 | 3.012 | % | ss_cold | 0.05387 | 3.012 | met on the schematic | extracted |
+| The channel model's 2 fC peak at the comparator input against the transistors (review of the core, E3) | at most 10 | 5.531 | % | ff_cold | 2.017 | 5.531 | met on the schematic | extracted |
+| The channel model's charge-mode HIT width for 20 fC against the transistors (review of the charge-mode plan, T6) | at most 5 | 1.197 | ns | tt | 1.197 | 1.197 | met on the schematic | extracted |
+| The channel model's charge-mode HIT width for 200 fC against the transistors (review of the charge-mode plan, T6) | at most 5 | 2.964 | ns | tt | 2.964 | 2.964 | met on the schematic | extracted |
+| The channel model's 2 fC gain over its 20 fC gain at the comparator input (review of the first cut, C1) | at least 0.79 | 0.772 |  | ss_hot | 0.772 | 0.925 | missed on the schematic | extracted |
 | Charge-mode HIT width rising with charge at every step from 4 to 200 fC (architecture, "Time-over-threshold mode": monotonic at every corner) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Charge-mode slope k of HIT width against charge by least squares over 4 to 200 fC, within 20% of typical's 2.1507 ns/fC (signoff sim qwidth, tt, the stretcher at 4aa528e, its post) at every corner (architecture, "Time-over-threshold mode") | at least 1.7206, at most 2.5809 | 1.9154 | ns/fC | ff_hot | 1.9154 | 2.3449 | met on the schematic | extracted |
-| Charge-mode width at zero charge, T0, by least squares over 4 to 200 fC (architecture, "Time-over-threshold mode": T0 at most 100 ns) | at most 100 | 74.249 | ns | ss_cold | 26.593 | 74.249 | met on the schematic | extracted |
-| Charge-mode integral nonlinearity: the largest deviation of the width from its least-squares line, 4 to 200 fC, in % of k x 200 fC (architecture, "Time-over-threshold mode": 3% at tt) | at most 3 | 0.094062 | % | tt | 0.094062 | 0.094062 | met on the schematic | extracted |
-| Width error of a 20 fC pulse 1 us after 200 fC against its width alone (architecture, "Time-over-threshold mode": within one 5 ns cycle) | at most 5 | 2.1894 | ns | ss_hot | 0.75463 | 2.1894 | met on the schematic | extracted |
-| Width error of a 200 fC pulse with 20 fC 300 ns after it, in its run-down, against its width alone (review of the charge-mode plan, T2: within one 5 ns cycle) | at most 5 | 0.021008 | ns | ff_hot | 0.00031772 | 0.021008 | met on the schematic | extracted |
+| Charge-mode slope k of HIT width against charge by least squares over 4 to 200 fC, within 20% of typical's 2.1507 ns/fC (signoff sim qwidth, tt, the stretcher at 4aa528e, its post) at every corner (architecture, "Time-over-threshold mode") | at least 1.7206, at most 2.5809 | 1.9154 | ns/fC | ff_hot | 1.9154 | 2.345 | met on the schematic | extracted |
+| Charge-mode width at zero charge, T0, by least squares over 4 to 200 fC (architecture, "Time-over-threshold mode": T0 at most 100 ns) | at most 100 | 74.227 | ns | ss_cold | 26.59 | 74.227 | met on the schematic | extracted |
+| Charge-mode integral nonlinearity: the largest deviation of the width from its least-squares line, 4 to 200 fC, in % of k x 200 fC (architecture, "Time-over-threshold mode": 3% at tt) | at most 3 | 0.069543 | % | tt | 0.069543 | 0.069543 | met on the schematic | extracted |
+| Width error of a 20 fC pulse 1 us after 200 fC against its width alone (architecture, "Time-over-threshold mode": within one 5 ns cycle) | at most 5 | 2.204 | ns | ss_hot | 0.76216 | 2.204 | met on the schematic | extracted |
+| Width error of a 200 fC pulse with 20 fC 300 ns after it, in its run-down, against its width alone (review of the charge-mode plan, T2: within one 5 ns cycle) | at most 5 | 0.021315 | ns | ff_hot | 0.00015981 | 0.021315 | met on the schematic | extracted |
 | HIT rising edges of 200 fC with 20 fC 300 ns after it (review of the charge-mode plan, T2: exactly one, the second pulse not counted) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted |
 | HIT high at the end or longer than the longest legal width (600 ns) with MODE turned over in the gate, in the run-down and at idle (review of the charge-mode plan, T1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
 | HIT rising edges with no tube pulse in the 20 ns before them, MODE turned over in the gate, in the run-down and at idle (review of the charge-mode plan, T1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
@@ -142,9 +138,9 @@ From the whole signoff run of 2026-12-24 inside CI (.ci/run) on a clean clone of
 | Highest npn13G2 collector-emitter voltage during and after a slow supply ramp with MODE high (architecture, "Time-over-threshold mode": the startup bench in both modes) | at most 1.5 |  | V |  |  |  | not measured | no run |
 | Power at idle in charge mode: supply, VDDD and MODE pins, after the stretcher's bias has settled (architecture, "Time-over-threshold mode": at most 30 mW at tt) | at most 30 | 27.996 | mW | tt | 27.996 | 27.996 | met on the schematic | extracted |
 | Highest npn13G2 collector-emitter voltage under pulses, overload and the supply and ground squares, in charge mode (architecture, "Time-over-threshold mode": the stress bench in both modes) | at most 1.5 | 1.3289 | V | ss_hot | 1.176 | 1.3289 | met on the schematic | extracted |
-| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC, supply and ground squares, in charge mode (architecture, "Time-over-threshold mode"; review of the first cut, C2 and C4) | at most 0.4 | 0.33299 | V | ff_cold | 0.16193 | 0.33299 | met on the schematic | extracted |
-| Largest reverse base-emitter voltage of any npn13G2 under pulses and overload, supply and ground squares, in charge mode (architecture, "Time-over-threshold mode"; design review D7) | at most 1.5 | 0.30532 | V | ff_hot | 0 | 0.30532 | met on the schematic | extracted |
-| rms jitter of the charge-mode width at 20 fC, estimated from .noise at the integrating node at idle and the run-down slope (architecture, "Time-over-threshold mode": under one 5 ns cycle); an estimate, not a transient noise run | at most 5 | 2.0408 | ns | ss_hot | 1.5399 | 2.0408 | met on the schematic | extracted |
+| Largest forward base-collector voltage of any npn13G2 under pulses up to 120 fC, supply and ground squares, in charge mode (architecture, "Time-over-threshold mode"; review of the first cut, C2 and C4) | at most 0.4 | 0.333 | V | ff_cold | 0.16194 | 0.333 | met on the schematic | extracted |
+| Largest reverse base-emitter voltage of any npn13G2 under pulses and overload, supply and ground squares, in charge mode (architecture, "Time-over-threshold mode"; design review D7) | at most 1.5 | 0.30531 | V | ff_hot | 0 | 0.30531 | met on the schematic | extracted |
+| rms jitter of the charge-mode width at 20 fC, estimated from .noise at the integrating node at idle and the run-down slope (architecture, "Time-over-threshold mode": under one 5 ns cycle); an estimate, not a transient noise run | at most 5 | 2.041 | ns | ss_hot | 1.5401 | 2.041 | met on the schematic | extracted |
 <!-- end of results -->
 
 ## Commands
@@ -163,16 +159,12 @@ and doc/plots/bridge120.png, design review D1, D2 and D4, on the extracted core 
 `python3 benches/blocks/run.py BENCH --extracted` puts a block bench together as the rows do, the
 three drawn blocks from build/extracted/) and `python3 doc/noise_table.py`
 (doc/noise_table.md, the noise by contributor at tt and ff_hot). CI (.ci/run, which installs the Python
-packages and runs `make test`) ran last on a clean clone of commit c47afa5 with an empty HOME on
-2026-12-24 (8 cores) and failed: 236 pytest cases passed and 4 listed misses failed as expected
-(xfail, tests/test_model_rows.py); signoff/butrel.toml ended SIGNOFF FAIL (spec check 2761 s,
-faults 391 s) for the four rows at ff_hot named under Charge mode; signoff/core.toml did not run,
-since `make test` stops at the first configuration that fails. signoff/core.toml's two benches,
-whose decks had stopped on an undefined vddd until its corners gave it (CI at the landing of
-62c355c), met at tt by signoff sim (railfilt_att 20.60 dB, dualpre_pm 87.98 deg), and `signoff run
-signoff/core.toml` on ea1c0fd (in the working tree, not a clean clone) ended SIGNOFF PASS. The last green
-CI was on c57ce36 (2026-12-23, `make test` 2948 s), against the specification's aim of 30 minutes
-(signoff/pending, ci-time).
+packages and runs `make test`) ran last on a clean clone of commit 49762c5 with an empty HOME on
+2026-12-24 (8 cores) and passed (`make test` 3634 s): 237 pytest cases passed and 4 listed misses
+failed as expected (xfail, tests/test_model_rows.py); signoff/butrel.toml ended SIGNOFF OPEN (spec
+check 2979 s, faults 490 s), every row it did not meet on signoff/pending; signoff/core.toml ended
+SIGNOFF PASS (DRC, LVS, extraction, dualpre_pm 61.1 to 68.7 deg and railfilt_att 18.8 to 21.9 dB
+over the corners). The specification's check aims at 30 minutes (signoff/pending, ci-time).
 
 ## What it needs
 
@@ -226,9 +218,9 @@ CI was on c57ce36 (2026-12-23, `make test` 2948 s), against the specification's 
   is fitted or scaled to the channel's output. The `model` bench prints error_pct (locked row
   model_peak), peaking_err_pct and gain2_err_pct (rows model_peaking and model_gain2, at most 10%)
   against the whole channel's own 20 and 2 fC runs. In the whole run above (CI, clean clone of
-  b3d42ca, extracted core): error_pct 3.05 to 8.44% (ff_cold worst), peaking within 3.5%, 2 fC
-  gain within 7.9%; model_small_gain 0.770 at ss_hot against 0.79, where the transistors' own
-  ratio was 0.770 (signoff/pending; doc/failures.md, "The model from its own blocks").
+  49762c5, extracted core): error_pct 1.75 to 8.05% (ff_cold worst), peaking within 3.1%, 2 fC
+  gain within 5.6%; model_small_gain 0.772 at ss_hot against 0.79, where the transistors' own
+  ratio was 0.770 (2026-12-22) (signoff/pending; doc/failures.md, "The model from its own blocks").
 - `make rate-sweep` (doc/rate_sweep.md, doc/plots/rate_sweep.png), `make rate-train` (the
   transistors on a seeded 20-pulse 5 MHz train), `make curves` (doc/curves.md and its plots),
   `make datasheet` (doc/datasheet.md from a whole run's folder; `make test` builds it after the
