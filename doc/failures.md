@@ -846,10 +846,12 @@ unless named.
   of the decks on the restored tree: 10 GOhm from every node to ground (rshunt), gmin 1e-11,
   chgtol 1e-15 or vntol 1e-5 each ran offset sample 22; rshunt or gmin 1e-11 ran the shaper bench
   at ss_cold (chgtol and vntol did not); in the startup bench at the five corners rshunt, gmin
-  1e-11 and chgtol 1e-15 ran ss_cold but stopped at ff_cold at 42.7 us (again VDD at 1.54 V, the
-  comparator's first inverter turning), while steps of at most 10 ns (20 ns before), 5 ns, or vntol
-  1e-5 ran all five. Fix: the startup bench's steps at most 10 ns; gmin 1e-11 (10 pA a junction at
-  1 V) in the offset bench and in the model's shaper block bench. Runs (signoff sim, working tree
-  after e9f1fec): startup fires once at each corner, vce_startup 1.0076 to 1.1565 V; offset_sigma
-  0.0919 fC over all 30 samples; the model bench at all five corners (model_peak 8.05% at ff_cold,
-  model_peaking 3.01% at ss_cold, model_gain2 5.53% at ff_cold).
+  1e-11 and chgtol 1e-15 ran ss_cold but stopped at ff_cold, the first two at 42.7 us (again VDD
+  at 1.54 V; with rshunt the comparator's first inverter was turning, as at ss_cold), chgtol at
+  19.0 us, while steps of at most 10 ns (20 ns before), 5 ns, or vntol 1e-5 ran all five. Fix:
+  the startup bench's steps at most 10 ns; gmin 1e-11 (10 pA a junction at 1 V) in the offset
+  bench and in the model's shaper block bench. Runs (signoff sim, working tree after e9f1fec):
+  startup fires once at each corner, vce_startup 1.0076 to 1.1565 V; offset_sigma 0.0919 fC over
+  all 30 samples; the model bench at all five corners (model_peak 8.05% at ff_cold, model_peaking
+  3.01% at ss_cold, model_gain2 5.53% at ff_cold). In CI on a clean clone of 49762c5 each of these
+  rows gave its value at every corner and sample.
